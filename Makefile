@@ -1,0 +1,48 @@
+LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+LIB_TT := $(LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+LIB_TT_HOT := $(LIB_DIR)/sky130_fd_sc_hd__tt_100C_1v80.lib
+LIB_SS_COLD := $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+LIB_SS_HOT := $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+LIB_FF_COLD := $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+LIB_FF_HOT := $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+SEQ := build/sequencer
+RTL := rtl/rigtank_sequencer.sv
+
+.PHONY: all sequencer sequencer_bench test receiver clean
+
+all: sequencer
+
+sequencer: $(SEQ)/rigtank_sequencer_cosim.vvp $(SEQ)/energy.json
+
+$(SEQ)/rigtank_sequencer_cosim.vvp: rtl/rigtank_sequencer_cosim.sv $(RTL)
+	mkdir -p $(SEQ)
+	iverilog -g2012 -o $@ $^
+
+$(SEQ)/mapped.json: $(RTL)
+	mkdir -p $(SEQ)
+	TMPDIR=/tmp yosys -q -l $(SEQ)/synth.log -p "read_slang $(RTL); synth -top rigtank_sequencer; \
+	  dfflibmap -liberty $(LIB_TT) -dont_use *lpflow*; \
+	  abc -liberty $(LIB_TT) -dont_use *lpflow*; opt_clean; write_json $@"
+
+$(SEQ)/energy.json: $(SEQ)/mapped.json tools/sequencer_energy.py
+	python3 tools/sequencer_energy.py $< \
+	  --corner tt_27C_1v80 27 1.80 $(LIB_TT) 25 $(LIB_TT_HOT) 100 \
+	  --corner ss_0C_1v62 0 1.62 $(LIB_SS_COLD) -40 $(LIB_SS_HOT) 100 \
+	  --corner ff_70C_1v98 70 1.98 $(LIB_FF_COLD) -40 $(LIB_FF_HOT) 100 > $@.tmp
+	mv $@.tmp $@
+
+$(SEQ)/tb.vvp: tb/rigtank_sequencer_tb.sv $(RTL)
+	mkdir -p $(SEQ)
+	iverilog -g2012 -o $@ $^
+
+sequencer_bench: $(SEQ)/tb.vvp
+	vvp -n $<
+
+test: sequencer
+	python3 -m pytest -q tests
+
+receiver: sequencer
+	signoff sim signoff/rigtank.toml charge_4u --corner tt_27C_1v80
+
+clean:
+	rm -rf build spec

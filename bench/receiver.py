@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Whole-receiver runs for the charge and idle benches."""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import waveforms as wf
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "bench" / "receiver.spice"
+ENERGY = ROOT / "build" / "sequencer" / "energy.json"
+PERIOD = 20e-6
+R_TOTAL = 44.4 + 30.0
+CALIBRATION_PASSES = 6
+WINDOW_FIRST, WINDOW_LAST = 1, 11
+
+
+def first_guess(power, cycles):
+    """EMF amplitude that puts power into the coil while the tank builds up from rest."""
+    tau = 2 * 7.2e-3 / R_TOTAL
+    x = cycles * PERIOD / tau
+    share = 1 - (1 - math.exp(-x)) / x
+    return math.sqrt(2 * R_TOTAL * power / share)
+
+
+def deck_text(settings):
+    text = DECK.read_text()
+    for name, value in settings.items():
+        text, count = re.subn(rf"^\.param {name} = .*$", f".param {name} = {value:.9g}", text, flags=re.M)
+        if count != 1:
+            raise wf.MeasureError(f"the deck has no single .param {name}")
+    text = text.replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
+    includes = (f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+                f".include {ROOT / 'spice' / 'rigtank_core.spice'}\n")
+    return title + "\n" + includes + body
+
+
+def simulate(folder, name, settings):
+    deck = folder / f"{name}.spice"
+    data = folder / "receiver.dat"
+    if data.exists():
+        data.unlink()
+    deck.write_text(deck_text(settings))
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error", log_text, flags=re.M) or not data.exists():
+        raise wf.MeasureError(f"ngspice failed in {name}, see {name}.log")
+    return wf.load_wrdata(data)
+
+
+def switch_times(data, vdd):
+    return wf.crossings(data["time"], data["v(charge)"], vdd / 2, 1)
+
+
+def input_power(data, start, stop):
+    power = data["v(emf)"] * data["i(lcoil)"]
+    return wf.integral(data["time"], power, start, stop) / (stop - start)
+
+
+def calibrate(folder, settings, target, vdd, report):
+    emf = first_guess(target, settings["n_reso"])
+    history = []
+    for attempt in range(1, CALIBRATION_PASSES + 1):
+        settings.update(emf_amplitude=emf, t_stop=PERIOD * (3 * settings["n_reso"] + 2) + 12e-6)
+        data = simulate(folder, f"calibration{attempt}", settings)
+        start, stop = wf.window_of_events(switch_times(data, vdd), 1, 3)
+        power = input_power(data, start, stop)
+        history.append((emf, power))
+        report(f"calibration pass {attempt}: emf {emf * 1e3:.3f} mV gives {power * 1e6:.4f} uW")
+        if abs(power / target - 1) <= 0.01:
+            return emf, attempt
+        slope = 2.0
+        if len(history) > 1:
+            (e0, p0), (e1, p1) = history[-2], history[-1]
+            if e0 != e1 and p0 > 0 and p1 > 0:
+                slope = (math.log(p1) - math.log(p0)) / (math.log(e1) - math.log(e0))
+            if not 0.5 < slope < 4:
+                slope = 2.0
+        emf = math.exp(math.log(emf) + (math.log(target) - math.log(power)) / slope)
+    raise wf.MeasureError(f"P_IN did not come within 1% of {target * 1e6} uW in {CALIBRATION_PASSES} passes")
+
+
+def sequencer_energy(corner):
+    try:
+        figures = json.loads(ENERGY.read_text())["corners"][corner]
+    except (OSError, KeyError, ValueError) as error:
+        raise wf.MeasureError(f"no sequencer energy estimate for {corner}: {error}") from error
+    return figures["transition_pj"] * 1e-12, figures["leakage_nw"] * 1e-9
+
+
+def charge_figures(data, vdd, vbat, transition_energy, leakage_power):
+    time = data["time"]
+    switches = switch_times(data, vdd)
+    start, stop = wf.window_of_events(switches, WINDOW_FIRST, WINDOW_LAST)
+    span = stop - start
+    events = WINDOW_LAST - WINDOW_FIRST
+
+    received = wf.integral(time, data["v(emf)"] * data["i(lcoil)"], start, stop)
+    battery = wf.integral(time, vbat * data["i(vbattery)"], start, stop)
+    supply = wf.integral(time, -vdd * data["i(vsupply)"], start, stop)
+
+    transitions = sum(wf.count_edges(time, data[name], vdd / 2, start, stop)
+                      + wf.count_edges(time, -data[name], -vdd / 2, start, stop)
+                      for name in ("v(zc)", "v(done)", "v(timeout_lv)", "v(charge)"))
+    sequencer = transitions * transition_energy + leakage_power * span
+    net = battery - supply - sequencer
+
+    figures = {
+        "p_in_uw": received / span * 1e6,
+        "battery_energy_pj": battery * 1e12,
+        "supply_energy_pj": supply * 1e12,
+        "sequencer_energy_pj": sequencer * 1e12,
+        "net_energy_pj": net * 1e12,
+        "efficiency_pct": 100 * net / received,
+        "supply_current_na": (supply + sequencer) / (vdd * span) * 1e9,
+    }
+
+    # switch into charging, events 2 to 11
+    gate_falls = wf.crossings(time, data["v(xcore.g1n)"], vdd / 2, -1)
+    counted = [t for t in gate_falls if switches[WINDOW_FIRST] - 1e-6 <= t <= stop + 1e-6]
+    if len(counted) < events:
+        raise wf.MeasureError(f"switch 1 opened {len(counted)} times in the window, {events} expected")
+    figures["vc_switch_mv"] = 1e3 * max(abs(wf.value_at(time, data["v(vc)"], t)) for t in counted[:events])
+
+    # charging windows that start inside the window
+    sw2 = data["v(xcore.sw2_on)"]
+    closes = [t for t in wf.crossings(time, sw2, vbat / 2, 1) if start - 1e-6 <= t < stop - 1e-6]
+    opens = [t for t in wf.crossings(time, sw2, vbat / 2, -1) if start <= t < stop]
+    if len(closes) != events or len(opens) != events:
+        raise wf.MeasureError(f"switch 2 closed {len(closes)} and opened {len(opens)} times, {events} expected")
+    gate_rises = wf.crossings(time, data["v(xcore.g1n)"], vdd / 2, 1)
+    returns = []
+    lowest = []
+    for opened in opens:
+        later = gate_rises[gate_rises > opened]
+        if later.size == 0:
+            raise wf.MeasureError("switch 1 never closed after an event")
+        returns.append(later[0] - opened)
+        span_mask = (time >= opened) & (time <= opened + 1e-6)
+        lowest.append(data["v(lx)"][span_mask].min())
+    figures["coil_current_at_open_ua"] = 1e6 * wf.largest_magnitude(
+        [wf.value_at(time, data["i(lcoil)"], t) for t in opens])
+    figures["lx_lowest_return_mv"] = 1e3 * min(lowest)
+    figures["sw2_off_to_sw1_on_ns"] = 1e9 * max(returns)
+    figures["lx_minus_vbat_at_close_mv"] = 1e3 * wf.largest_magnitude(
+        [wf.value_at(time, data["v(lx)"] - data["v(vbat)"], t) for t in closes])
+    figures["det_clk_cycles_per_event"] = wf.count_edges(
+        time, data["v(xcore.det_clk)"], vbat / 2, start, stop) / events
+    figures["timeouts"] = wf.count_edges(time, data["v(timeout_lv)"], vdd / 2, start, stop)
+
+    # counted zc edges in each event
+    zc_edges = wf.crossings(time, data["v(zc)"], vdd / 2, 1)
+    per_event = [int(np.count_nonzero((zc_edges > a + 2e-6) & (zc_edges <= b + 2e-6)))
+                 for a, b in zip(switches[:events], switches[1:events + 1])]
+    figures["zc_edges_per_event_min"] = min(per_event)
+    figures["zc_edges_per_event_max"] = max(per_event)
+    return figures
+
+
+def idle_figures(data, drain_span):
+    time = data["time"]
+    stop = time[-1]
+    start = stop - drain_span
+    drain = -wf.integral(time, data["i(vbattery)"], start, stop) / drain_span
+    return {"battery_drain_na": drain * 1e9,
+            "events_after_field_stopped": 0}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--power", type=float, required=True, help="P_IN in W")
+    parser.add_argument("--cycles", type=int, required=True, help="N, resonance cycles an event")
+    parser.add_argument("--zcd-code", type=int, required=True)
+    parser.add_argument("--osc-code", type=int, required=True)
+    parser.add_argument("--idle", action="store_true", help="two events, then no field for the rest of 1 ms")
+    args = parser.parse_args()
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vbat = float(os.environ["SIGNOFF_VBAT"])
+    notes = open(folder / "receiver_notes.txt", "w")
+
+    def report(line):
+        notes.write(line + "\n")
+        notes.flush()
+
+    settings = {"n_reso": args.cycles, "zcd_code": args.zcd_code, "osc_code": args.osc_code,
+                "emf_stop": 1.0}
+    if args.idle:
+        emf = first_guess(args.power, args.cycles)
+        settings.update(emf_amplitude=emf, emf_stop=PERIOD * (2 * args.cycles + 1), t_stop=1e-3, t_max_step=200e-9)
+        data = simulate(folder, "idle", settings)
+        figures = idle_figures(data, 0.5e-3)
+        stopped = settings["emf_stop"]
+        figures["events_after_field_stopped"] = int(np.count_nonzero(switch_times(data, vdd) > stopped))
+    else:
+        emf, passes = calibrate(folder, settings, args.power, vdd, report)
+        events = WINDOW_LAST + 1
+        settings.update(emf_amplitude=emf, t_stop=PERIOD * (events * args.cycles + 1) + events * 3e-6)
+        data = simulate(folder, "window", settings)
+        transition_energy, leakage_power = sequencer_energy(corner)
+        figures = charge_figures(data, vdd, vbat, transition_energy, leakage_power)
+        figures["calibration_passes"] = passes
+        figures["emf_mv"] = emf * 1e3
+        figures["p_in_error_pct"] = 100 * (figures["p_in_uw"] * 1e-6 / args.power - 1)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if abs(figures.get("p_in_error_pct", 0)) > 2:
+        raise wf.MeasureError(f"the window's P_IN misses its target by {figures['p_in_error_pct']:+.2f}%")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (wf.MeasureError, KeyError) as error:
+        sys.exit(f"receiver: {error}")

@@ -1,0 +1,88 @@
+rigtank receiver, coil to battery through the core and the sequencer
+
+.param emf_amplitude = 0.065
+.param emf_stop = 1
+.param n_reso = 3
+.param zcd_code = 8
+.param osc_code = 8
+.param t_stop = 200u
+.param t_max_step = 50n
+
+* coil, tank and pads
+bemf emf 0 v = {emf_amplitude} * sin(2 * pi * 50k * time) * (time < {emf_stop} ? 1 : 0)
+lcoil emf coil 7.2m
+rcoil coil lx 44.4
+ctank vc 0 1.4n
+cpad_lx lx 0 1p
+cpad_vc vc 0 1p
+
+* battery, supply and reference
+vbattery battery 0 {vbat}
+rbattery battery vbat 10
+vsupply vdd 0 {vdd}
+ireference iref 0 10n
+rreference iref 0 1g
+
+* code pins
+.param zcd_bit0 = {zcd_code - 2 * floor(zcd_code / 2)}
+.param zcd_bit1 = {floor(zcd_code / 2) - 2 * floor(zcd_code / 4)}
+.param zcd_bit2 = {floor(zcd_code / 4) - 2 * floor(zcd_code / 8)}
+.param zcd_bit3 = {floor(zcd_code / 8) - 2 * floor(zcd_code / 16)}
+.param osc_bit0 = {osc_code - 2 * floor(osc_code / 2)}
+.param osc_bit1 = {floor(osc_code / 2) - 2 * floor(osc_code / 4)}
+.param osc_bit2 = {floor(osc_code / 4) - 2 * floor(osc_code / 8)}
+.param osc_bit3 = {floor(osc_code / 8) - 2 * floor(osc_code / 16)}
+.param n_bit0 = {n_reso - 2 * floor(n_reso / 2)}
+.param n_bit1 = {floor(n_reso / 2) - 2 * floor(n_reso / 4)}
+.param n_bit2 = {floor(n_reso / 4) - 2 * floor(n_reso / 8)}
+.param n_bit3 = {floor(n_reso / 8) - 2 * floor(n_reso / 16)}
+vzcd0 zcd_code0 0 {vdd * zcd_bit0}
+vzcd1 zcd_code1 0 {vdd * zcd_bit1}
+vzcd2 zcd_code2 0 {vdd * zcd_bit2}
+vzcd3 zcd_code3 0 {vdd * zcd_bit3}
+vosc0 osc_code0 0 {vdd * osc_bit0}
+vosc1 osc_code1 0 {vdd * osc_bit1}
+vosc2 osc_code2 0 {vdd * osc_bit2}
+vosc3 osc_code3 0 {vdd * osc_bit3}
+vn0 n_reso0 0 {vdd * n_bit0}
+vn1 n_reso1 0 {vdd * n_bit1}
+vn2 n_reso2 0 {vdd * n_bit2}
+vn3 n_reso3 0 {vdd * n_bit3}
+vreset rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
+
+xcore lx vc vbat vdd 0 iref zc arm_deep charge done timeout_lv sw2_on_lv
++ zcd_code0 zcd_code1 zcd_code2 zcd_code3 osc_code0 osc_code1 osc_code2 osc_code3 rigtank_core
+
+* sequencer in Icarus, vector bits most significant first
+* the bridges stand for its input pins and output drivers
+ainputs [n_reso3 n_reso2 n_reso1 n_reso0 sw2_on_lv timeout_lv done zc rst_n]
++ [d_n3 d_n2 d_n1 d_n0 d_sw2_on d_timeout d_done d_zc d_rst_n] sequencer_in
+.model sequencer_in adc_bridge in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 100p fall_delay = 100p
+asequencer [d_n3 d_n2 d_n1 d_n0 d_sw2_on d_timeout d_done d_zc d_rst_n] [d_arm_deep d_charge] sequencer
+.model sequencer d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/sequencer/rigtank_sequencer_cosim.vvp"] delay = 1n
+aoutputs [d_arm_deep d_charge] [arm_deep_ideal charge_ideal] sequencer_out
+.model sequencer_out dac_bridge out_low = 0 out_high = {vdd} t_rise = 1n t_fall = 1n
+rcharge charge_ideal charge 3k
+rarm_deep arm_deep_ideal arm_deep 3k
+
+* pin capacitance of the sequencer's cells
+cpin_zc zc 0 3f
+cpin_done done 0 2f
+cpin_timeout timeout_lv 0 2f
+cpin_sw2_on sw2_on_lv 0 2f
+
+.save v(vc) v(lx) v(vbat) v(emf) i(vbattery) i(vsupply) i(lcoil) v(charge) v(zc) v(done)
++ v(timeout_lv) v(xcore.g1n) v(xcore.sw2_on) v(xcore.det_clk) v(arm_deep)
+
+.tran 2n {t_stop} 0 {t_max_step}
+
+.control
+set num_threads = 1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt = 9
+wrdata receiver.dat v(vc) v(lx) v(vbat) v(emf) i(vbattery) i(vsupply) i(lcoil) v(charge) v(zc) v(done) v(timeout_lv) v(xcore.g1n) v(xcore.sw2_on) v(xcore.det_clk) v(arm_deep)
+.endc
+
+.end

@@ -1,0 +1,134 @@
+Architecture
+============
+
+rigtank is a resonant current-mode receiver. The receiver coil (7.2 mH, 44.4 ohm) and the 1.4 nF
+tank capacitor resonate at 50 kHz with no load. Switch 1 joins the coil's switched end ``lx`` to the
+capacitor's top plate ``vc``. At the N-th counted rising zero crossing of ``vc`` nearly all of the
+tank's energy is in the coil current, so switch 1 opens, switch 2 joins ``lx`` to the battery, and the
+coil current flows into the battery until the V_BAT detector sees it reach zero. The tank then
+resonates again from rest. There is no rectifier and no regulator. The technique follows Choi et
+al., "A Resonant Current-Mode Wireless Power Receiver and Battery Charger With -32 dBm Sensitivity
+for Implantable Systems", IEEE Journal of Solid-State Circuits, December 2016, Section II.
+
+Blocks
+------
+
+Every device on ``lx`` or ``vc`` is a g5v0d10v5 device. With the sequencer stalled in resonance the
+tank swings to about +/-2 V at 4 uW, so these devices take +/-2.5 V with every gate-to-channel
+voltage at or below 5 V.
+
+==================  ================================================================  ==============
+cell                function                                                          supplies
+==================  ================================================================  ==============
+``switch1``         NMOS in deep n-well (p-well on ``vc``, deep n-well on ``vbat``,   gates only
+                    gate from vdd) in parallel with a PMOS (n-well on ``vbat``),
+                    R_SW1 about 30 ohm near V_C = 0
+``switch2``         two series PMOS from ``lx`` to ``vbat``, R_SW2 300 to 400 ohm      gates only
+``level_shifter``   1.8 V to V_BAT, cross-coupled, at most 10 ns                      vdd, vbat
+``switch_driver``   break-before-make drive from ``charge``; switch 2 forced off by   vdd, vbat
+                    ``timeout`` or by ``vdd_ok`` low; ``sw2_on`` at V_BAT level and
+                    ``sw2_on_lv`` at 1.8 V
+``supply_monitor``  ``vdd_ok`` at V_BAT level, low while vdd is below about 1.2 V;     vbat
+                    powers up low; at most 1 nA
+``zero_cross``      PMOS-input one-stage comparator on ``vc`` against vss, tail        vdd
+                    ``zcd_code`` x 10 nA from a binary-weighted mirror, an arm
+                    comparator with a selectable level, a set-dominant latch and a
+                    current-limited output buffer
+``vbat_detector``   double-tail dynamic comparator of ``lx`` against ``vbat`` with an  vbat, vdd
+                    SR latch held reset while ``sw2_on`` is low, level-down output
+                    ``done``
+``ring_osc``        current-starved ring, 5 to 20 MHz over ``osc_code``, enabled by     vbat
+                    ``sw2_on``
+``charge_timer``    one-shot started by ``sw2_on``: ``timeout`` 1.5 to 2.3 us later,   vbat (vdd for
+                    independent of vdd and of the ring                                ``timeout_lv``)
+==================  ================================================================  ==============
+
+``spice/rigtank_core.spice`` wires the leaf cells together and carries estimated wire loads until
+the core is drawn. The decks include it.
+
+The sequencer, ``rtl/rigtank_sequencer.sv``, is co-simulated in ngspice through d_cosim with Icarus.
+
+=============  =========  =====================================================================
+port           direction  function
+=============  =========  =====================================================================
+``rst_n``      in         clears the count and returns to resonance
+``zc``         in         rising edge counts one resonance cycle, ignored in charging
+``done``       in         a rising edge while ``sw2_on`` is high ends charging
+``timeout``    in         high ends charging
+``sw2_on``     in         switch 2 closed (1.8 V copy)
+``n_reso``     in [3:0]   N, cycles an event
+``charge``     out        high from the N-th counted edge until ``done`` or ``timeout``
+``arm_deep``   out        high while the next edge would be the N-th
+=============  =========  =====================================================================
+
+``zc`` is an event, never a clock. No clock tree is built on it and no timing is derived from its
+period. The sequencer tolerates irregular spacing and a repeated edge, and a ``done`` that is
+already high, or that pulses before switch 2 closes, is never taken as the end of charging.
+
+Arming
+------
+
+``zc`` rises when ``vc`` crosses 0 V upward and falls only when ``vc`` goes below -V_arm, so every
+counted edge follows a real swing. V_arm is about 30 mV for edges 1 to N-1 and about 200 mV (150 to
+250 mV at every corner) before the N-th edge, selected by ``arm_deep``. The shallow level arms the
+first, small trough at 1 uW (about 66 mV deep), so N is exactly the number of cycles an event. The
+deep level sits above the largest swing that the coil current left by a late ``done`` can start in
+an idle tank (75 uA, 170 mV), so a tank with no received power cannot trigger itself, and below the
+trough before the counted edge at 1 and 2 uW (about 260 mV).
+
+Operation
+---------
+
+1. Resonance. Switch 1 is on and switch 2 off. The EMF builds the tank up from rest with the
+   envelope time constant 2L/(R_L + R_SW1), about 194 us.
+2. Switch into charging at the N-th counted edge. Switch 1 opens first. ``lx`` rises on the coil
+   current and reaches V_BAT in 12.5 to 30 ns. Switch 2 closes at most 10 ns after switch 1 opened.
+3. Charging. ``sw2_on`` starts the ring and the charge timer and releases the detector latch. The
+   coil current falls linearly for L I_pk / V_BAT, 0.5 to 0.75 us at the operating points and up
+   to 1.41 us for a 1 V tank at 2.25 V. ``done`` rises when ``lx`` falls to ``vbat``.
+4. Return. Switch 2 opens, and switch 1 closes within 30 ns of it at every corner, still break
+   before make. With 75 uA of reverse coil current left, ``lx`` would pass -0.4 V 54 ns after
+   switch 2 opens. The ring stops and the detector latch is reset.
+
+The charge timer bounds a window whose ``done`` is missing. Its minimum, 1.5 us, exceeds the longest
+valid charging time, 1.41 us, so it never cuts a window short while the coil still conducts.
+
+Budgets
+-------
+
+=========================================  ===========  ===================================================
+budget                                     limit        share
+=========================================  ===========  ===================================================
+1.8 V supply at 4 uW, typical              300 nA       zero_cross 140 with mirror and reference,
+                                                        drivers and level shifters 30, sequencer (Liberty
+                                                        estimate) 50, margin 80
+battery drain, idle, 70 C, 3.0 V           10 nA        switch2 1, switch1 wells 1, level shifters 2,
+                                                        detector 1, supply monitor 1, charge timer 1,
+                                                        ring 1, margin 2
+abs(V_C) at switch, 2 uW                   80 mV        ZCD offset 15, ZCD delay 400 ns = 47, sequencer,
+                                                        bridges and drivers 50 ns = 6, margin 12
+V_BAT detector offset, 3 sigma             10 mV        12 um2 or more a device
+``done`` to switch 2 off                   100 ns       half a det_clk period, latch, level-down,
+                                                        sequencer and driver
+switch 2 off to switch 1 on                30 ns
+ring start                                 100 ns
+charge timer                               1.5-2.3 us
+=========================================  ===========  ===================================================
+
+Changes from the first plan
+---------------------------
+
+==========================================  ============================================================
+change                                      reason
+==========================================  ============================================================
+two arm levels, selected by ``arm_deep``    a single -100 mV level misses the first trough at 1 uW
+from the sequencer                          (N wrong by one) and is beaten by the residual swing left by
+                                            a late ``done`` in an idle tank
+switch 1 closes within 30 ns of switch 2,   with reverse coil current left, ``lx`` reaches -0.4 V in
+not 80 ns                                   54 ns
+charge timer 1.5 to 2.3 us, not 1.0 to      a 1 V tank at 2.25 V charges for 1.41 us
+1.6 us
+whole-receiver benches are command          d_cosim's Icarus cannot restart within one ngspice process,
+benches that run the same plain deck        so the P_IN calibration passes run as separate ngspice runs
+several times
+==========================================  ============================================================

@@ -1,0 +1,30 @@
+.subckt rigtank_core lx vc vbat vdd vss iref zc arm_deep charge done timeout_lv sw2_on_lv
++ zcd_code0 zcd_code1 zcd_code2 zcd_code3 osc_code0 osc_code1 osc_code2 osc_code3
+
+* power path
+xswitch1 lx vc g1n g1p vbat vss switch1
+xswitch2 lx vbat g2a g2b vss switch2
+xdriver charge timeout vdd_ok g1n g1p g2a g2b sw2_on sw2_on_lv vdd vbat vss switch_driver
+xmonitor vdd vbat vdd_ok vss supply_monitor
+
+* resonance control
+xzero vc arm_deep zcd_code0 zcd_code1 zcd_code2 zcd_code3 iref zc vdd vss zero_cross
+
+* charging control
+xring sw2_on osc_code0 osc_code1 osc_code2 osc_code3 det_clk vbat vss ring_osc
+xdetector lx vbat det_clk sw2_on done vdd vss vbat_detector
+xtimer sw2_on timeout timeout_lv vdd vbat vss charge_timer
+
+* estimated wire loads until the core is drawn
+cwire_g1n g1n vss 20f
+cwire_g1p g1p vss 20f
+cwire_g2a g2a vss 15f
+cwire_g2b g2b vss 15f
+cwire_sw2_on sw2_on vss 15f
+cwire_det_clk det_clk vss 8f
+cwire_timeout timeout vss 5f
+cwire_vdd_ok vdd_ok vss 5f
+cwire_lx lx vss 50f
+cwire_vc vc vss 30f
+
+.ends

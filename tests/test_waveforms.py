@@ -1,0 +1,125 @@
+import math
+
+import numpy as np
+import pytest
+
+import receiver
+import waveforms as wf
+
+
+def sine(frequency=50e3, amplitude=1.0, stop=100e-6, points=20001):
+    time = np.linspace(0, stop, points)
+    return time, amplitude * np.sin(2 * math.pi * frequency * time)
+
+
+def test_crossings_rising_and_falling():
+    time, signal = sine()
+    rising = wf.crossings(time, signal, 0.5, 1)
+    falling = wf.crossings(time, signal, 0.5, -1)
+    # sin = 0.5 at 1/12 and 5/12 of a 20 us period
+    assert rising[:2] == pytest.approx([20e-6 / 12, 20e-6 * 13 / 12], abs=2e-9)
+    assert falling[:2] == pytest.approx([20e-6 * 5 / 12, 20e-6 * 17 / 12], abs=2e-9)
+    assert len(rising) == 5 and len(falling) == 5
+
+
+def test_crossings_refuse_a_bad_direction():
+    time, signal = sine()
+    with pytest.raises(ValueError):
+        wf.crossings(time, signal, 0.0, 0)
+
+
+def test_integral_of_a_ramp_over_a_partial_window():
+    time = np.array([0.0, 1.0, 2.0, 4.0])
+    signal = 3 * time
+    # integral of 3t from 0.5 to 3 is 1.5 * (9 - 0.25)
+    assert wf.integral(time, signal, 0.5, 3.0) == pytest.approx(13.125)
+    assert wf.integral(time, -signal, 0.5, 3.0) == pytest.approx(-13.125)
+
+
+def test_integral_outside_the_data_fails():
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(wf.MeasureError):
+        wf.integral(time, time, 1.0, 3.0)
+    with pytest.raises(wf.MeasureError):
+        wf.integral(time, time, 1.5, 1.0)
+
+
+def test_count_edges_in_a_window():
+    time = np.linspace(0, 10, 10001)
+    square = (np.floor(time) % 2).astype(float)
+    assert wf.count_edges(time, square, 0.5, 0.0, 10.0) == 5
+    assert wf.count_edges(time, -square, -0.5, 0.0, 9.5) == 4
+    assert wf.count_edges(time, square, 0.5, 2.5, 6.5) == 2
+
+
+def test_largest_magnitude_keeps_sign_in_both_orders():
+    assert wf.largest_magnitude([-5.0, 3.0]) == -5.0
+    assert wf.largest_magnitude([3.0, -5.0]) == -5.0
+    assert wf.largest_magnitude([5.0, -3.0]) == 5.0
+    assert wf.largest_magnitude([-3.0, 5.0]) == 5.0
+    with pytest.raises(wf.MeasureError):
+        wf.largest_magnitude([])
+
+
+def test_window_needs_enough_events():
+    assert wf.window_of_events([1.0, 2.0, 3.0], 1, 3) == (1.0, 3.0)
+    with pytest.raises(wf.MeasureError):
+        wf.window_of_events([1.0, 2.0], 1, 3)
+
+
+def test_input_power_with_a_longer_first_event():
+    # source 0.1 V and coil current 2 mA in phase: 100 uW on average
+    time = np.linspace(0, 400e-6, 400001)
+    emf = 0.1 * np.sin(2 * math.pi * 50e3 * time)
+    current = 2e-3 * np.sin(2 * math.pi * 50e3 * time)
+    # first event 70 us from rest, then 60 us events
+    switch = np.array([70e-6, 130e-6, 190e-6, 250e-6])
+    charge = np.zeros_like(time)
+    for start in switch:
+        charge[(time >= start) & (time < start + 1e-6)] = 1.8
+    data = {"time": time, "v(emf)": emf, "i(lcoil)": current, "v(charge)": charge}
+    switches = receiver.switch_times(data, 1.8)
+    assert switches == pytest.approx(switch, abs=2e-9)
+    start, stop = wf.window_of_events(switches, 1, 3)
+    assert (start, stop) == pytest.approx((70e-6, 190e-6), abs=2e-9)
+    assert receiver.input_power(data, start, stop) == pytest.approx(100e-6, rel=1e-3)
+    # the same current reversed is power sent back to the source
+    data["i(lcoil)"] = -current
+    assert receiver.input_power(data, start, stop) == pytest.approx(-100e-6, rel=1e-3)
+
+
+def test_first_guess_grows_with_power():
+    low = receiver.first_guess(1e-6, 3)
+    high = receiver.first_guess(4e-6, 3)
+    assert high / low == pytest.approx(2.0)
+    assert 0.03 < receiver.first_guess(4e-6, 3) < 0.1
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_load_wrdata_reads_named_columns(tmp_path):
+    path = write(tmp_path / "good.dat", "time v(a) i(b)\n0 1 2\n1e-9 3 4\n")
+    data = wf.load_wrdata(path)
+    assert list(data) == ["time", "v(a)", "i(b)"]
+    assert data["v(a)"] == pytest.approx([1, 3])
+
+
+@pytest.mark.parametrize("text", [
+    "time v(a)\n0 1\n1e-9 oops\n",
+    "time v(a) v(b)\n0 1\n1e-9 2\n",
+    "time v(a)\n0 1\n",
+    "time v(a)\n1e-9 1\n0 2\n",
+    "time v(a)\n0 nan\n1e-9 2\n",
+    "",
+])
+def test_load_wrdata_refuses_garbled_files(tmp_path, text):
+    with pytest.raises(wf.MeasureError):
+        wf.load_wrdata(write(tmp_path / "bad.dat", text))
+
+
+def test_load_wrdata_refuses_a_missing_file(tmp_path):
+    with pytest.raises(wf.MeasureError):
+        wf.load_wrdata(tmp_path / "absent.dat")

@@ -123,3 +123,12 @@ def test_load_wrdata_refuses_garbled_files(tmp_path, text):
 def test_load_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(wf.MeasureError):
         wf.load_wrdata(tmp_path / "absent.dat")
+
+
+def test_serious_errors_pass_only_tiny_time_reversals():
+    tiny = "Error: time reversal (0.000544975403->0.0005449753779) in Icarus Shim VPI!"
+    large = "Error: time reversal (0.000544975403->0.000544970000) in Icarus Shim VPI!"
+    other = "Error: measure  t1  when(WHEN) : out of interval"
+    assert receiver.serious_errors("Note: fine\n" + tiny + "\n") == []
+    assert receiver.serious_errors(large) == [large]
+    assert receiver.serious_errors(other + "\n" + tiny) == [other]

@@ -1,0 +1,120 @@
+Design notes
+============
+
+Each note records a design that failed on the way, its cause and the fix. Figures are from
+schematic runs at the corner named.
+
+Receiver benches
+----------------
+
+**Calibration passes in one ngspice process.** The first charge deck searched the EMF with
+``alterparam``, ``reset`` and a new ``tran`` in one control block. The second ``tran`` found the
+Icarus co-simulation with no ports ("mismatched XSPICE/co-simulator input counts: 1/0"), so the
+sequencer never ran again. ``stop``, ``alter`` and ``resume`` restarted the analysis instead of
+resuming it. Every calibration pass is now its own ngspice run of the same plain deck,
+``bench/receiver.spice``, driven by ``bench/receiver.py``.
+
+**Calibration on three-event runs.** At 4 uW, typical, the power over events 2 and 3 moved between
+2.9 and 5.6 uW for EMF amplitudes within 10% of each other, and six passes did not come within 1%.
+Every event leaves some coil current, which shifts the next build-up, so event energies differ by
+tens of percent and two events are not a fair sample. One short pass now gives a first correction,
+and the passes that decide run the whole window of events 2 to 11.
+
+**Sequencer energy estimate.** The first mapping put an ``lpflow`` isolation cell into the
+sequencer, and taking leakage from the 100 C Liberty alone gave 366 nW at the fast corner. The
+``lpflow`` cells are now excluded, and leakage is interpolated in temperature between the
+library's cold and hot views.
+
+**Power-up deck run time.** With ``tran 0.2n 20u`` the step was capped at 0.2 ns, and three cores
+took more than 20 minutes. The deck now caps the step at 10 ns (90 s at typical).
+
+zero_cross
+----------
+
+**Slow first crossing.** The first cut took 485 ns at code 6. The comparator output sat near 0 V
+below the crossing, the mirror output device in triode added about 18 fF there, and the first
+buffer device tripped above the balance point. Narrower loads and a short lvt pull-down on the
+output cut the delay to about 390 ns, and the 2 uW code was set to 8 (322 ns).
+
+**Arm levels 30 to 50% high.** The string was first sized for 2000 ohm per square, but
+``res_xhigh_po_0p35`` simulates at about 7.4 kohm per micrometre. It was resized from the
+simulated value. Its temperature coefficient is active in this setup, so the arm levels spread
+about 14% with the resistor corner.
+
+**Crowbar in the output latch.** A two-NAND latch drew 0.5 pC a set event, because the reset
+request, pulled up on 5 nA, was still half-way when the set came. A set-dominant keeper latch now
+limits reset and keeper to tens of nA.
+
+**Deep level 140 mV at ff, 70 C.** An lvt pull-down on the arm comparator output leaked past its
+5 nA pull-up. A standard-Vt device fixed it.
+
+**Supply 136 to 154 nA at ff, 70 C.** Minimum-length pfet_01v8 logic devices leak about 25 nA per
+micrometre there. The logic devices are now hvt and 0.35 um long (100 nA at ff).
+
+vbat_detector
+-------------
+
+**Offset of the first cut.** With a short tail and minimum latch devices, 17 of 30 samples gave
+-19 to +20 mV. The tail left the pair at about 1 V overdrive, the preamplifier gain was about 4,
+and the latch's mismatch reached the input. A long tail (0.42/6), a wide pair and 1 by 1 um latch
+devices brought sigma to 1.75 mV over 8 samples.
+
+**Offset runs with no value.** The offset bench held ``en`` high from t = 0, so the latch started
+wherever the operating point left it. The bench now raises ``en`` at 0.5 us.
+
+ring_osc
+--------
+
+**Stall with one shared starving node.** The first ring pulled all stages down through one node
+and settled at mid-rail (outputs 1.3 to 1.5 V). Each stage now has its own foot.
+
+**Foot devices that did not mirror.** Feet of 0.42 um fingers against a diode of 5 um fingers ran
+at a higher threshold, carried a few nA instead of about 100 nA and let the ring stop after three
+cycles. Every foot and the diode now use 0.84 um fingers.
+
+**Stall at low codes.** With starved feet and unstarved pull-ups, the stages stalled with their
+low level near 1 V at code 0. The pull-ups are now starved too, by headers whose bias is fed by a
+copy of the foot bank, so that header and foot carry equal currents at every code.
+
+**Clock high while disabled.** An even number of buffer inversions left ``clk`` at vbat while the
+ring was off. The buffer now has three.
+
+**Floating stages while disabled.** With every header and foot off, the stages floated into the
+buffer's crowbar. The whole receiver drew about 2 uA from the battery in resonance, and one ring
+start stalled after two edges, after which the detector, its clock held high, reported ``done``
+with 193 uA still in the coil. Rest devices now hold every stage while ``en`` is low. The core
+then draws 0.26 nA from vbat at typical and 3.4 nA at ff, 70 C, 3.0 V.
+
+Power path
+----------
+
+**Model bin limit.** ngspice bins g5v0d10v5 on total width with a 100 um maximum, so w=150 nf=30
+gave "could not find a valid modelname". The switch 1 NMOS is two instances of 75 um.
+
+**False idle drain.** The first switch bench read 6.2 nA at typical. It was displacement current
+in the deep n-well junctions (about 0.2 pF) while ``vc`` moved on residual coil current. Idle drain
+is now taken with the tank at rest.
+
+**Thick NMOS leakage.** At L = 0.5 um a thick NMOS leaks about 311 pA/um at ff, 70 C with 3 V
+across it, against 11 pA/um at L = 1 um. Every vbat-domain NMOS that is off in idle uses L = 1 um.
+
+**Switch 2 closing too early.** It closed 1.3 to 2.3 ns after switch 1 opened, with ``lx`` still
+near 0 V. A delay on the falling edge of ``close2_b`` holds it back (4.7, 7.5 and 3.3 ns at tt, ss
+and ff) while opening stays fast. ``lx`` is still 1.2 to 2.6 V below vbat when switch 2 closes,
+because the switches add drain capacitance to ``lx``.
+
+**Monitor threshold too high.** A stack of two thick NMOS tripped at 1.5 to 1.7 V and never at ss.
+A wide thick NMOS over a thin lvt diode gives 1.07 to 1.36 V.
+
+**Slow release on vdd loss.** With a 0.42/20 release PMOS, switch 2 opened only at vdd 0.35 V and
+drew 53 pC at typical. The release PMOS is now 0.42/4.
+
+**Start-up failure at ff.** A ``uic`` start with ``.ic`` stopped with "timestep too small" at
+t = 0. The bench starts from an operating point.
+
+charge_timer
+------------
+
+**Energy above 1 pJ an event.** The high_po resistor's own capacitance (about 150 fF) is comparable
+to the MIM capacitor and charges near vbat in every window, so shrinking the capacitor from 290 to
+160 fF barely moved the energy (1.2 to 2.2 pJ). It is left as it is.

@@ -1,0 +1,83 @@
+.subckt switch_driver charge timeout vdd_ok g1n g1p g2a g2b sw2_on sw2_on_lv vdd vbat vss
+
+xshift charge request request_b vdd vbat vss level_shifter
+
+* stop on timeout or vdd loss
+xtp timeout_b timeout vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+xtn timeout_b timeout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* go low when switch 2 is wanted
+xgp1 go request vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+xgp2 go timeout_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+xgp3 go vdd_ok vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+xgn1 go request go1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of three
+xgn2 go1 timeout_b go2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of three
+xgn3 go2 vdd_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of three
+xwp want go vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xwn want go vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* switch 1 off request, released only once both gates of switch 2 are high
+xqp1 open1 go vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  ; first edge of each event
+xqp2 open1 g2a vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+xqp3 open1 g2b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+xqn1 open1 go open1a vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of three
+xqn2 open1a g2a open1b vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of three
+xqn3 open1b g2b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of three
+
+* switch 1 pmos gate
+xbp open1_b open1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xbn open1_b open1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xpp g1p open1_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2  ; pmos of switch 1 off in 2 ns
+xpn g1p open1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=1.8 as=1.8 pd=7.2 ps=7.2  ; closes switch 1, not critical
+
+* switch 1 nmos gate, level-down into vdd
+xdp close1 open1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2  ; gate at vbat turns it fully off
+xdn close1 open1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xep close1_b close1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen close1_b close1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfp g1n close1_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 0.35 pF of switch 1 gate
+xfn g1n close1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; its falling edge opens switch 1
+xsp g1n_b g1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn g1n_b g1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* switch 2 request
+xrp1 close2_b want vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2  ; charges the delay capacitor in 1 ns
+xrp2 close2_b g1p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xrn1 close2_b g1n_b stack1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  ; gate at vdd level, loses to xrw below about 0.7 V
+xrn2 stack1 g1p stack2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2  ; not the limiting device
+* Closing is held back so that switch 2 closes about 5 ns after switch 1 opens and lx
+* first climbs toward vbat on the coil current. The long device and the capacitor set
+* that delay, and opening stays fast.
+xrn3 stack2 want vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.252 as=0.252 pd=2.04 ps=2.04  ; sets the closing delay
+xrc close2_b vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* Switch 2 can be held on only while g1n_b is driven from vdd. This long pmos
+* releases it within tens of ns if vdd collapses, and costs under 0.5 pJ an event.
+xrw close2_b g1n_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.252 as=0.252 pd=2.04 ps=2.04  ; weak, about 1 uA with vdd gone
+
+* switch 2 gates, driven alike
+xhp close2 close2_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2  ; drives four 4 um gates
+xhn close2 close2_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xap g2a close2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2  ; opens switch 2 in 2 ns
+xan g2a close2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2  ; closes switch 2 in 2 ns
+xcp g2b close2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2  ; opens switch 2 in 2 ns
+xcn g2b close2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2  ; closes switch 2 in 2 ns
+
+* state of switch 2 at both levels
+xop sw2_on g2a vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; 30 fF load
+xon sw2_on g2a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.504 as=0.504 pd=2.88 ps=2.88
+xlp sw2_on_lv g2a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xln sw2_on_lv g2a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* estimated wire loads
+cw_request request vss 2f
+cw_go go vss 2f
+cw_open1 open1 vss 3f
+cw_close1 close1 vss 3f
+cw_close2_b close2_b vss 3f
+cw_close2 close2 vss 3f
+cw_g1n g1n vss 10f
+cw_g1p g1p vss 10f
+cw_g2a g2a vss 10f
+cw_g2b g2b vss 10f
+
+.ends switch_driver

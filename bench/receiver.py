@@ -46,10 +46,10 @@ def deck_text(settings):
 
 def simulate(folder, name, settings):
     deck = folder / f"{name}.spice"
-    data = folder / "receiver.dat"
+    data = folder / f"{name}.dat"
     if data.exists():
         data.unlink()
-    deck.write_text(deck_text(settings))
+    deck.write_text(deck_text(settings).replace("wrdata receiver.dat", f"wrdata {name}.dat"))
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     log_text = (folder / f"{name}.log").read_text(errors="replace")
@@ -116,6 +116,7 @@ def calibrate(folder, settings, target, vdd, report):
     emf = next_emf([(emf, power)], target)
 
     history = []
+    best = None
     for attempt in range(1, CALIBRATION_PASSES + 1):
         settings.update(emf_amplitude=emf, t_stop=window_stop(settings["n_reso"], WINDOW_LAST + 1))
         data = simulate(folder, f"window{attempt}", settings)
@@ -123,10 +124,14 @@ def calibrate(folder, settings, target, vdd, report):
         power = input_power(data, start, stop)
         history.append((emf, power))
         report(f"window pass {attempt}: emf {emf * 1e3:.3f} mV gives {power * 1e6:.4f} uW")
-        if abs(power / target - 1) <= 0.01:
+        miss = abs(power / target - 1)
+        if best is None or miss < best[0]:
+            best = (miss, data, emf)
+        if miss <= 0.01:
             break
         emf = next_emf(history, target)
-    return data, history[-1][0], len(history)
+    # the pass closest to target stands, and the caller fails it beyond 2%
+    return best[1], best[2], len(history)
 
 
 def sequencer_energy(corner):
@@ -177,10 +182,14 @@ def charge_figures(data, vdd, vbat, transition_energy, leakage_power):
     opens = [t for t in wf.crossings(time, sw2, vbat / 2, -1) if start <= t < stop]
     if len(closes) != events or len(opens) != events:
         raise wf.MeasureError(f"switch 2 closed {len(closes)} and opened {len(opens)} times, {events} expected")
+    # switch 2 is open once its gate passes half of vbat, ahead of sw2_on
+    gate_opens = [t for t in wf.crossings(time, data["v(xcore.g2a)"], vbat / 2, 1) if start <= t < stop]
     gate_rises = wf.crossings(time, data["v(xcore.g1n)"], vdd / 2, 1)
+    if len(gate_opens) != events:
+        raise wf.MeasureError(f"switch 2's gate rose {len(gate_opens)} times, {events} expected")
     returns = []
     lowest = []
-    for opened in opens:
+    for opened in gate_opens:
         later = gate_rises[gate_rises > opened]
         if later.size == 0:
             raise wf.MeasureError("switch 1 never closed after an event")
@@ -188,7 +197,7 @@ def charge_figures(data, vdd, vbat, transition_energy, leakage_power):
         span_mask = (time >= opened) & (time <= opened + 1e-6)
         lowest.append(data["v(lx)"][span_mask].min())
     figures["coil_current_at_open_ua"] = 1e6 * wf.largest_magnitude(
-        [wf.value_at(time, data["i(lcoil)"], t) for t in opens])
+        [wf.value_at(time, data["i(lcoil)"], t) for t in gate_opens])
     figures["lx_lowest_return_mv"] = 1e3 * min(lowest)
     figures["sw2_off_to_sw1_on_ns"] = 1e9 * max(returns)
     figures["lx_minus_vbat_at_close_mv"] = 1e3 * wf.largest_magnitude(

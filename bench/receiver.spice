@@ -72,7 +72,7 @@ cpin_timeout timeout_lv 0 2f
 cpin_sw2_on sw2_on_lv 0 2f
 
 .save v(vc) v(lx) v(vbat) v(emf) i(vbattery) i(vsupply) i(lcoil) v(charge) v(zc) v(done)
-+ v(timeout_lv) v(xcore.g1n) v(xcore.sw2_on) v(xcore.det_clk) v(arm_deep)
++ v(timeout_lv) v(xcore.g1n) v(xcore.g2a) v(xcore.sw2_on) v(xcore.det_clk) v(arm_deep)
 
 .tran 2n {t_stop} 0 {t_max_step}
 
@@ -82,7 +82,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt = 9
-wrdata receiver.dat v(vc) v(lx) v(vbat) v(emf) i(vbattery) i(vsupply) i(lcoil) v(charge) v(zc) v(done) v(timeout_lv) v(xcore.g1n) v(xcore.sw2_on) v(xcore.det_clk) v(arm_deep)
+wrdata receiver.dat v(vc) v(lx) v(vbat) v(emf) i(vbattery) i(vsupply) i(lcoil) v(charge) v(zc) v(done) v(timeout_lv) v(xcore.g1n) v(xcore.g2a) v(xcore.sw2_on) v(xcore.det_clk) v(arm_deep)
 .endc
 
 .end

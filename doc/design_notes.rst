@@ -59,6 +59,18 @@ vbat_detector
 and the latch's mismatch reached the input. A long tail (0.42/6), a wide pair and 1 by 1 um latch
 devices brought sigma to 1.75 mV over 8 samples.
 
+**Idle current that looked like leakage.** With ``en`` low and the clock stopped, the tail floated
+and charged through the pair, a current that fell only as 1/t (2.4 nA 0.9 us after ``en`` fell, 0.25
+nA after 9.4 us at typical). A small PMOS now holds the tail at vbat while ``en`` is low (0.06 nA at
+typical, 0.58 nA at ff, 70 C, 3.0 V).
+
+**False ``done`` in a long evaluation phase.** A lower-energy variant cut the tail and the reset
+devices once the latch had decided (0.98 pJ a cycle at typical against 1.8 pJ, offset 0.4 +/- 2.6
+mV over 30 samples). In the whole receiver at 4 uW it reported ``done`` during a 59 ns clock-high
+phase with ``lx`` still 29 mV above vbat, and left up to 76 uA in the coil. The block bench, with a
+square clock, had not shown it. The variant was set aside, and the first cut with the idle hold is
+used. Its energy, 1.8 pJ a cycle at typical and 4.0 pJ at ff, misses the 0.35 pJ budget.
+
 **Offset runs with no value.** The offset bench held ``en`` high from t = 0, so the latch started
 wherever the operating point left it. The bench now raises ``en`` at 0.5 us.
 
@@ -78,6 +90,14 @@ copy of the foot bank, so that header and foot carry equal currents at every cod
 
 **Clock high while disabled.** An even number of buffer inversions left ``clk`` at vbat while the
 ring was off. The buffer now has three.
+
+**Mid-rail stall at ff.** Two starved stages in a row stalled at ff, 70 C, with every node between
+1.4 and 2.5 V. At 3.0 V both devices of a stage are strongly on near mid-rail, so the stage's gain
+collapses onto its current sources. Each starved stage is now followed by a restoring inverter, so
+the next starved stage always sees a sharp edge, and the ring is a NAND and three such stages
+(seven inversions). At code 8 it runs at 23, 9.5 and 52 MHz at tt, ss and ff. A 10 fF timing
+capacitor on every ramp slowed it seven times and pushed the start past 250 ns, so the bias
+resistor was doubled instead.
 
 **Floating stages while disabled.** With every header and foot off, the stages floated into the
 buffer's crowbar. The whole receiver drew about 2 uA from the battery in resonance, and one ring

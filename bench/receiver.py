@@ -19,7 +19,7 @@ DECK = ROOT / "bench" / "receiver.spice"
 ENERGY = ROOT / "build" / "sequencer" / "energy.json"
 PERIOD = 20e-6
 R_TOTAL = 44.4 + 30.0
-CALIBRATION_PASSES = 3
+CALIBRATION_PASSES = 4
 WINDOW_FIRST, WINDOW_LAST = 1, 11
 
 
@@ -89,16 +89,28 @@ def window_stop(cycles, events):
 
 
 def next_emf(history, target):
-    """Secant step of log P against log E, or P proportional to E squared to start."""
+    """Next EMF amplitude from the passes so far.
+
+    P_IN is not smooth in the EMF, because the coil current left by each event adds to the next
+    build-up in or out of phase. Once passes lie on both sides of the target, the step is a
+    secant of log P against log E between the closest pass above and the closest below, kept
+    inside that bracket. Before that, P is taken as proportional to E squared."""
     emf, power = history[-1]
-    slope = 2.0
-    if len(history) > 1:
-        (e0, p0), (e1, p1) = history[-2], history[-1]
-        if e0 != e1 and p0 > 0 and p1 > 0:
-            slope = (math.log(p1) - math.log(p0)) / (math.log(e1) - math.log(e0))
-        if not 0.5 < slope < 4:
-            slope = 2.0
-    return math.exp(math.log(emf) + (math.log(target) - math.log(power)) / slope)
+    below = [(e, p) for e, p in history if p < target]
+    above = [(e, p) for e, p in history if p >= target]
+    if not below or not above:
+        return math.exp(math.log(emf) + (math.log(target) - math.log(power)) / 2)
+    e0, p0 = max(below, key=lambda pair: pair[1])
+    e1, p1 = min(above, key=lambda pair: pair[1])
+    low, high = sorted((e0, e1))
+    slope = (math.log(p1) - math.log(p0)) / (math.log(e1) - math.log(e0)) if e0 != e1 else 0
+    if slope > 0:
+        guess = math.exp(math.log(e0) + (math.log(target) - math.log(p0)) / slope)
+    else:
+        guess = math.sqrt(low * high)
+    if not low < guess < high:
+        guess = math.sqrt(low * high)
+    return guess
 
 
 def calibrate(folder, settings, target, vdd, report):
@@ -130,6 +142,8 @@ def calibrate(folder, settings, target, vdd, report):
         if miss <= 0.01:
             break
         emf = next_emf(history, target)
+        if any(abs(emf / earlier - 1) < 1e-4 for earlier, _ in history):
+            break
     # the pass closest to target stands, and the caller fails it beyond 2%
     return best[1], best[2], len(history)
 

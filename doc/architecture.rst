@@ -17,49 +17,75 @@ Every device on ``lx`` or ``vc`` is a g5v0d10v5 device. With the sequencer stall
 tank swings to about +/-2 V at 4 uW, so these devices take +/-2.5 V with every gate-to-channel
 voltage at or below 5 V.
 
-==================  ================================================================  ==============
-cell                function                                                          supplies
-==================  ================================================================  ==============
-``switch1``         NMOS in deep n-well (p-well on ``vc``, deep n-well on ``vbat``,   gates only
-                    gate from vdd) in parallel with a PMOS (n-well on ``vbat``),
-                    R_SW1 about 30 ohm near V_C = 0
-``switch2``         two series PMOS from ``lx`` to ``vbat``, R_SW2 300 to 400 ohm      gates only
-``level_shifter``   1.8 V to V_BAT, cross-coupled, at most 10 ns                      vdd, vbat
-``switch_driver``   break-before-make drive from ``charge``; switch 2 forced off by   vdd, vbat
-                    ``timeout`` or by ``vdd_ok`` low; ``sw2_on`` at V_BAT level and
-                    ``sw2_on_lv`` at 1.8 V
-``supply_monitor``  ``vdd_ok`` at V_BAT level, low while vdd is below about 1.2 V;     vbat
-                    powers up low; at most 1 nA
-``zero_cross``      PMOS-input one-stage comparator on ``vc`` against vss, tail        vdd
-                    ``zcd_code`` x 10 nA from a binary-weighted mirror, an arm
-                    comparator with a selectable level, a set-dominant latch and a
-                    current-limited output buffer
-``vbat_detector``   double-tail dynamic comparator of ``lx`` against ``vbat`` with an  vbat, vdd
-                    SR latch held reset while ``sw2_on`` is low, level-down output
-                    ``done``
-``ring_osc``        current-starved ring, 5 to 20 MHz over ``osc_code``, enabled by     vbat
-                    ``sw2_on``
-``charge_timer``    one-shot started by ``sw2_on``: ``timeout`` 1.5 to 2.3 us later,   vbat (vdd for
-                    independent of vdd and of the ring                                ``timeout_lv``)
-==================  ================================================================  ==============
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - supplies
+   * - ``switch1``
+     - NMOS in deep n-well (p-well on ``vc``, deep n-well on ``vbat``, gate from vdd) in parallel with a PMOS (n-well on ``vbat``), R_SW1 about 30 ohm near V_C = 0
+     - gates only
+   * - ``switch2``
+     - two series PMOS from ``lx`` to ``vbat``, R_SW2 300 to 400 ohm
+     - gates only
+   * - ``level_shifter``
+     - 1.8 V to V_BAT, cross-coupled, at most 10 ns
+     - vdd, vbat
+   * - ``switch_driver``
+     - break-before-make drive from ``charge``; switch 2 forced off by ``timeout`` or by ``vdd_ok`` low; ``sw2_on`` at V_BAT level and ``sw2_on_lv`` at 1.8 V
+     - vdd, vbat
+   * - ``supply_monitor``
+     - ``vdd_ok`` at V_BAT level, low while vdd is below about 1.2 V; powers up low; at most 1 nA
+     - vbat
+   * - ``zero_cross``
+     - PMOS-input one-stage comparator on ``vc`` against vss, tail ``zcd_code`` x 10 nA from a binary-weighted mirror, an arm comparator with a selectable level, a set-dominant latch and a current-limited output buffer
+     - vdd
+   * - ``vbat_detector``
+     - double-tail dynamic comparator of ``lx`` against ``vbat`` with an SR latch held reset while ``sw2_on`` is low, level-down output ``done``
+     - vbat, vdd
+   * - ``ring_osc``
+     - current-starved ring, 5 to 20 MHz over ``osc_code``, enabled by ``sw2_on``
+     - vbat
+   * - ``charge_timer``
+     - one-shot started by ``sw2_on``: ``timeout`` 1.5 to 2.3 us later, independent of vdd and of the ring
+     - vbat (vdd for ``timeout_lv``)
 
 ``spice/rigtank_core.spice`` wires the leaf cells together and carries estimated wire loads until
 the core is drawn. The decks include it.
 
 The sequencer, ``rtl/rigtank_sequencer.sv``, is co-simulated in ngspice through d_cosim with Icarus.
 
-=============  =========  =====================================================================
-port           direction  function
-=============  =========  =====================================================================
-``rst_n``      in         clears the count and returns to resonance
-``zc``         in         rising edge counts one resonance cycle, ignored in charging
-``done``       in         a rising edge while ``sw2_on`` is high ends charging
-``timeout``    in         high ends charging
-``sw2_on``     in         switch 2 closed (1.8 V copy)
-``n_reso``     in [3:0]   N, cycles an event
-``charge``     out        high from the N-th counted edge until ``done`` or ``timeout``
-``arm_deep``   out        high while the next edge would be the N-th
-=============  =========  =====================================================================
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - ``rst_n``
+     - in
+     - clears the count and returns to resonance
+   * - ``zc``
+     - in
+     - rising edge counts one resonance cycle, ignored in charging
+   * - ``done``
+     - in
+     - a rising edge while ``sw2_on`` is high ends charging
+   * - ``timeout``
+     - in
+     - high ends charging
+   * - ``sw2_on``
+     - in
+     - switch 2 closed (1.8 V copy)
+   * - ``n_reso``
+     - in [3:0]
+     - N, cycles an event
+   * - ``charge``
+     - out
+     - high from the N-th counted edge until ``done`` or ``timeout``
+   * - ``arm_deep``
+     - out
+     - high while the next edge would be the N-th
 
 ``zc`` is an event, never a clock. No clock tree is built on it and no timing is derived from its
 period. The sequencer tolerates irregular spacing and a repeated edge, and a ``done`` that is
@@ -96,39 +122,60 @@ valid charging time, 1.41 us, so it never cuts a window short while the coil sti
 Budgets
 -------
 
-=========================================  ===========  ===================================================
-budget                                     limit        share
-=========================================  ===========  ===================================================
-1.8 V supply at 4 uW, typical              300 nA       zero_cross 140 with mirror and reference,
-                                                        drivers and level shifters 30, sequencer (Liberty
-                                                        estimate) 50, margin 80
-battery drain, idle, 70 C, 3.0 V           10 nA        switch2 1, switch1 wells 1, level shifters 2,
-                                                        detector 1, supply monitor 1, charge timer 1,
-                                                        ring 1, margin 2
-abs(V_C) at switch, 2 uW                   80 mV        ZCD offset 15, ZCD delay 400 ns = 47, sequencer,
-                                                        bridges and drivers 50 ns = 6, margin 12
-V_BAT detector offset, 3 sigma             10 mV        12 um2 or more a device
-``done`` to switch 2 off                   100 ns       half a det_clk period, latch, level-down,
-                                                        sequencer and driver
-switch 2 off to switch 1 on                30 ns
-ring start                                 100 ns
-charge timer                               1.5-2.3 us
-=========================================  ===========  ===================================================
+.. list-table::
+   :header-rows: 1
+
+   * - budget
+     - limit
+     - share
+   * - 1.8 V supply at 4 uW, typical
+     - 300 nA
+     - zero_cross 140 with mirror and reference, drivers and level shifters 30, sequencer (Liberty estimate) 50, margin 80
+   * - battery drain, idle, 70 C, 3.0 V
+     - 10 nA
+     - switch2 1, switch1 wells 1, level shifters 2, detector 1, supply monitor 1, charge timer 1, ring 1, margin 2
+   * - abs(V_C) at switch, 2 uW
+     - 80 mV
+     - ZCD offset 15, ZCD delay 400 ns = 47, sequencer, bridges and drivers 50 ns = 6, margin 12
+   * - V_BAT detector offset, 3 sigma
+     - 10 mV
+     - 12 um2 or more a device
+   * - ``done`` to switch 2 off
+     - 100 ns
+     - half a det_clk period, latch, level-down, sequencer and driver
+   * - switch 2 off to switch 1 on
+     - 30 ns
+     -  
+   * - ring start
+     - 100 ns
+     -  
+   * - charge timer
+     - 1.5-2.3 us
+     -  
 
 Changes from the first plan
 ---------------------------
 
-==========================================  ============================================================
-change                                      reason
-==========================================  ============================================================
-two arm levels, selected by ``arm_deep``    a single -100 mV level misses the first trough at 1 uW
-from the sequencer                          (N wrong by one) and is beaten by the residual swing left by
-                                            a late ``done`` in an idle tank
-switch 1 closes within 30 ns of switch 2,   with reverse coil current left, ``lx`` reaches -0.4 V in
-not 80 ns                                   54 ns
-charge timer 1.5 to 2.3 us, not 1.0 to      a 1 V tank at 2.25 V charges for 1.41 us
-1.6 us
-whole-receiver benches are command          d_cosim's Icarus cannot restart within one ngspice process,
-benches that run the same plain deck        so the P_IN calibration passes run as separate ngspice runs
-several times
-==========================================  ============================================================
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - reason
+   * - two arm levels, selected by ``arm_deep``
+     - a single -100 mV level misses the first trough at 1 uW
+   * - from the sequencer
+     - (N wrong by one) and is beaten by the residual swing left by a late ``done`` in an idle tank
+   * - switch 1 closes within 30 ns of switch 2,
+     - with reverse coil current left, ``lx`` reaches -0.4 V in
+   * - not 80 ns
+     - 54 ns
+   * - charge timer 1.5 to 2.3 us, not 1.0 to
+     - a 1 V tank at 2.25 V charges for 1.41 us
+   * - 1.6 us
+     -  
+   * - whole-receiver benches are command
+     - d_cosim's Icarus cannot restart within one ngspice process,
+   * - benches that run the same plain deck
+     - so the P_IN calibration passes run as separate ngspice runs
+   * - several times
+     -  

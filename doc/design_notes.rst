@@ -71,6 +71,14 @@ phase with ``lx`` still 29 mV above vbat, and left up to 76 uA in the coil. The 
 square clock, had not shown it. The variant was set aside, and the first cut with the idle hold is
 used. Its energy, 1.8 pJ a cycle at typical and 4.0 pJ at ff, misses the 0.35 pJ budget.
 
+**Latch flipped between large time steps.** The first cut showed the same false ``done`` in the
+whole receiver at 4 uW (at +247 ns with 78 mV of overdrive, and at +421 ns with 30 mV), while the
+comparator's outputs held the right decision. Its set-reset latch, a few fF a node, changed state
+inside one 2 to 9 ns time step with no input moving. The same event run with a 1 ns step limit
+gave a correct ``done`` 571 ns after switch 2 closed, at -12 mV. The latch's outputs now carry
+their wiring estimate, 10 fF each, and the same event then ends at -1.5 mV with the receiver's
+50 ns step limit.
+
 **Offset runs with no value.** The offset bench held ``en`` high from t = 0, so the latch started
 wherever the operating point left it. The bench now raises ``en`` at 0.5 us.
 

@@ -9,51 +9,131 @@ and no circuit was simulated for them. Each row gives the failing case, its seve
 or the reason for none, and the run that covers it. Figures named in the last column are printed
 by the charge, idle and block benches.
 
-========  ==================================================  ========  ====================================================  ==========================================
-case      failing case                                        severity  fix                                                   covered by
-========  ==================================================  ========  ====================================================  ==========================================
-R1        ``done`` from a stale latch, or evaluated before     serious   ring started by ``sw2_on``, detector latch held        sequencer bench cases "stale done ignored"
-          switch 2 closes, ends a window with 234 uA in                  reset while switch 2 is off, sequencer takes only a    and "done before switch 2 closes ignored";
-          the coil at ff                                                 ``done`` edge while ``sw2_on`` is high                 ``coil_current_at_open_ua`` in charge_4u
-R2        residual coil current restarts an idle tank at       serious   arm hysteresis, fast return, idle bench starting       ``idle.battery_drain_na`` (row
-          ff, 45 to 80 nA against 10 nA                                  after two events at 2 uW                              battery_drain_idle), ``events_after_field_stopped``
-R3        a 3 us time-out counted on det_clk lets the coil     serious   ``charge_timer``, a one-shot on vbat independent of   sequencer bench "charge falls on timeout";
-          current reverse to -1.01 mA                                    det_clk and vdd                                       ``charge_timer`` bench ``timeout_us``; ``timeouts`` in the charge benches
-R4        vdd lost in charging, or battery attached first,     serious   ``supply_monitor`` holds switch 2 off while vdd is     ``powerup.battery_charge_pc`` (row
-          leaves switch 2 closed                                         below about 1.2 V                                     powerup_battery_charge)
-R5        P_IN calibrated on two events misses by up to 18%    serious   window of events 2 to 11, secant calibration on        ``p_in_error_pct``, ``calibration_passes``;
-                                                                         three-event runs, run fails beyond 2%                 unit test ``test_input_power_with_a_longer_first_event``
-R6        sequencer energy missing from every figure           serious   Liberty estimate per input transition and leakage,     ``sequencer_energy_pj`` in the charge benches;
-                                                                         added to the 1.8 V energy                             unit tests of ``tools/sequencer_energy.py``
-R7        detector clock costs grow with the code, 439 nA at   serious   det_clk 5 to 20 MHz, costs per cycle                  ``det_clk_cycles_per_event``
-          80 MHz
-R8        no loss line for a late ``done``                     serious   R_SW2 300 to 400 ohm, ``done`` to switch 2 off at     ``coil_current_at_open_ua``
-                                                                         most 100 ns
-R9        return gap twice the time ``lx`` takes to reach      serious   switch 1 closes within 30 ns of switch 2 opening      ``sw2_off_to_sw1_on_ns``, ``lx_lowest_return_mv``
-          -0.4 V
-R10       switch 1 NMOS gate at V_BAT exceeds 5 V in a stall   minor     gate driven from vdd                                  ``switch_drive`` bench
-R11       no fixed dead time fits 12.5 to 30 ns                minor     switch 2 closes at most 10 ns after switch 1 opens    ``lx_minus_vbat_at_close_mv``
-R12       N = 2 beats N = 3 at 4 uW                            minor     the model's sweep decides N                           open: the model is not built yet
-R13       ZCD buffer crowbar not budgeted                      minor     current-limited first buffer stage and a keeper        ``zero_cross`` bench ``supply_na``
-                                                                         latch
-C1        a late ``done`` leaves 75 uA, which restarts an      serious   deep arm level (about 200 mV) before the N-th edge,   ``zero_cross`` bench ``falls_170mv``;
-          idle tank forever at -100 mV arming                            selected by ``arm_deep``                              ``idle.events_after_field_stopped``
-C2        -100 mV arming misses the first trough at 1 and 2    serious   shallow arm level (about 30 mV) for edges 1 to N-1    ``zc_edges_per_event_min`` and ``_max`` in
-          uW, so events last N+1 cycles                                                                                        charge_1u and charge_2u
-C3        an 80 ns return lets ``lx`` forward-bias switch 1    serious   switch 1 closes within 30 ns of switch 2 opening      ``sw2_off_to_sw1_on_ns``, ``lx_lowest_return_mv``
-          with 75 uA reversed                                                                                                  (no bench yet inserts a 10 mV detector offset)
-C4        a 1.0 us timer cuts a valid 1.41 us window           serious   timer 1.5 to 2.3 us                                   ``charge_timer`` bench ``timeout_us`` at three corners
-D1        the deep window 150 to 250 mV fails both ways: the   serious   open. The deep level and the allowed N per power       open, listed in signoff/pending
-          held V_C adds to the idle swing (183 mV), and the              are not yet derived from a worst-case residual
-          trough before the N-th edge is 222 mV at 2 uW, N 2
-D2        at 5 MHz a full det_clk period late gives 129 uA     serious   open. The ring runs 7 to 16 MHz at typical; the        ``coil_current_at_open_ua``; open, listed
-          reversed and a 293 mV idle swing                               lowest code and slow corner are not yet bounded       in signoff/pending
-D3        the reverse current's energy is in no budget, 24%    serious   open. The charge benches measure it; the loss          ``efficiency_pct``, ``coil_current_at_open_ua``
-          efficiency at 75 uA                                            budget line is not yet revised
-D4        switch 1's NMOS opens above V_C of +0.7 V at 1.62    serious   open. The operating points stay below 0.55 V; a       open, listed in signoff/pending
-          V vdd, and its PMOS never conducts                             stall and large N are not covered
-D5        timer minimum 1.5 us cuts N 9 to 12 at 4 uW          minor     open. The datasheet's N stays at or below 6           open, listed in signoff/pending
-D6        switch 2 closes 10 ns after switch 1 opens while     minor     none. The cost is recorded by                          ``lx_minus_vbat_at_close_mv``
-          ``lx`` takes 6 to 38 ns                                        ``lx_minus_vbat_at_close_mv``
-D7        the abs(V_C) budget holds at N = 3 alone at 2 uW     minor     none. The datasheet uses N = 3 at 2 uW                ``charge_2u.vc_switch_mv`` (row vc_at_switch_2u)
-========  ==================================================  ========  ====================================================  ==========================================
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - ``done`` from a stale latch, or evaluated before switch 2 closes, ends a window with 234 uA in the coil at ff
+     - serious
+     - ring started by ``sw2_on``, detector latch held reset while switch 2 is off, sequencer takes only a ``done`` edge while ``sw2_on`` is high
+     - sequencer bench cases "stale done ignored" and "done before switch 2 closes ignored"; ``coil_current_at_open_ua`` in charge_4u
+   * - R2
+     - residual coil current restarts an idle tank at ff, 45 to 80 nA against 10 nA
+     - serious
+     - arm hysteresis, fast return, idle bench starting after two events at 2 uW
+     - ``idle.battery_drain_na`` (row battery_drain_idle), ``events_after_field_stopped``
+   * - R3
+     - a 3 us time-out counted on det_clk lets the coil current reverse to -1.01 mA
+     - serious
+     - ``charge_timer``, a one-shot on vbat independent of det_clk and vdd
+     - sequencer bench "charge falls on timeout"; ``charge_timer`` bench ``timeout_us``; ``timeouts`` in the charge benches
+   * - R4
+     - vdd lost in charging, or battery attached first, leaves switch 2 closed
+     - serious
+     - ``supply_monitor`` holds switch 2 off while vdd is below about 1.2 V
+     - ``powerup.battery_charge_pc`` (row powerup_battery_charge)
+   * - R5
+     - P_IN calibrated on two events misses by up to 18%
+     - serious
+     - window of events 2 to 11, secant calibration on three-event runs, run fails beyond 2%
+     - ``p_in_error_pct``, ``calibration_passes``; unit test ``test_input_power_with_a_longer_first_event``
+   * - R6
+     - sequencer energy missing from every figure
+     - serious
+     - Liberty estimate per input transition and leakage, added to the 1.8 V energy
+     - ``sequencer_energy_pj`` in the charge benches; unit tests of ``tools/sequencer_energy.py``
+   * - R7
+     - detector clock costs grow with the code, 439 nA at 80 MHz
+     - serious
+     - det_clk 5 to 20 MHz, costs per cycle
+     - ``det_clk_cycles_per_event``
+   * - R8
+     - no loss line for a late ``done``
+     - serious
+     - R_SW2 300 to 400 ohm, ``done`` to switch 2 off at most 100 ns
+     - ``coil_current_at_open_ua``
+   * - R9
+     - return gap twice the time ``lx`` takes to reach -0.4 V
+     - serious
+     - switch 1 closes within 30 ns of switch 2 opening
+     - ``sw2_off_to_sw1_on_ns``, ``lx_lowest_return_mv``
+   * - R10
+     - switch 1 NMOS gate at V_BAT exceeds 5 V in a stall
+     - minor
+     - gate driven from vdd
+     - ``switch_drive`` bench
+   * - R11
+     - no fixed dead time fits 12.5 to 30 ns
+     - minor
+     - switch 2 closes at most 10 ns after switch 1 opens
+     - ``lx_minus_vbat_at_close_mv``
+   * - R12
+     - N = 2 beats N = 3 at 4 uW
+     - minor
+     - the model's sweep decides N
+     - open: the model is not built yet, listed in signoff/pending
+   * - R13
+     - ZCD buffer crowbar not budgeted
+     - minor
+     - current-limited first buffer stage and a keeper latch
+     - ``zero_cross`` bench ``supply_na``
+   * - C1
+     - a late ``done`` leaves 75 uA, which restarts an idle tank forever at -100 mV arming
+     - serious
+     - deep arm level (about 200 mV) before the N-th edge, selected by ``arm_deep``
+     - rows arm_deep_level and arm_deep_holds_residual; ``idle.events_after_field_stopped``; the idle run with a 10 mV detector offset is not built (listed)
+   * - C2
+     - -100 mV arming misses the first trough at 1 and 2 uW, so events last N+1 cycles
+     - serious
+     - shallow arm level (about 30 mV) for edges 1 to N-1
+     - ``zc_edges_per_event_min`` and ``_max`` in charge_1u and charge_2u
+   * - C3
+     - an 80 ns return lets ``lx`` forward-bias switch 1 with 75 uA reversed
+     - serious
+     - switch 1 closes within 30 ns of switch 2 opening
+     - row return_gap; ``sw2_off_to_sw1_on_ns``, ``lx_lowest_return_mv``; no bench yet inserts a 10 mV detector offset (listed)
+   * - C4
+     - a 1.0 us timer cuts a valid 1.41 us window
+     - serious
+     - timer 1.5 to 2.3 us
+     - row charge_timer_window
+   * - D1
+     - the deep window 150 to 250 mV fails both ways: the held V_C adds to the idle swing (183 mV), and the trough before the N-th edge is 222 mV at 2 uW, N 2
+     - serious
+     - open. The deep level and the allowed N per power are not yet derived from a worst-case residual
+     - open, listed in signoff/pending
+   * - D2
+     - at 5 MHz a full det_clk period late gives 129 uA reversed and a 293 mV idle swing
+     - serious
+     - open. The ring runs 7 to 16 MHz at typical; the lowest code and slow corner are not yet bounded
+     - ``coil_current_at_open_ua``; open, listed in signoff/pending
+   * - D3
+     - the reverse current's energy is in no budget, 24% efficiency at 75 uA
+     - serious
+     - open. The charge benches measure it; the loss budget line is not yet revised
+     - ``efficiency_pct``, ``coil_current_at_open_ua``
+   * - D4
+     - switch 1's NMOS opens above V_C of +0.7 V at 1.62 V vdd, and its PMOS never conducts
+     - serious
+     - open. The operating points stay below 0.55 V; a stall and large N are not covered
+     - open, listed in signoff/pending
+   * - D5
+     - timer minimum 1.5 us cuts N 9 to 12 at 4 uW
+     - minor
+     - open. The datasheet's N stays at or below 6
+     - open, listed in signoff/pending
+   * - D6
+     - switch 2 closes 10 ns after switch 1 opens while ``lx`` takes 6 to 38 ns
+     - minor
+     - none. The cost is recorded by ``lx_minus_vbat_at_close_mv``
+     - ``lx_minus_vbat_at_close_mv``
+   * - D7
+     - the abs(V_C) budget holds at N = 3 alone at 2 uW
+     - minor
+     - none. The datasheet uses N = 3 at 2 uW
+     - ``charge_2u.vc_switch_mv`` (row vc_at_switch_2u)

@@ -132,3 +132,24 @@ def test_serious_errors_pass_only_tiny_time_reversals():
     assert receiver.serious_errors("Note: fine\n" + tiny + "\n") == []
     assert receiver.serious_errors(large) == [large]
     assert receiver.serious_errors(other + "\n" + tiny) == [other]
+
+
+def test_next_emf_starts_from_a_square_law():
+    # 2 uW at 50 mV: a square law asks for 50 * sqrt(2)
+    assert receiver.next_emf([(0.050, 2e-6)], 4e-6) == pytest.approx(0.050 * math.sqrt(2))
+    assert receiver.next_emf([(0.050, 8e-6)], 4e-6) == pytest.approx(0.050 / math.sqrt(2))
+
+
+def test_next_emf_stays_inside_the_bracket_in_both_orders():
+    for history in ([(0.060, 3.0e-6), (0.070, 5.0e-6)], [(0.070, 5.0e-6), (0.060, 3.0e-6)]):
+        guess = receiver.next_emf(history, 4e-6)
+        assert 0.060 < guess < 0.070
+    # a pass below target at a higher EMF than one above it is jumpy data: the bracket holds
+    guess = receiver.next_emf([(0.060, 4.4e-6), (0.066, 3.8e-6)], 4e-6)
+    assert 0.060 < guess < 0.066
+
+
+def test_next_emf_uses_the_closest_passes():
+    history = [(0.050, 2.0e-6), (0.058, 3.9e-6), (0.060, 4.1e-6), (0.080, 9.0e-6)]
+    guess = receiver.next_emf(history, 4e-6)
+    assert 0.058 < guess < 0.060

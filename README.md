@@ -36,7 +36,27 @@ failure met so far in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), printed by `signoff run
+signoff/rigtank.toml` on this commit. The charge benches set N = 3 at 4 and 2 uW (zero-crossing
+code 4 and 8) and N = 4 at 1 uW (code 2), with ring code 2.
+
+| row | limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 70 C 1.98 V |
+|---|---|---|---|---|
+| battery energy, 10 events at 4 uW (charge_4u) | > 0 pJ | 1448 pJ | no figure (P_IN 8.1% off) | 870 pJ |
+| efficiency at 4 uW (charge_4u) | >= 30% | 53.9% | no figure (P_IN 8.1% off) | 24.3% (missed) |
+| 1.8 V supply current at 4 uW (charge_4u) | <= 300 nA | 148 nA | | |
+| net energy, 10 events at 2 uW, V_BAT 2.5 V (charge_2u) | > 0 pJ | 395 pJ | 522 pJ | 153 pJ |
+| abs(V_C) at the switch, 2 uW (charge_2u) | <= 80 mV | 38 mV | no figure (P_IN 4.0% off) | no figure (P_IN 2.1% off) |
+| battery drain with no field, 70 C, 3.0 V (idle) | <= 10 nA | 1.5 nA | 1.0 nA | 3.3 nA |
+| V_BAT detector offset, mean +/- 3 sigma, 30 samples (vdet_offset) | +/-10 mV | -7.3 to +8.4 mV | | |
+| battery charge at power-up, attach and vdd loss (powerup) | <= 100 pC | 5.3 pC | 4.5 pC | 10.3 pC |
+| ring start to the first full clock edge (ring_start) | <= 100 ns | 14.5 ns | 62.7 ns | 4.2 ns |
+| sequencer bench (sequencer_bench) | 0 failures, >= 100 checks | 0 of 299 | | |
+
+"No figure" means that the P_IN calibration did not bring the ten-event input power within 2% of
+its target in four passes, so that run fails. Each row that is not met is listed, with its reason,
+in `signoff/pending`, together with every part that is not built yet: the model, the sequencer's
+reset test and flow, the layout and the datasheet.
 
 ## Commands
 

@@ -20,10 +20,25 @@ Every event leaves some coil current, which shifts the next build-up, so event e
 tens of percent and two events are not a fair sample. One short pass now gives a first correction,
 and the passes that decide run the whole window of events 2 to 11.
 
+**Secant steps on a rough curve.** Even over the whole window, P_IN is not smooth in the EMF. The
+coil current left by each event (up to one det_clk period of lateness, about 35 uA at typical)
+starts a tank swing of up to 80 mV that adds to the next build-up in or out of phase, so at 4 uW and ss a
+1.5% step up in EMF moved P_IN 6% down (3.92 uW at 70.3 mV, 3.67 uW at 71.4 mV), and plain secant
+steps overshot. The passes now keep a bracket, the closest pass above and below the target, and the pass closest
+to the target stands. Four passes still leave charge_4u at ss 8.1% off and charge_2u at ss and ff
+4.0% and 2.1% off, and those runs fail. A residual closer to zero (a faster or earlier ``done``)
+is the cure in the circuit.
+
 **Sequencer energy estimate.** The first mapping put an ``lpflow`` isolation cell into the
 sequencer, and taking leakage from the 100 C Liberty alone gave 366 nW at the fast corner. The
 ``lpflow`` cells are now excluded, and leakage is interpolated in temperature between the
 library's cold and hot views.
+
+**Power-up operating point.** The power-up deck's operating point converges only through
+ngspice's transient fallback (the sign-off run notes it), because the first case starts with vdd
+at 0 V and every level-shifter latch preset on. A node may start unsettled there, and the battery
+charge it reports (5.3, 4.5 and 10.3 pC at tt, ss and ff) is read over the whole 20 us run. This is
+not mended yet.
 
 **Power-up deck run time.** With ``tran 0.2n 20u`` the step was capped at 0.2 ns, and three cores
 took more than 20 minutes. The deck now caps the step at 10 ns (90 s at typical).

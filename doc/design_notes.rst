@@ -34,6 +34,15 @@ sequencer, and taking leakage from the 100 C Liberty alone gave 366 nW at the fa
 ``lpflow`` cells are now excluded, and leakage is interpolated in temperature between the
 library's cold and hot views.
 
+**Return gap read as 60 us.** The first measure timed switch 2's opening from ``sw2_on`` falling,
+which comes after switch 1 has already closed, so it found the next event's edge. It now times
+from switch 2's gate ``g2a`` rising through half of vbat (1.2 to 2.2 ns in the sign-off run).
+
+**Co-simulation time reversal.** One window pass stopped on "time reversal ... in Icarus Shim
+VPI", a 26 ps step back of the analog solver after the Icarus side had moved on. The runner now
+passes such lines under 100 ps, a tenth of the co-simulation's 1 ns delay, and fails every other
+error line.
+
 **Power-up operating point.** The power-up deck's operating point converges only through
 ngspice's transient fallback (the sign-off run notes it), because the first case starts with vdd
 at 0 V and every level-shifter latch preset on. A node may start unsettled there, and the battery
@@ -99,6 +108,10 @@ wherever the operating point left it. The bench now raises ``en`` at 0.5 us.
 
 ring_osc
 --------
+
+**Ring bench measures that found nothing.** Control-language vectors named ``t1`` and ``t2`` met
+the poly resistor model's own parameters of those names, and every measure in the first ring
+bench failed. The bench now uses ``t_first`` and ``t_last``.
 
 **Stall with one shared starving node.** The first ring pulled all stages down through one node
 and settled at mid-rail (outputs 1.3 to 1.5 V). Each stage now has its own foot.

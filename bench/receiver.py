@@ -244,6 +244,7 @@ def main():
     parser.add_argument("--cycles", type=int, required=True, help="N, resonance cycles an event")
     parser.add_argument("--zcd-code", type=int, required=True)
     parser.add_argument("--osc-code", type=int, required=True)
+    parser.add_argument("--delay-code", type=int, required=True, help="detector start delay code")
     parser.add_argument("--idle", action="store_true", help="two events, then no field for the rest of 1 ms")
     args = parser.parse_args()
 
@@ -258,6 +259,7 @@ def main():
         notes.flush()
 
     settings = {"n_reso": args.cycles, "zcd_code": args.zcd_code, "osc_code": args.osc_code,
+                "delay_code": args.delay_code,
                 "emf_stop": 1.0}
     if args.idle:
         emf = first_guess(args.power, args.cycles)

@@ -5,6 +5,7 @@ rigtank receiver, coil to battery through the core and the sequencer
 .param n_reso = 3
 .param zcd_code = 8
 .param osc_code = 8
+.param delay_code = 0
 .param t_stop = 200u
 .param t_max_step = 50n
 
@@ -32,6 +33,9 @@ rreference iref 0 1g
 .param osc_bit1 = {floor(osc_code / 2) - 2 * floor(osc_code / 4)}
 .param osc_bit2 = {floor(osc_code / 4) - 2 * floor(osc_code / 8)}
 .param osc_bit3 = {floor(osc_code / 8) - 2 * floor(osc_code / 16)}
+.param delay_bit0 = {delay_code - 2 * floor(delay_code / 2)}
+.param delay_bit1 = {floor(delay_code / 2) - 2 * floor(delay_code / 4)}
+.param delay_bit2 = {floor(delay_code / 4) - 2 * floor(delay_code / 8)}
 .param n_bit0 = {n_reso - 2 * floor(n_reso / 2)}
 .param n_bit1 = {floor(n_reso / 2) - 2 * floor(n_reso / 4)}
 .param n_bit2 = {floor(n_reso / 4) - 2 * floor(n_reso / 8)}
@@ -44,6 +48,9 @@ vosc0 osc_code0 0 {vdd * osc_bit0}
 vosc1 osc_code1 0 {vdd * osc_bit1}
 vosc2 osc_code2 0 {vdd * osc_bit2}
 vosc3 osc_code3 0 {vdd * osc_bit3}
+vdelay0 delay_code0 0 {vdd * delay_bit0}
+vdelay1 delay_code1 0 {vdd * delay_bit1}
+vdelay2 delay_code2 0 {vdd * delay_bit2}
 vn0 n_reso0 0 {vdd * n_bit0}
 vn1 n_reso1 0 {vdd * n_bit1}
 vn2 n_reso2 0 {vdd * n_bit2}
@@ -51,7 +58,8 @@ vn3 n_reso3 0 {vdd * n_bit3}
 vreset rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
 
 xcore lx vc vbat vdd 0 iref zc arm_deep charge done timeout_lv sw2_on_lv
-+ zcd_code0 zcd_code1 zcd_code2 zcd_code3 osc_code0 osc_code1 osc_code2 osc_code3 rigtank_core
++ zcd_code0 zcd_code1 zcd_code2 zcd_code3 osc_code0 osc_code1 osc_code2 osc_code3
++ delay_code0 delay_code1 delay_code2 rigtank_core
 
 * sequencer in Icarus, vector bits most significant first
 * the bridges stand for its input pins and output drivers

@@ -20,7 +20,7 @@ ren ens en 1k
 vlx lxs vbat 70m
 rlx lxs lx 350
 
-xring en code0 code1 code2 code3 clk ring_supply 0 ring_osc
+xring en 0 0 0 code0 code1 code2 code3 iref clk vdd ring_supply 0 ring_osc
 xdet lx vbat clk en done vdd 0 vbat_detector
 
 .control

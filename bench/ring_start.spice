@@ -13,7 +13,7 @@ ren ens en 1k
 vlx lxs vbat 70m
 rlx lxs lx 350
 
-xring en 0 0 0 0 clk vbat 0 ring_osc
+xring en 0 0 0 0 0 0 0 iref clk vdd vbat 0 ring_osc
 xdet lx vbat clk en done vdd 0 vbat_detector
 
 .control

@@ -1,5 +1,6 @@
 .subckt rigtank_core lx vc vbat vdd vss iref zc arm_deep charge done timeout_lv sw2_on_lv
 + zcd_code0 zcd_code1 zcd_code2 zcd_code3 osc_code0 osc_code1 osc_code2 osc_code3
++ delay_code0 delay_code1 delay_code2
 
 * power path
 xswitch1 lx vc g1n g1p vbat vss switch1
@@ -11,9 +12,15 @@ xmonitor vdd vbat vdd_ok vss supply_monitor
 xzero vc arm_deep zcd_code0 zcd_code1 zcd_code2 zcd_code3 iref zc vdd vss zero_cross
 
 * charging control
-xring sw2_on osc_code0 osc_code1 osc_code2 osc_code3 det_clk vbat vss ring_osc
+xring sw2_on delay_code0 delay_code1 delay_code2 osc_code0 osc_code1 osc_code2 osc_code3 iref det_clk vdd vbat vss ring_osc
 xdetector lx vbat det_clk sw2_on done vdd vss vbat_detector
 xtimer sw2_on timeout timeout_lv vdd vbat vss charge_timer
+
+* switch 1's p-well to deep n-well junction, about 0.15 pF at 2.5 V reverse bias
+* The kit's pw2dn diode carries rs = 0.9 nohm, whose near-singular inner node gives or takes
+* tank energy with the time step. Its capacitance stands in here, and its leakage of a few pA
+* is left out.
+cjunction_vc vc vbat 150f
 
 * estimated wire loads until the core is drawn
 cwire_g1n g1n vss 20f

@@ -27,7 +27,7 @@ xswitch2 foot code2 bank2 vss sky130_fd_pr__nfet_g5v0d10v5 w=3.36 l=0.5 nf=4 ad=
 xswitch3 foot code3 bank3 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.72 l=0.5 nf=8 ad=1.949 as=1.949 pd=18.08 ps=18.08
 .ends ring_osc_stage
 
-.subckt ring_osc en code0 code1 code2 code3 clk vbat vss
+.subckt ring_osc en delay0 delay1 delay2 code0 code1 code2 code3 iref clk vdd vbat vss
 
 * enable
 xenp en_n en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

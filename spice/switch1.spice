@@ -7,8 +7,7 @@ xnb lx g1n vc vc sky130_fd_pr__nfet_g5v0d10v5 w=75 l=0.5 nf=15 ad=24 as=24 pd=12
 * pmos for vc above 1 V in a stall, its n-well on vbat
 xp lx g1p vc vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=7.5 as=7.5 pd=5 ps=5  ; off below vc 1 V, so kept small
 
-* deep n-well junctions
-dwell vc vbat sky130_fd_pr__model__parasitic__diode_pw2dn area=520 pj=100  ; p-well under both nmos halves
-dsub vss vbat sky130_fd_pr__model__parasitic__diode_ps2dn area=900 pj=130  ; deep n-well with its margin
+* deep n-well to substrate
+dsub vss vbat sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=130  ; deep n-well with its margin
 
 .ends switch1

@@ -12,12 +12,13 @@ vcharge1 charge1 0 0
 xcore1 lx1 vc1 vbat1 vdd1 0 iref1 zc1 arm1 charge1 done1 timeout1 on1 vdd1 0 0 0 0 vdd1 0 0 0 0 0 rigtank_core
 ireference1 iref1 0 10n
 rreference1 iref1 0 1g
+rarm1 arm1 0 3k
 lcoil1 coil1 lx1 7.2m
 rcoil1 coil1 0 44.4
 ctank1 vc1 0 1.4n
 cpad_lx1 lx1 0 1p
 cpad_vc1 vc1 0 1p
-.ic v(xcore1.xdriver.request)={vbat} v(xcore1.xdriver.request_b)=0
+.nodeset v(xcore1.xdriver.request)={vbat} v(xcore1.xdriver.request_b)=0
 
 * battery attach in 1 us with vdd at 0
 vsupply2 vdd2 0 0
@@ -27,6 +28,7 @@ vcharge2 charge2 0 0
 xcore2 lx2 vc2 vbat2 vdd2 0 iref2 zc2 arm2 charge2 done2 timeout2 on2 vdd2 0 0 0 0 vdd2 0 0 0 0 0 rigtank_core
 ireference2 iref2 0 0
 rreference2 iref2 0 1g
+rarm2 arm2 0 3k
 lcoil2 coil2 lx2 7.2m
 rcoil2 coil2 0 44.4
 ctank2 vc2 0 1.4n
@@ -43,6 +45,7 @@ rcharge3 charge3_source charge3 3k
 xcore3 lx3 vc3 vbat3 vdd3 0 iref3 zc3 arm3 charge3 done3 timeout3 on3 vdd3 0 0 0 0 vdd3 0 0 0 0 0 rigtank_core
 ireference3 iref3 0 10n
 rreference3 iref3 0 1g
+rarm3 arm3 0 3k
 lcoil3 coil3 lx3 7.2m
 rcoil3 coil3 0 44.4
 ctank3 vc3 0 1.4n

@@ -18,14 +18,16 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "receiver.spice"
 ENERGY = ROOT / "build" / "sequencer" / "energy.json"
 PERIOD = 20e-6
-R_TOTAL = 44.4 + 30.0
-CALIBRATION_PASSES = 4
+BENCH = {"coil_inductance": 7.2e-3, "coil_resistance": 44.4, "tank_capacitance": 1.4e-9,
+         "pad_capacitance": 1e-12, "battery_resistance": 10.0, "reference_current": 10e-9}
+R_TOTAL = BENCH["coil_resistance"] + 30.0
+CALIBRATION_PASSES = 3
 WINDOW_FIRST, WINDOW_LAST = 1, 11
 
 
 def first_guess(power, cycles):
     """EMF amplitude that puts power into the coil while the tank builds up from rest."""
-    tau = 2 * 7.2e-3 / R_TOTAL
+    tau = 2 * BENCH["coil_inductance"] / R_TOTAL
     x = cycles * PERIOD / tau
     share = 1 - (1 - math.exp(-x)) / x
     return math.sqrt(2 * R_TOTAL * power / share)
@@ -116,17 +118,10 @@ def next_emf(history, target):
 def calibrate(folder, settings, target, vdd, report):
     """Set the EMF so that P_IN over the window is within 1% of target.
 
-    Event energies differ by tens of percent from one event to the next, because each
-    event leaves some coil current that shifts the next build-up, so a short run only
-    gives a first correction and the passes that decide are whole windows."""
+    Every pass runs the whole window, because each event leaves some coil current that shifts
+    the next build-up, so a short run of a few events predicts the window's P_IN no better than
+    the first guess does."""
     emf = first_guess(target, settings["n_reso"])
-    settings.update(emf_amplitude=emf, t_stop=window_stop(settings["n_reso"], 4))
-    data = simulate(folder, "calibration0", settings)
-    start, stop = wf.window_of_events(switch_times(data, vdd), 1, 4)
-    power = input_power(data, start, stop)
-    report(f"short pass: emf {emf * 1e3:.3f} mV gives {power * 1e6:.4f} uW")
-    emf = next_emf([(emf, power)], target)
-
     history = []
     best = None
     for attempt in range(1, CALIBRATION_PASSES + 1):
@@ -156,6 +151,85 @@ def sequencer_energy(corner):
     return figures["transition_pj"] * 1e-12, figures["leakage_nw"] * 1e-9
 
 
+def energy_balance(data, vbat, vdd, start, stop):
+    """Loss inside the core over the window, which a simulation that conserves energy keeps positive.
+
+    The EMF and the 1.8 V supply give energy. The ideal battery, the coil and battery
+    resistances, the reference sink and the rise in stored energy of the coil, the tank and the
+    pads take it."""
+    time = data["time"]
+    current = data["i(lcoil)"]
+    battery_current = data["i(vbattery)"]
+    given = (wf.integral(time, data["v(emf)"] * current, start, stop)
+             + wf.integral(time, -vdd * data["i(vsupply)"], start, stop))
+    taken = (wf.integral(time, vbat * battery_current, start, stop)
+             + wf.integral(time, BENCH["coil_resistance"] * current ** 2, start, stop)
+             + wf.integral(time, BENCH["battery_resistance"] * battery_current ** 2, start, stop)
+             + wf.integral(time, BENCH["reference_current"] * data["v(iref)"], start, stop))
+
+    def stored(when):
+        vc = wf.value_at(time, data["v(vc)"], when)
+        lx = wf.value_at(time, data["v(lx)"], when)
+        coil = wf.value_at(time, current, when)
+        return (0.5 * BENCH["coil_inductance"] * coil ** 2
+                + 0.5 * BENCH["tank_capacitance"] * vc ** 2
+                + 0.5 * BENCH["pad_capacitance"] * (vc ** 2 + lx ** 2))
+
+    return given - taken - (stored(stop) - stored(start))
+
+
+def charging_windows(data, vdd, vbat, start, stop):
+    """Per charging window: closing and opening of switch 2, its done edge, det_clk edges and
+    coil current at opening.
+
+    A window runs from sw2_on rising to switch 2's gate g2a rising through half of vbat, which
+    comes ahead of sw2_on falling."""
+    time = data["time"]
+    closes = [t for t in wf.crossings(time, data["v(xcore.sw2_on)"], vbat / 2, 1) if start - 1e-6 <= t < stop - 1e-6]
+    gate_opens = wf.crossings(time, data["v(xcore.g2a)"], vbat / 2, 1)
+    done_edges = wf.crossings(time, data["v(done)"], vdd / 2, 1)
+    clock_edges = wf.crossings(time, data["v(xcore.det_clk)"], vbat / 2, 1)
+    windows = []
+    for closed in closes:
+        later = gate_opens[gate_opens > closed]
+        if later.size == 0:
+            raise wf.MeasureError("switch 2 never opened after it closed")
+        opened = float(later[0])
+        dones = done_edges[(done_edges > closed) & (done_edges <= opened)]
+        clocks = clock_edges[(clock_edges > closed) & (clock_edges <= opened)]
+        window = {"closed": closed, "opened": opened, "done": None, "deciding_clock": None,
+                  "first_clock": float(clocks[0]) if clocks.size else None,
+                  "current_at_open": float(wf.value_at(time, data["i(lcoil)"], opened))}
+        if dones.size:
+            window["done"] = float(dones[0])
+            before = clocks[clocks < dones[0]]
+            if before.size:
+                window["deciding_clock"] = float(before[-1])
+        windows.append(window)
+    return windows
+
+
+def window_figures(data, windows):
+    time = data["time"]
+    over = data["v(lx)"] - data["v(vbat)"]
+    unclocked = sum(1 for w in windows if w["done"] is not None and w["deciding_clock"] is None)
+    decisions = [wf.value_at(time, over, w["deciding_clock"]) for w in windows if w["deciding_clock"] is not None]
+    starts = [w["first_clock"] - w["closed"] for w in windows if w["first_clock"] is not None]
+    currents = [w["current_at_open"] for w in windows]
+    if not starts:
+        raise wf.MeasureError("det_clk made no edge in any charging window")
+    if not decisions:
+        raise wf.MeasureError("no charging window was ended by a clocked done")
+    return {
+        "done_without_clock": unclocked,
+        "lx_minus_vbat_at_decision_mv": 1e3 * max(decisions),
+        "first_clock_ns": 1e9 * max(starts),
+        "coil_current_at_open_max_ua": 1e6 * max(currents),
+        "coil_current_at_open_min_ua": 1e6 * min(currents),
+        "windows_ended_by_done": sum(1 for w in windows if w["done"] is not None),
+    }
+
+
 def charge_figures(data, vdd, vbat, transition_energy, leakage_power):
     time = data["time"]
     switches = switch_times(data, vdd)
@@ -181,41 +255,37 @@ def charge_figures(data, vdd, vbat, transition_energy, leakage_power):
         "net_energy_pj": net * 1e12,
         "efficiency_pct": 100 * net / received,
         "supply_current_na": (supply + sequencer) / (vdd * span) * 1e9,
+        "energy_balance_pj": energy_balance(data, vbat, vdd, start, stop) * 1e12,
     }
 
-    # switch into charging, events 2 to 11
-    gate_falls = wf.crossings(time, data["v(xcore.g1n)"], vdd / 2, -1)
+    # switch into charging, events 2 to 11, at half the gate's own swing
+    gate = data["v(xcore.g1n)"]
+    gate_half = 0.5 * float(np.max(gate))
+    gate_falls = wf.crossings(time, gate, gate_half, -1)
     counted = [t for t in gate_falls if switches[WINDOW_FIRST] - 1e-6 <= t <= stop + 1e-6]
     if len(counted) < events:
         raise wf.MeasureError(f"switch 1 opened {len(counted)} times in the window, {events} expected")
     figures["vc_switch_mv"] = 1e3 * max(abs(wf.value_at(time, data["v(vc)"], t)) for t in counted[:events])
 
-    # charging windows that start inside the window
-    sw2 = data["v(xcore.sw2_on)"]
-    closes = [t for t in wf.crossings(time, sw2, vbat / 2, 1) if start - 1e-6 <= t < stop - 1e-6]
-    opens = [t for t in wf.crossings(time, sw2, vbat / 2, -1) if start <= t < stop]
-    if len(closes) != events or len(opens) != events:
-        raise wf.MeasureError(f"switch 2 closed {len(closes)} and opened {len(opens)} times, {events} expected")
-    # switch 2 is open once its gate passes half of vbat, ahead of sw2_on
-    gate_opens = [t for t in wf.crossings(time, data["v(xcore.g2a)"], vbat / 2, 1) if start <= t < stop]
-    gate_rises = wf.crossings(time, data["v(xcore.g1n)"], vdd / 2, 1)
-    if len(gate_opens) != events:
-        raise wf.MeasureError(f"switch 2's gate rose {len(gate_opens)} times, {events} expected")
+    # charging windows
+    windows = charging_windows(data, vdd, vbat, start, stop)
+    if len(windows) != events:
+        raise wf.MeasureError(f"switch 2 closed {len(windows)} times in the window, {events} expected")
+    figures.update(window_figures(data, windows))
+    gate_rises = wf.crossings(time, gate, gate_half, 1)
     returns = []
     lowest = []
-    for opened in gate_opens:
-        later = gate_rises[gate_rises > opened]
+    for window in windows:
+        later = gate_rises[gate_rises > window["opened"]]
         if later.size == 0:
             raise wf.MeasureError("switch 1 never closed after an event")
-        returns.append(later[0] - opened)
-        span_mask = (time >= opened) & (time <= opened + 1e-6)
+        returns.append(later[0] - window["opened"])
+        span_mask = (time >= window["opened"]) & (time <= window["opened"] + 1e-6)
         lowest.append(data["v(lx)"][span_mask].min())
-    figures["coil_current_at_open_ua"] = 1e6 * wf.largest_magnitude(
-        [wf.value_at(time, data["i(lcoil)"], t) for t in gate_opens])
     figures["lx_lowest_return_mv"] = 1e3 * min(lowest)
     figures["sw2_off_to_sw1_on_ns"] = 1e9 * max(returns)
     figures["lx_minus_vbat_at_close_mv"] = 1e3 * wf.largest_magnitude(
-        [wf.value_at(time, data["v(lx)"] - data["v(vbat)"], t) for t in closes])
+        [wf.value_at(time, data["v(lx)"] - data["v(vbat)"], w["closed"]) for w in windows])
     figures["det_clk_cycles_per_event"] = wf.count_edges(
         time, data["v(xcore.det_clk)"], vbat / 2, start, stop) / events
     figures["timeouts"] = wf.count_edges(time, data["v(timeout_lv)"], vdd / 2, start, stop)
@@ -246,6 +316,8 @@ def main():
     parser.add_argument("--osc-code", type=int, required=True)
     parser.add_argument("--delay-code", type=int, required=True, help="detector start delay code")
     parser.add_argument("--idle", action="store_true", help="two events, then no field for the rest of 1 ms")
+    parser.add_argument("--emf", type=float, help="EMF amplitude in V, one window pass with no calibration")
+    parser.add_argument("--max-step", type=float, default=50e-9, help="step limit in s")
     args = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -259,17 +331,22 @@ def main():
         notes.flush()
 
     settings = {"n_reso": args.cycles, "zcd_code": args.zcd_code, "osc_code": args.osc_code,
-                "delay_code": args.delay_code,
-                "emf_stop": 1.0}
+                "delay_code": args.delay_code, "emf_stop": 1.0, "t_max_step": args.max_step, **BENCH}
     if args.idle:
         emf = first_guess(args.power, args.cycles)
-        settings.update(emf_amplitude=emf, emf_stop=PERIOD * (2 * args.cycles + 1), t_stop=1e-3, t_max_step=200e-9)
+        settings.update(emf_amplitude=emf, emf_stop=PERIOD * (2 * args.cycles + 1), t_stop=1e-3,
+                        t_max_step=4 * args.max_step)
         data = simulate(folder, "idle", settings)
         figures = idle_figures(data, 0.5e-3)
         stopped = settings["emf_stop"]
         figures["events_after_field_stopped"] = int(np.count_nonzero(switch_times(data, vdd) > stopped))
     else:
-        data, emf, passes = calibrate(folder, settings, args.power, vdd, report)
+        if args.emf:
+            emf, passes = args.emf, 0
+            settings.update(emf_amplitude=emf, t_stop=window_stop(args.cycles, WINDOW_LAST + 1))
+            data = simulate(folder, "fixed", settings)
+        else:
+            data, emf, passes = calibrate(folder, settings, args.power, vdd, report)
         transition_energy, leakage_power = sequencer_energy(corner)
         figures = charge_figures(data, vdd, vbat, transition_energy, leakage_power)
         figures["calibration_passes"] = passes
@@ -278,7 +355,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if abs(figures.get("p_in_error_pct", 0)) > 2:
+    if not args.emf and abs(figures.get("p_in_error_pct", 0)) > 2:
         raise wf.MeasureError(f"the window's P_IN misses its target by {figures['p_in_error_pct']:+.2f}%")
 
 

@@ -8,21 +8,26 @@ rigtank receiver, coil to battery through the core and the sequencer
 .param delay_code = 0
 .param t_stop = 200u
 .param t_max_step = 50n
+.param coil_inductance = 7.2m
+.param coil_resistance = 44.4
+.param tank_capacitance = 1.4n
+.param pad_capacitance = 1p
+.param battery_resistance = 10
+.param reference_current = 10n
 
 * coil, tank and pads
 bemf emf 0 v = {emf_amplitude} * sin(2 * pi * 50k * time) * (time < {emf_stop} ? 1 : 0)
-lcoil emf coil 7.2m
-rcoil coil lx 44.4
-ctank vc 0 1.4n
-cpad_lx lx 0 1p
-cpad_vc vc 0 1p
+lcoil emf coil {coil_inductance}
+rcoil coil lx {coil_resistance}
+ctank vc 0 {tank_capacitance}
+cpad_lx lx 0 {pad_capacitance}
+cpad_vc vc 0 {pad_capacitance}
 
 * battery, supply and reference
 vbattery battery 0 {vbat}
-rbattery battery vbat 10
+rbattery battery vbat {battery_resistance}
 vsupply vdd 0 {vdd}
-ireference iref 0 10n
-rreference iref 0 1g
+ireference iref 0 {reference_current}
 
 * code pins
 .param zcd_bit0 = {zcd_code - 2 * floor(zcd_code / 2)}
@@ -79,7 +84,7 @@ cpin_done done 0 2f
 cpin_timeout timeout_lv 0 2f
 cpin_sw2_on sw2_on_lv 0 2f
 
-.save v(vc) v(lx) v(vbat) v(emf) i(vbattery) i(vsupply) i(lcoil) v(charge) v(zc) v(done)
+.save v(vc) v(lx) v(vbat) v(emf) v(iref) i(vbattery) i(vsupply) i(lcoil) v(charge) v(zc) v(done)
 + v(timeout_lv) v(xcore.g1n) v(xcore.g2a) v(xcore.sw2_on) v(xcore.det_clk) v(arm_deep)
 
 .tran 2n {t_stop} 0 {t_max_step}
@@ -90,7 +95,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt = 9
-wrdata receiver.dat v(vc) v(lx) v(vbat) v(emf) i(vbattery) i(vsupply) i(lcoil) v(charge) v(zc) v(done) v(timeout_lv) v(xcore.g1n) v(xcore.g2a) v(xcore.sw2_on) v(xcore.det_clk) v(arm_deep)
+wrdata receiver.dat v(vc) v(lx) v(vbat) v(emf) v(iref) i(vbattery) i(vsupply) i(lcoil) v(charge) v(zc) v(done) v(timeout_lv) v(xcore.g1n) v(xcore.g2a) v(xcore.sw2_on) v(xcore.det_clk) v(arm_deep)
 .endc
 
 .end

@@ -153,3 +153,77 @@ def test_next_emf_uses_the_closest_passes():
     history = [(0.050, 2.0e-6), (0.058, 3.9e-6), (0.060, 4.1e-6), (0.080, 9.0e-6)]
     guess = receiver.next_emf(history, 4e-6)
     assert 0.058 < guess < 0.060
+
+
+def test_energy_balance_of_a_lossless_tank_is_zero_and_sees_a_loss():
+    # coil current ramps from 0 to 1 mA with nothing else moving: the EMF gives L di/dt * i
+    # and the coil resistance takes i^2 R, so the balance is zero
+    time = np.linspace(0, 1e-3, 100001)
+    inductance = receiver.BENCH["coil_inductance"]
+    resistance = receiver.BENCH["coil_resistance"]
+    current = 1.0 * time
+    zeros = np.zeros_like(time)
+    data = {"time": time, "i(lcoil)": current, "v(emf)": inductance * 1.0 + resistance * current,
+            "i(vsupply)": zeros, "i(vbattery)": zeros, "v(iref)": zeros, "v(vc)": zeros, "v(lx)": zeros}
+    assert receiver.energy_balance(data, 2.5, 1.8, 0.0, 1e-3) == pytest.approx(0.0, abs=1e-12)
+    # 100 nA drawn from the 1.8 V supply and lost inside is 180 nW of loss
+    data["i(vsupply)"] = np.full_like(time, -100e-9)
+    assert receiver.energy_balance(data, 2.5, 1.8, 0.0, 1e-3) == pytest.approx(180e-9 * 1e-3, rel=1e-6)
+    # a battery that gains more than was given shows as a negative loss
+    data["i(vsupply)"] = zeros
+    data["i(vbattery)"] = np.full_like(time, 1e-6)
+    assert receiver.energy_balance(data, 2.5, 1.8, 0.0, 1e-3) < -2.4e-9
+
+
+def charging_data(done_times, clock_period=50e-9, clock_start=100e-9):
+    """Two charging windows of 1 us at 10 us and 20 us, the coil current falling through zero."""
+    time = np.linspace(0, 30e-6, 300001)
+    sw2 = np.zeros_like(time)
+    gate = np.full_like(time, 2.5)
+    clock = np.zeros_like(time)
+    done = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for closed, done_at in zip((10e-6, 20e-6), done_times):
+        opened = done_at + 20e-9
+        inside = (time >= closed) & (time < opened)
+        sw2[inside] = 2.5
+        gate[inside] = 0.0
+        phase = (time - closed - clock_start) % clock_period
+        clock[inside & (time >= closed + clock_start) & (phase < clock_period / 2)] = 2.5
+        done[(time >= done_at) & (time < opened + 50e-9)] = 1.8
+        ramp = (time >= closed) & (time < closed + 2e-6)
+        current[ramp] = 200e-6 - 200e-6 * (time[ramp] - closed) / 0.8e-6
+    return {"time": time, "v(xcore.sw2_on)": sw2, "v(xcore.g2a)": gate, "v(xcore.det_clk)": clock,
+            "v(done)": done, "i(lcoil)": current, "v(lx)": 2.5 + 350 * current,
+            "v(vbat)": np.full_like(time, 2.5)}
+
+
+def test_charging_windows_find_the_deciding_edge_and_currents():
+    data = charging_data((10.8e-6 + 5e-9, 20.7e-6 + 5e-9))
+    windows = receiver.charging_windows(data, 1.8, 2.5, 5e-6, 29e-6)
+    assert len(windows) == 2
+    assert windows[0]["deciding_clock"] == pytest.approx(10.8e-6, abs=1e-9)
+    figures = receiver.window_figures(data, windows)
+    assert figures["done_without_clock"] == 0
+    assert figures["first_clock_ns"] == pytest.approx(100, abs=1)
+    # the first window opens 25 ns after the zero, the second 75 ns before it
+    assert figures["coil_current_at_open_min_ua"] == pytest.approx(-6.25, abs=0.1)
+    assert figures["coil_current_at_open_max_ua"] == pytest.approx(18.75, abs=0.1)
+    # lx - vbat at the deciding edges: 0 mV at 10.8 us and +8.75 mV at 20.7 us
+    assert figures["lx_minus_vbat_at_decision_mv"] == pytest.approx(8.75, abs=0.1)
+
+
+def test_charging_windows_in_the_other_order_and_an_unclocked_done():
+    data = charging_data((10.7e-6 + 5e-9, 20.05e-6))
+    figures = receiver.window_figures(data, receiver.charging_windows(data, 1.8, 2.5, 5e-6, 29e-6))
+    assert figures["coil_current_at_open_min_ua"] == pytest.approx(18.75, abs=0.1)
+    assert figures["coil_current_at_open_max_ua"] == pytest.approx(182.5, abs=0.1)
+    # the second done comes 50 ns after switch 2 closed, before det_clk's first edge
+    assert figures["done_without_clock"] == 1
+
+
+def test_charging_windows_need_switch_2_to_open():
+    data = charging_data((10.8e-6, 20.8e-6))
+    data["v(xcore.g2a)"] = np.zeros_like(data["time"])
+    with pytest.raises(wf.MeasureError):
+        receiver.charging_windows(data, 1.8, 2.5, 5e-6, 29e-6)

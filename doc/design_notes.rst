@@ -43,17 +43,49 @@ VPI", a 26 ps step back of the analog solver after the Icarus side had moved on.
 passes such lines under 100 ps, a tenth of the co-simulation's 1 ns delay, and fails every other
 error line.
 
-**Power-up operating point.** The power-up deck's operating point converges only through
-ngspice's transient fallback (the sign-off run notes it), because the first case starts with vdd
-at 0 V and every level-shifter latch preset on. A node may start unsettled there, and the battery
-charge it reports (5.3, 4.5 and 10.3 pC at tt, ss and ff) is read over the whole 20 us run. This is
-not mended yet.
+**Power-up operating point.** The power-up deck's operating point converged only through
+ngspice's transient fallback, which leaves latches wherever the solver put them, so its battery
+charges (5.3, 4.5 and 10.3 pC at tt, ss and ff) were not the circuit's. Two things caused it. The
+``arm_deep`` input of each core was left floating, a singular node (the log named ``arm1`` and
+``arm3``), and the level-shifter latch of the first case was forced by ``.ic``. The arm inputs now
+sit on 3 kohm to ground, as the sequencer's output holds them, and the latch is steered by
+``.nodeset``. The operating point then converges by dynamic gmin stepping at every corner, and the
+deck's log is read after each run (``op_fallbacks``, none allowed). The charges with the converged
+start were 1.2, 1.8 and 28.3 pC at tt (power-up, attach, vdd loss), 0.8, 1.7 and 16.3 pC at ss,
+and 11.0, 2.1 and 69.1 pC at ff (``signoff sim ... powerup``, schematic, before switch 1's drive
+was changed).
+
+**Energy created by a junction model.** Switch 1's p-well to deep n-well junction was the kit's
+``pw2dn`` diode, whose series resistance of 0.9 nohm leaves a near-singular inner node. On ``vc``
+it gave or took tank energy with the time step. In the whole receiver at 4 uW, removing it raised
+the battery energy of one window pass by 6 to 7 efficiency points. The junction's capacitance at
+its reverse bias, 150 fF from ``vc`` to ``vbat``, now stands in the core, and its leakage of a few
+pA is left out. The charge decks print ``energy_balance_pj``, the loss inside the core over the
+window, which a simulation that conserves energy keeps positive.
+
+**Femtofarad nodes not watched by the step control.** With ngspice's default ``chgtol`` of 1e-14 C
+the step control ignores charge changes on nodes of a few fF. Latches flipped inside one long step
+with no input moving, and the detector decided against +30 mV, so charging windows ended with 92
+to 135 uA still flowing into the battery. Every deck now runs with ``chgtol=1e-16``, set once in
+the sign-off configuration. The first window pass at 4 uW, typical, then took 9 minutes for
+69,000 time points, 40,000 of them inside the charging windows while the ring ran. The ring's
+start delay cuts those.
+
+**Calibration on a short pass.** A first pass of four events at the first-guess EMF came 3.5%
+below 4 uW at typical, and the window pass corrected from it came 4.2% below, so the short pass
+gave no better start than the first guess. Every calibration pass now runs the whole window, at
+most three of them.
 
 **Power-up deck run time.** With ``tran 0.2n 20u`` the step was capped at 0.2 ns, and three cores
 took more than 20 minutes. The deck now caps the step at 10 ns (90 s at typical).
 
 zero_cross
 ----------
+
+**Offset over 15 mV at 3 sigma.** The first 30-sample offset run (``zcd_offset``, typical) gave a
+mean of -3.8 mV and a sigma of 4.2 mV, so -16.4 mV at 3 sigma. The input pair (8 by 2 um each) and
+the loads (1.5 by 4 um) shared the mismatch about equally. Both were doubled in area. Sigma fell
+to 2.9 mV (-11.7 to +5.7 mV at 3 sigma), and the delay at the 2 uW code rose from 322 to 411 ns.
 
 **Slow first crossing.** The first cut took 485 ns at code 6. The comparator output sat near 0 V
 below the crossing, the mirror output device in triode added about 18 fF there, and the first

@@ -137,3 +137,58 @@ by the charge, idle and block benches.
      - minor
      - none. The datasheet uses N = 3 at 2 uW
      - ``charge_2u.vc_switch_mv`` (row vc_at_switch_2u)
+
+Review of the first schematic receiver
+--------------------------------------
+
+The landed receiver was rerun in a clean clone and its whole-receiver decks were read event by
+event at ss, tt and ff. These are the failing cases found there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - the kit's ``pw2dn`` diode on ``vc`` (rs = 0.9 nohm) gives or takes tank energy with the time step, 6 to 7 efficiency points at 4 uW
+     - serious
+     - the junction's capacitance stands in the core, no diode model on ``vc`` or ``lx``
+     - ``switch1_buildup`` (balance within 1% of the switch's own loss), ``energy_balance_pj`` in the charge decks (rows energy_balance_4u and energy_balance_2u)
+   * - S2
+     - false ``done``: at ss, 2 uW, 104 ns into a window with no det_clk edge and 135 uA still forward; at ff, 4 uW, after an edge with ``lx`` 30 mV above ``vbat``
+     - serious
+     - ``chgtol=1e-16`` for every deck, so the step control watches fF nodes
+     - rows done_without_clock_4u and done_without_clock_2u, ``lx_minus_vbat_at_decision_mv``, rows on the coil current at opening
+   * - S3
+     - the ring's current from a poly resistor on V_BAT spreads 9.5 to 52 MHz over the corners, with short first periods at ff and a late first edge at ss
+     - serious
+     - the ring's bias mirrored from the 10 nA reference, ready between events
+     - ring_osc rows on frequency spread and first period, ``first_clock_ns`` in the charge decks, row ring_start
+   * - S4
+     - the coil current left at opening is a sawtooth of the clock phase, so P_IN is rough in the EMF and calibration takes up to five passes
+     - serious
+     - a faster clock with a start delay, whole-window calibration passes
+     - rows calibration_passes_4u and calibration_passes_2u, rows on the coil current at opening (+/-30 uA)
+   * - S5
+     - switch 1's NMOS, its gate driven from vdd, opens above V_C of about +0.7 V at 1.62 V
+     - serious
+     - switch 1's NMOS gate driven at V_BAT level
+     - ``switch1_swing`` rows on R_SW1, junction forward bias, gate stress and the off switch 2
+   * - S6
+     - the power-up deck started only through ngspice's transient fallback
+     - serious
+     - arm inputs tied as the sequencer holds them, the level-shifter latch steered by ``.nodeset``
+     - row powerup_no_fallback
+   * - S7
+     - the V_BAT detector takes 1.8 pJ a cycle at tt and 4.0 pJ at ff for 11 to 17 cycles a window
+     - minor
+     - a coded start delay (``det_delay``) before the ring runs, as in Choi et al., Section III
+     - ``det_clk_cycles_per_event`` in the charge decks
+   * - S8
+     - nothing in the charge decks would show a simulation that creates energy
+     - minor
+     - energy balance printed by every charge deck, and one rerun at a five times smaller step
+     - rows energy_balance_4u and energy_balance_2u, the step note in the design notes

@@ -8,6 +8,7 @@ rbattery1 battery1 vbat1 10
 xmon1 vdd1 vbl1 ok1 0 supply_monitor
 xdrv1 charge1 0 ok1 g1n1 g1p1 g2a1 g2b1 on1 onlv1 vdd1 vbl1 0 switch_driver
 xsa1 lx1 vc1 g1n1 g1p1 vbl1 0 switch1
+cjunction_vc1 vc1 vbl1 150f
 xsb1 lx1 vbat1 g2a1 g2b1 0 switch2
 rcharge1 charge1 0 1k
 lcoil1 coil1 lx1 7.2m
@@ -25,6 +26,7 @@ rbattery2 battery2 vbat2 10
 xmon2 vdd2 vbl2 ok2 0 supply_monitor
 xdrv2 charge2 0 ok2 g1n2 g1p2 g2a2 g2b2 on2 onlv2 vdd2 vbl2 0 switch_driver
 xsa2 lx2 vc2 g1n2 g1p2 vbl2 0 switch1
+cjunction_vc2 vc2 vbl2 150f
 xsb2 lx2 vbat2 g2a2 g2b2 0 switch2
 rcharge2 charge2 0 1k
 lcoil2 coil2 lx2 7.2m
@@ -44,6 +46,7 @@ rbattery3 battery3 vbat3 10
 xmon3 vdd3 vbl3 ok3 0 supply_monitor
 xdrv3 charge3 0 ok3 g1n3 g1p3 g2a3 g2b3 on3 onlv3 vdd3 vbl3 0 switch_driver
 xsa3 lx3 vc3 g1n3 g1p3 vbl3 0 switch1
+cjunction_vc3 vc3 vbl3 150f
 xsb3 lx3 vbat3 g2a3 g2b3 0 switch2
 lcoil3 coil3 lx3 7.2m
 rcoil3 coil3 0 44.4

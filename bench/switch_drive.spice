@@ -17,6 +17,7 @@ rok ok_src vdd_ok 1k
 * blocks under test
 xdrv charge timeout vdd_ok g1n g1p g2a g2b sw2_on sw2_on_lv vdd vbl 0 switch_driver
 xs1 lx vc g1n g1p vbl 0 switch1
+cjunction_vc vc vbl 150f
 xs2 lx vbat g2a g2b 0 switch2
 
 * loads of the state outputs
@@ -33,16 +34,18 @@ clx lx 0 1.3p
 istart vc 0 pwl(0 0.2m 200n 0.2m 201n 0)
 
 * static resistance at 200 uA
-vtdd tdd 0 {vdd}
 vtbat tbat 0 {vbat}
 vtvc_pos tvc_pos 0 0.5
 vtvc_neg tvc_neg 0 -0.5
 it1 0 tlx1 200u
-xt1 tlx1 0 tdd 0 tbat 0 switch1
+xt1 tlx1 0 tbat 0 tbat 0 switch1
+cjunction_t1 0 tbat 150f
 it2 0 tlx2 200u
-xt2 tlx2 tvc_pos tdd 0 tbat 0 switch1
+xt2 tlx2 tvc_pos tbat 0 tbat 0 switch1
+cjunction_t2 tvc_pos tbat 150f
 it3 0 tlx3 200u
-xt3 tlx3 tvc_neg tdd 0 tbat 0 switch1
+xt3 tlx3 tvc_neg tbat 0 tbat 0 switch1
+cjunction_t3 tvc_neg tbat 150f
 it4 0 tlx4 200u
 xt4 tlx4 tbat 0 0 0 switch2
 
@@ -52,6 +55,7 @@ vidle_battery ibat 0 {vbat}
 vidle_ok iok 0 {vbat}
 xidrv 0 0 iok ig1n ig1p ig2a ig2b isw2_on isw2_on_lv vdd ibl 0 switch_driver
 xis1 ilx ivc ig1n ig1p ibl 0 switch1
+cjunction_ivc ivc ibl 150f
 xis2 ilx ibat ig2a ig2b 0 switch2
 rivc ivc 0 44.4
 cisw2 isw2_on 0 30f
@@ -62,7 +66,6 @@ set num_threads=1
 tran 0.1n 8u
 
 let lx_over = v(lx) - v(vbat)
-let vdd_half = v(vdd)[0] / 2
 let vbat_half = v(vbl)[0] / 2
 
 * first event, ended by charge
@@ -71,7 +74,7 @@ let t_g1n_off = -1
 let t_g2a_on = -1
 let t_g2b_on = -1
 meas tran t_g1p_off when v(g1p)=$&vbat_half rise=1 from=300n
-meas tran t_g1n_off when v(g1n)=$&vdd_half fall=1 from=300n
+meas tran t_g1n_off when v(g1n)=$&vbat_half fall=1 from=300n
 meas tran t_g2a_on when v(g2a)=$&vbat_half fall=1 from=300n
 meas tran t_g2b_on when v(g2b)=$&vbat_half fall=1 from=300n
 let t_sw1_off = max(t_g1p_off, t_g1n_off)
@@ -96,9 +99,10 @@ let t_g1n_on = -1
 meas tran t_g2a_off when v(g2a)=$&vbat_half rise=1 from=1000n
 meas tran t_g2b_off when v(g2b)=$&vbat_half rise=1 from=1000n
 meas tran t_g1p_on when v(g1p)=$&vbat_half fall=1 from=1000n
-meas tran t_g1n_on when v(g1n)=$&vdd_half rise=1 from=1000n
+meas tran t_g1n_on when v(g1n)=$&vbat_half rise=1 from=1000n
 let t_sw2_off = max(t_g2a_off, t_g2b_off)
-let t_sw1_on = min(t_g1p_on, t_g1n_on)
+* only the nmos conducts near V_C = 0, so its gate times the closing
+let t_sw1_on = t_g1n_on
 let t_sw2off_to_sw1on_ns = (t_sw1_on - t_sw2_off) * 1e9
 let t_charge_to_sw2off_ns = (t_sw2_off - 1000.5e-9) * 1e9
 
@@ -110,9 +114,9 @@ let u_g1n_on = -1
 meas tran u_g2a_off when v(g2a)=$&vbat_half rise=1 from=4300n
 meas tran u_g2b_off when v(g2b)=$&vbat_half rise=1 from=4300n
 meas tran u_g1p_on when v(g1p)=$&vbat_half fall=1 from=4300n
-meas tran u_g1n_on when v(g1n)=$&vdd_half rise=1 from=4300n
+meas tran u_g1n_on when v(g1n)=$&vbat_half rise=1 from=4300n
 let u_sw2_off = max(u_g2a_off, u_g2b_off)
-let u_sw1_on = min(u_g1p_on, u_g1n_on)
+let u_sw1_on = u_g1n_on
 let t_timeout_sw2off_to_sw1on_ns = (u_sw1_on - u_sw2_off) * 1e9
 let t_timeout_to_sw2off_ns = (u_sw2_off - 4300.5e-9) * 1e9
 
@@ -124,9 +128,9 @@ let w_g1n_on = -1
 meas tran w_g2a_off when v(g2a)=$&vbat_half rise=1 from=6300n
 meas tran w_g2b_off when v(g2b)=$&vbat_half rise=1 from=6300n
 meas tran w_g1p_on when v(g1p)=$&vbat_half fall=1 from=6300n
-meas tran w_g1n_on when v(g1n)=$&vdd_half rise=1 from=6300n
+meas tran w_g1n_on when v(g1n)=$&vbat_half rise=1 from=6300n
 let w_sw2_off = max(w_g2a_off, w_g2b_off)
-let w_sw1_on = min(w_g1p_on, w_g1n_on)
+let w_sw1_on = w_g1n_on
 let t_vddok_sw2off_to_sw1on_ns = (w_sw1_on - w_sw2_off) * 1e9
 let t_vddok_to_sw2off_ns = (w_sw2_off - 6300.5e-9) * 1e9
 
@@ -159,6 +163,20 @@ let rsw1_ohm = v(tlx1)[length(v(tlx1)) - 1] / 200u
 let rsw1_vc_pos_ohm = (v(tlx2)[length(v(tlx2)) - 1] - 0.5) / 200u
 let rsw1_vc_neg_ohm = (v(tlx3)[length(v(tlx3)) - 1] + 0.5) / 200u
 let rsw2_ohm = (v(tlx4)[length(v(tlx4)) - 1] - v(tbat)[0]) / 200u
+
+* a failed measure keeps its preset
+if t_g1p_off < 0 or t_g1n_off < 0 or t_g2a_on < 0 or t_g2b_on < 0 or t_g2a_off < 0 or t_g2b_off < 0 or t_g1n_on < 0
+  echo "error: an edge of the first event was not found"
+  quit 1
+end
+if u_g2a_off < 0 or u_g2b_off < 0 or u_g1n_on < 0 or w_g2a_off < 0 or w_g2b_off < 0 or w_g1n_on < 0
+  echo "error: an edge of the timeout or vdd_ok event was not found"
+  quit 1
+end
+if lx_at_close = -9 or i_sw2 = 0 or q_vbat = 0 or q_vdd = 0 or lx_min = 0
+  echo "error: a level or charge was not measured"
+  quit 1
+end
 
 echo "rsw1_ohm = $&rsw1_ohm"
 echo "rsw1_vc_pos_ohm = $&rsw1_vc_pos_ohm"

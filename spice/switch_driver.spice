@@ -30,15 +30,21 @@ xbn open1_b open1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=
 xpp g1p open1_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2  ; pmos of switch 1 off in 2 ns
 xpn g1p open1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=1.8 as=1.8 pd=7.2 ps=7.2  ; closes switch 1, not critical
 
-* switch 1 nmos gate, level-down into vdd
-xdp close1 open1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2  ; gate at vbat turns it fully off
-xdn close1 open1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xep close1_b close1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xen close1_b close1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfp g1n close1_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 0.35 pF of switch 1 gate
-xfn g1n close1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; its falling edge opens switch 1
-xsp g1n_b g1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsn g1n_b g1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* switch 1 nmos gate, at vbat level
+* At vdd 1.62 V a vdd-level gate left switch 1 open above V_C of about +0.7 V. From vbat it stays
+* on over +/-1 V, and the gate sees at most vbat + 1 V = 4 V.
+xdp close1 open1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xdn close1 open1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2  ; off in idle, long against leakage
+xep close1_b close1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2  ; fast rise opens switch 1
+xen close1_b close1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xfp g1n close1_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2  ; 0.35 pF of switch 1 gate
+xfn g1n close1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2  ; opens switch 1, off in idle with vbat across it
+
+* switch 1 off, seen from vdd
+* g1n_b is driven from vdd on purpose, so that switch 2 can be held on only while vdd is present
+* (see xrw). Thick devices, because g1n reaches vbat.
+xsp g1n_b g1n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  ; its rise lets switch 2 close
+xsn g1n_b g1n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04  ; trips near 0.8 V, where switch 1 is off
 
 * switch 2 request
 xrp1 close2_b want vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2  ; charges the delay capacitor in 1 ns

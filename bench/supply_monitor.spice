@@ -82,6 +82,10 @@ let q3 = -1
 meas tran q1 integ drawn1 from=0 to=20u
 meas tran q2 integ drawn2 from=0 to=20u
 meas tran q3 integ drawn3 from=0 to=20u
+if q1 < 0 or q2 < 0 or q3 < 0
+  echo "error: a battery charge was not measured"
+  quit 1
+end
 let battery_charge_powerup_pc = q1 * 1e12
 let battery_charge_attach_pc = q2 * 1e12
 let battery_charge_vdd_loss_pc = q3 * 1e12
@@ -97,6 +101,10 @@ meas tran t_ok_rise when v(ok1)=$&ok_half rise=1
 meas tran t_shift_reset when v(xdrv1.request)=$&ok_half fall=1
 meas tran t_ok_fall when v(ok3)=$&ok_half fall=1
 meas tran t_sw2_open when v(g2a3)=$&ok_half rise=1 from=310n
+if t_ok_rise < 0 or t_shift_reset < 0 or t_ok_fall < 0 or t_sw2_open < 0
+  echo "error: a threshold crossing was not found"
+  quit 1
+end
 let vdd_ok_rise_v = -1
 let vdd_shift_reset_v = -1
 let vdd_ok_fall_v = -1

@@ -168,6 +168,73 @@ drew 53 pC at typical. The release PMOS is now 0.42/4.
 **Start-up failure at ff.** A ``uic`` start with ``.ic`` stopped with "timestep too small" at
 t = 0. The bench starts from an operating point.
 
+**Switch 1 open at the tank's peaks.** With the NMOS gate of switch 1 driven from vdd, the swing
+bench (V_C swept from -1 to +1 V with 10 uA through switch 1 in either direction) gave R_SW1 up to
+42 kohm at ss, 0 C, 1.62 V and 938 ohm at typical, with 143 mV of forward bias on the NMOS drain
+junction at ss, because the gate stood only 0.6 V above V_C = +1 V. Near zero it read 48 ohm at ss.
+The PMOS, its gate at 0 V and its n-well on vbat, conducts only above about 1.3 V and does not help
+there. The gate ``g1n`` now swings from 0 V to vbat through three thick-oxide stages. R_SW1 is at
+most 22, 20 and 18 ohm for abs(V_C) up to 0.3 V and 57, 34 and 24 ohm over +/-1 V at ss, tt and ff
+(schematic), and no gate sees more than vbat + 1 V (4.0 V at ff). The switch keeps its 150 um NMOS,
+because each ohm of R_SW1 costs about 0.6 pJ in a 65 us build-up at 60 mV of field, well above the
+1 pJ an event that the vbat-level gate adds.
+
+**Close delay at ss with the vbat-level gate.** ``g1n_b``, which lets switch 2 close once switch 1
+is off, is now a thick-oxide inverter on vdd that reads ``g1n``. It must stay on vdd, because the
+release PMOS ``xrw`` holds switch 2 off when vdd collapses only through it. With a 0.42 um pull-up
+the close delay rose from 7.5 to 8.6 ns at ss (switch_drive, schematic). A 1 um pull-up gives 5.0,
+8.0 and 3.6 ns at tt, ss and ff. The return gap, timed from ``g2a`` to ``g1n`` rising through half
+of vbat because only the NMOS conducts near V_C = 0, is 2.7, 3.4 and 2.2 ns. In the supply-monitor
+bench's vdd-loss case switch 2 still opens at vdd 0.71 V at typical and 23.7 pC is drawn, against
+0.72 V and 22.5 pC with the vdd-level gate.
+
+**Gate energy from the battery.** The switch drive bench gives 5.1, 4.0 and 8.0 pJ an event from
+vbat and 0.13, 0.10 and 0.20 pJ from vdd at tt, ss and ff (3.96 pJ in all at typical with the
+vdd-level gate).
+
+**Swing bench measures that found nothing.** The kit defines a two-argument ``max`` function, which
+hides ngspice's one-argument vector ``max`` ("no function as max with that arity"). The benches use
+``vecmax`` and ``vecmin`` on vectors.
+
+**Forward bias read as negative.** With the test current in one direction only, the largest
+junction bias was the NMOS drain junction reverse-biased by I R_SW1 (-0.14 mV at typical), and
+sign-off rejects a figure that meets its maximum only by being negative. The swing bench now drives
+two copies, one with the test current in each direction.
+
+**Well junction and tank energy.** The kit's p-well to deep n-well diode under switch 1 (pw2dn, rs =
+0.9 nohm) gave or took tank energy with the time step, so its 150 fF stand in as a capacitor from
+``vc`` to vbat, in the core and beside switch 1 in every block bench. The build-up bench runs the
+tank from rest for 65 us through switch 1 and through a plain resistor of the same resistance, and
+compares the field's energy less the coil loss and the stored energy with the switch's own
+dissipation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - switch 1 loss
+     - error, 50 ns step
+     - error, 5 ns step
+     - resistor error, 50 ns / 5 ns
+   * - tt 27 C 1.80 V
+     - 11.34 pJ
+     - +0.104%
+     - -0.006%
+     - +0.108% / +0.001%
+   * - ss 0 C 1.62 V
+     - 12.04 pJ
+     - +0.096%
+     - -0.005%
+     - +0.102% / +0.001%
+   * - ff 70 C 1.98 V
+     - 10.75 pJ
+     - +0.110%
+     - -0.005%
+     - +0.115% / +0.001%
+
+The error moves alike for the switch and the resistor, so it is the integration's and not the
+switch's. The 5 ns figures are from the same deck rerun by hand with the step limit changed.
+
 charge_timer
 ------------
 

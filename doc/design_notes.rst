@@ -177,7 +177,9 @@ there. The gate ``g1n`` now swings from 0 V to vbat through three thick-oxide st
 most 22, 20 and 18 ohm for abs(V_C) up to 0.3 V and 57, 34 and 24 ohm over +/-1 V at ss, tt and ff
 (schematic), and no gate sees more than vbat + 1 V (4.0 V at ff). The switch keeps its 150 um NMOS,
 because each ohm of R_SW1 costs about 0.6 pJ in a 65 us build-up at 60 mV of field, well above the
-1 pJ an event that the vbat-level gate adds.
+1 pJ an event that the vbat-level gate adds. In a stall the tank can swing to about -2 V at 4 uW,
+where the gate sees vbat + 2 V (5.0 V at 3.0 V), so the stall case of the design review's gate
+stress item is open again.
 
 **Close delay at ss with the vbat-level gate.** ``g1n_b``, which lets switch 2 close once switch 1
 is off, is now a thick-oxide inverter on vdd that reads ``g1n``. It must stay on vdd, because the
@@ -186,7 +188,8 @@ the close delay rose from 7.5 to 8.6 ns at ss (switch_drive, schematic). A 1 um 
 8.0 and 3.6 ns at tt, ss and ff. The return gap, timed from ``g2a`` to ``g1n`` rising through half
 of vbat because only the NMOS conducts near V_C = 0, is 2.7, 3.4 and 2.2 ns. In the supply-monitor
 bench's vdd-loss case switch 2 still opens at vdd 0.71 V at typical and 23.7 pC is drawn, against
-0.72 V and 22.5 pC with the vdd-level gate.
+0.72 V and 22.5 pC with the vdd-level gate. The power-up bench draws 4.1, 4.3 and 11.0 pC at tt,
+ss and ff.
 
 **Gate energy from the battery.** The switch drive bench gives 5.1, 4.0 and 8.0 pJ an event from
 vbat and 0.13, 0.10 and 0.20 pJ from vdd at tt, ss and ff (3.96 pJ in all at typical with the

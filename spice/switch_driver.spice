@@ -31,8 +31,8 @@ xpp g1p open1_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 p
 xpn g1p open1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=1.8 as=1.8 pd=7.2 ps=7.2  ; closes switch 1, not critical
 
 * switch 1 nmos gate, at vbat level
-* At vdd 1.62 V a vdd-level gate left switch 1 open above V_C of about +0.7 V. From vbat it stays
-* on over +/-1 V, and the gate sees at most vbat + 1 V = 4 V.
+* From vbat the gate keeps switch 1 on over V_C of +/-1 V, which a vdd-level gate did not at
+* 1.62 V, and sees at most vbat + 1 V.
 xdp close1 open1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xdn close1 open1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2  ; off in idle, long against leakage
 xep close1_b close1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2  ; fast rise opens switch 1

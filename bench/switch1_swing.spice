@@ -10,6 +10,8 @@ vcharge charge_src 0 0
 vtimeout timeout_src 0 0
 
 * tank voltage from a source
+* The coil is left out, because in a DC sweep it would tie lx to vss through 44.4 ohm. Each copy
+* carries only its 10 uA test current.
 vswing swing 0 0
 
 * test current from lx into vc

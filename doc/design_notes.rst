@@ -188,8 +188,8 @@ the close delay rose from 7.5 to 8.6 ns at ss (switch_drive, schematic). A 1 um 
 8.0 and 3.6 ns at tt, ss and ff. The return gap, timed from ``g2a`` to ``g1n`` rising through half
 of vbat because only the NMOS conducts near V_C = 0, is 2.7, 3.4 and 2.2 ns. In the supply-monitor
 bench's vdd-loss case switch 2 still opens at vdd 0.71 V at typical, and 23.7 pC is drawn at
-typical and 47.9 pC at ff, against 0.72 V, 22.5 pC and 46.7 pC with the vdd-level gate. The power-up bench draws 4.1, 4.3 and 11.0 pC at tt,
-ss and ff.
+typical and 47.9 pC at ff, against 0.72 V, 22.5 pC and 46.7 pC with the vdd-level gate. The
+power-up bench draws 4.1, 4.3 and 11.0 pC at tt, ss and ff.
 
 **Gate energy from the battery.** The switch drive bench gives 5.1, 4.0 and 8.0 pJ an event from
 vbat and 0.13, 0.10 and 0.20 pJ from vdd at tt, ss and ff (3.96 pJ in all at typical with the

@@ -8,6 +8,7 @@ rbattery1 battery1 vbat1 10
 xmon1 vdd1 vbl1 ok1 0 supply_monitor
 xdrv1 charge1 0 ok1 g1n1 g1p1 g2a1 g2b1 on1 onlv1 vdd1 vbl1 0 switch_driver
 xsa1 lx1 vc1 g1n1 g1p1 vbl1 0 switch1
+cjunction_vc1 vc1 vbl1 150f
 xsb1 lx1 vbat1 g2a1 g2b1 0 switch2
 rcharge1 charge1 0 1k
 lcoil1 coil1 lx1 7.2m
@@ -25,6 +26,7 @@ rbattery2 battery2 vbat2 10
 xmon2 vdd2 vbl2 ok2 0 supply_monitor
 xdrv2 charge2 0 ok2 g1n2 g1p2 g2a2 g2b2 on2 onlv2 vdd2 vbl2 0 switch_driver
 xsa2 lx2 vc2 g1n2 g1p2 vbl2 0 switch1
+cjunction_vc2 vc2 vbl2 150f
 xsb2 lx2 vbat2 g2a2 g2b2 0 switch2
 rcharge2 charge2 0 1k
 lcoil2 coil2 lx2 7.2m
@@ -44,6 +46,7 @@ rbattery3 battery3 vbat3 10
 xmon3 vdd3 vbl3 ok3 0 supply_monitor
 xdrv3 charge3 0 ok3 g1n3 g1p3 g2a3 g2b3 on3 onlv3 vdd3 vbl3 0 switch_driver
 xsa3 lx3 vc3 g1n3 g1p3 vbl3 0 switch1
+cjunction_vc3 vc3 vbl3 150f
 xsb3 lx3 vbat3 g2a3 g2b3 0 switch2
 lcoil3 coil3 lx3 7.2m
 rcoil3 coil3 0 44.4
@@ -79,6 +82,10 @@ let q3 = -1
 meas tran q1 integ drawn1 from=0 to=20u
 meas tran q2 integ drawn2 from=0 to=20u
 meas tran q3 integ drawn3 from=0 to=20u
+if q1 < 0 or q2 < 0 or q3 < 0
+  echo "error: a battery charge was not measured"
+  quit 1
+end
 let battery_charge_powerup_pc = q1 * 1e12
 let battery_charge_attach_pc = q2 * 1e12
 let battery_charge_vdd_loss_pc = q3 * 1e12
@@ -94,6 +101,10 @@ meas tran t_ok_rise when v(ok1)=$&ok_half rise=1
 meas tran t_shift_reset when v(xdrv1.request)=$&ok_half fall=1
 meas tran t_ok_fall when v(ok3)=$&ok_half fall=1
 meas tran t_sw2_open when v(g2a3)=$&ok_half rise=1 from=310n
+if t_ok_rise < 0 or t_shift_reset < 0 or t_ok_fall < 0 or t_sw2_open < 0
+  echo "error: a threshold crossing was not found"
+  quit 1
+end
 let vdd_ok_rise_v = -1
 let vdd_shift_reset_v = -1
 let vdd_ok_fall_v = -1

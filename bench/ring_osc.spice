@@ -1,51 +1,103 @@
-ring_osc frequency and energy at code 8, loaded by the detector
+ring_osc frequency, first period, energy and idle current, loaded by the detector
 
-.param code = 8
-.param code_bit0 = {code - 2*floor(code/2)}
-.param code_bit1 = {floor(code/2) - 2*floor(code/4)}
-.param code_bit2 = {floor(code/4) - 2*floor(code/8)}
-.param code_bit3 = {floor(code/8)}
+.param code = 7
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8)}
 
 vdd vdd 0 {vdd}
 vbat vbat 0 {vbat}
-vring ring_supply 0 {vbat}
-vcode0 code0 0 {code_bit0*vdd}
-vcode1 code1 0 {code_bit1*vdd}
-vcode2 code2 0 {code_bit2*vdd}
-vcode3 code3 0 {code_bit3*vdd}
+vcode0 code0 0 {bit0*vdd}
+vcode1 code1 0 {bit1*vdd}
+vcode2 code2 0 {bit2*vdd}
+vcode3 code3 0 {bit3*vdd}
+vhigh high 0 {vdd}
 
-* enabled twice, to show a clean restart
-ven ens 0 pulse(0 {vbat} 100n 1n 1n 1.5u 2u)
+* en through the driver's output resistance
+ven ens 0 pwl(0 0 100n 0 101n {vbat} 1.8u {vbat} 1.801u 0)
 ren ens en 1k
+
+* lx above vbat, so the detector keeps deciding high
 vlx lxs vbat 70m
 rlx lxs lx 350
+clx lx 0 1p
 
+* receiver code
+vring ring_supply 0 {vbat}
+ireference iref 0 10n
+xreference iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xring en 0 0 0 code0 code1 code2 code3 iref clk vdd ring_supply 0 ring_osc
 xdet lx vbat clk en done vdd 0 vbat_detector
 
+* code 0
+ireference_low iref_low 0 10n
+xreference_low iref_low iref_low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xring_low en 0 0 0 0 0 0 0 iref_low clk_low vdd vbat 0 ring_osc
+xdet_low lx vbat clk_low en done_low vdd 0 vbat_detector
+
+* code 15
+ireference_high iref_high 0 10n
+xreference_high iref_high iref_high vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xring_high en 0 0 0 high high high high iref_high clk_high vdd vbat 0 ring_osc
+xdet_high lx vbat clk_high en done_high vdd 0 vbat_detector
+
 .control
 set num_threads=1
-tran 0.1n 3.8u 0 1n
+tran 0.2n 3.3u
 let half = v(vbat)[0]/2
-let t_first = -1
-let t_last = -1
-let t_restart = -1
-meas tran t_first when v(clk)=$&half rise=4
-meas tran t_last when v(clk)=$&half rise=12
-meas tran t_restart when v(clk)=$&half rise=1 td=2.1u
-if t_first < 0 or t_last < t_first or t_restart < 2.1u
-  echo "error: the ring did not run or did not restart"
+let failed = 0
+
+* frequency over periods 4 to 12, first period against it
+let t1 = -1
+let t2 = -1
+let t4 = -1
+let t12 = -1
+meas tran t1 when v(clk)=$&half rise=1
+meas tran t2 when v(clk)=$&half rise=2
+meas tran t4 when v(clk)=$&half rise=4
+meas tran t12 when v(clk)=$&half rise=12
+if t1 < 100n or t2 < t1 or t4 < t2 or t12 < t4 or t12 > 1.8u
+  echo "error: the ring did not run at the receiver code"
   quit 1
 end
-let freq_mhz = 8/(t_last - t_first)/1e6
-let restart_ns = 1e9*(t_restart - 2.1u)
-meas tran ring_charge integ i(vring) from=t_first to=t_last
-let energy_pj_per_cycle = -1e12*ring_charge*v(vbat)[0]/8
-meas tran idle_current avg i(vring) from=1.8u to=2.05u
-let idle_na = -1e9*idle_current
+let period = (t12 - t4)/8
+let freq_mhz = 1e-6/period
+let first_period_ratio = (t2 - t1)/period
 echo "freq_mhz = $&freq_mhz"
-echo "restart_ns = $&restart_ns"
+echo "first_period_ratio = $&first_period_ratio"
+
+* code 0 over periods 2 to 6
+let l2 = -1
+let l6 = -1
+meas tran l2 when v(clk_low)=$&half rise=2
+meas tran l6 when v(clk_low)=$&half rise=6
+if l2 < 100n or l6 < l2 or l6 > 1.8u
+  echo "error: the ring did not run at code 0"
+  quit 1
+end
+let freq_code0_mhz = 4e-6/(l6 - l2)
+echo "freq_code0_mhz = $&freq_code0_mhz"
+
+let h4 = -1
+let h12 = -1
+meas tran h4 when v(clk_high)=$&half rise=4
+meas tran h12 when v(clk_high)=$&half rise=12
+if h4 < 100n or h12 < h4 or h12 > 1.8u
+  echo "error: the ring did not run at code 15"
+  quit 1
+end
+let freq_code15_mhz = 8e-6/(h12 - h4)
+echo "freq_code15_mhz = $&freq_code15_mhz"
+
+* energy from vbat over eight periods at the receiver code
+meas tran ring_charge integ i(vring) from=$&t4 to=$&t12
+let energy_pj_per_cycle = -1e12*ring_charge*v(vbat)[0]/8
 echo "energy_pj_per_cycle = $&energy_pj_per_cycle"
+
+* idle current from vbat, 1 us after en fell
+meas tran idle_charge integ i(vring) from=2.8u to=3.3u
+let idle_na = -1e9*idle_charge/0.5u
 echo "idle_na = $&idle_na"
 .endc
 .end

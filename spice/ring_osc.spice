@@ -1,90 +1,123 @@
-.subckt ring_osc_stage in out foot_bias head_bias en_n code0 code1 code2 code3 vbat vss
-* starved pull-up, one fixed header
-xhead head head_bias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3.36 l=0.5 nf=4 ad=0.974 as=0.974 pd=9.04 ps=9.04
-xp ramp in head vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn ramp in foot vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.subckt ring_osc_stage in rest out ramp bias code0 code1 code2 code3 vbat vss
 
-* restoring inverter, so that the next starved stage always sees a sharp edge. With
-* both of its devices driven to the rails a starved stage ramps at I/C, whereas two
-* starved stages in a row sat at mid-rail at ff, where both devices were strongly on.
-* long devices limit its crowbar while the ramp passes mid-rail
+* starved stage, pull-down only
+* rest holds the ramp low while the ring is stopped, so that no source carries current
+xp_in ramp in pull vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp_rest pull rest vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn_in mid in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn_rest ramp rest vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* current sources above the switch
+* The switch sits at the foot, so that no large drain node shares its charge with the ramp.
+* The bleed keeps mid within about 0.1 V of vss while the switch is off. Left to float, mid
+* rose to 0.45 V, and every switching step pulled the bias down by about 30 mV.
+xbleed mid bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+* eleven fingers always on and a binary bank of six-finger units, about 20 nA a finger
+xbase ramp bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=1 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38
+xunit0 bank0 bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
+xunit1 bank1 bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96
+xunit2 bank2 bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92
+xunit3 bank3 bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 nf=48 ad=13.92 as=13.92 pd=123.84 ps=123.84
+xswitch0 ramp code0 bank0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswitch1 ramp code1 bank1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswitch2 ramp code2 bank2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswitch3 ramp code3 bank3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* restoring inverter
+* Every starved ramp drives one, so the next stage sees a sharp edge. Two starved
+* stages in a row stalled at mid-rail at ff. Long devices limit the crowbar on the ramp.
 xrestore_p out ramp vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrestore_n out ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrest ramp en_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* starved pull-down, five units always on and a binary bank on the code
-* every unit is a 0.84 um finger like the diode's, because narrower fingers have a higher threshold
-* and would not mirror the diode's current
-xbase foot foot_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=0.5 nf=5 ad=1.218 as=1.218 pd=11.3 ps=11.3
-xunit0 bank0 foot_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xunit1 bank1 foot_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=0.5 nf=2 ad=0.487 as=0.487 pd=4.52 ps=4.52
-xunit2 bank2 foot_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.36 l=0.5 nf=4 ad=0.974 as=0.974 pd=9.04 ps=9.04
-xunit3 bank3 foot_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.72 l=0.5 nf=8 ad=1.949 as=1.949 pd=18.08 ps=18.08
-* thick switches, since foot floats toward vbat through an off stage
-xswitch0 foot code0 bank0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xswitch1 foot code1 bank1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=0.5 nf=2 ad=0.487 as=0.487 pd=4.52 ps=4.52
-xswitch2 foot code2 bank2 vss sky130_fd_pr__nfet_g5v0d10v5 w=3.36 l=0.5 nf=4 ad=0.974 as=0.974 pd=9.04 ps=9.04
-xswitch3 foot code3 bank3 vss sky130_fd_pr__nfet_g5v0d10v5 w=6.72 l=0.5 nf=8 ad=1.949 as=1.949 pd=18.08 ps=18.08
+cwire_ramp ramp vss 2f
 .ends ring_osc_stage
 
 .subckt ring_osc en delay0 delay1 delay2 code0 code1 code2 code3 iref clk vdd vbat vss
 
-* enable
+* foot bias, 20 nA from the reference, always on
+* The ring runs the moment it is enabled, because this node is settled between events.
+xfeed_a bias iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeed_b bias iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode bias bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds the bias through the sources' switching steps
+xbias_cap bias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* enable inverter
 xenp en_n en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xenn en_n en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenn en_n en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* foot bias, about 0.18 uA through the resistor while enabled
-xbias_on bias_top en_n vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias_r bias_top foot_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=1380
-xbias_diode foot_bias foot_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50.4 l=0.5 nf=60 ad=14.6 as=14.6 pd=135.6 ps=135.6
-xbias_off foot_bias en_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* the enable edge kicks the bias node near its final value, because the resistor alone
-* would take more than 100 ns to charge the diode and the five banks
-xkick en foot_bias sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* start delay, timing current
+* 200 nA mirrored into a local pfet diode, drawn only while en is high
+xdelay_foot delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xdelay_on delay_mirror en delay_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdelay_diode delay_mirror delay_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdelay_source timer delay_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdelay_reset timer en_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* header bias, a pfet diode fed by 2.5 times a stage's foot bank, so that every
-* header carries the same current as the foot below it at any code
-xhead_feed head_bias foot_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10.5 l=0.5 nf=12 ad=3.045 as=3.045 pd=27.96 ps=27.96
-xhead_unit0 head_bank0 foot_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=0.5 nf=2 ad=0.609 as=0.609 pd=5.36 ps=5.36
-xhead_unit1 head_bank1 foot_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=0.5 nf=5 ad=1.218 as=1.218 pd=11.3 ps=11.3
-xhead_unit2 head_bank2 foot_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8.4 l=0.5 nf=10 ad=2.436 as=2.436 pd=22.6 ps=22.6
-xhead_unit3 head_bank3 foot_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16.8 l=0.5 nf=20 ad=4.872 as=4.872 pd=45.2 ps=45.2
-xhead_switch0 head_bias code0 head_bank0 vss sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=0.5 nf=2 ad=0.609 as=0.609 pd=5.36 ps=5.36
-xhead_switch1 head_bias code1 head_bank1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=0.5 nf=5 ad=1.218 as=1.218 pd=11.3 ps=11.3
-xhead_switch2 head_bias code2 head_bank2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8.4 l=0.5 nf=10 ad=2.436 as=2.436 pd=22.6 ps=22.6
-xhead_switch3 head_bias code3 head_bank3 vss sky130_fd_pr__nfet_g5v0d10v5 w=16.8 l=0.5 nf=20 ad=4.872 as=4.872 pd=45.2 ps=45.2
-xhead_diode head_bias head_bias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=8.4 l=0.5 nf=10 ad=2.44 as=2.44 pd=22.6 ps=22.6
-xhead_off head_bias en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhead_kick en_n head_bias sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* start delay, timing capacitors
+* 22 fF units, about 100 ns each at 200 nA to vdd/2. An unselected capacitor's bottom
+* plate floats up with the timer and back, so it loads the timer by its junction alone.
+xcap0 timer plate0 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xcap1a timer plate1 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xcap1b timer plate1 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xcap2a timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xcap2b timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xcap2c timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xcap2d timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xplate0 plate0 delay0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplate1 plate1 delay1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplate2 plate2 delay2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ring, a nand and three non-inverting starved stages, seven inversions
-xnand_head nand_head head_bias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3.36 l=0.5 nf=4 ad=0.974 as=0.974 pd=9.04 ps=9.04
-xnand_p1 stage0 en nand_head vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnand_p2 stage0 stage3 nand_head vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnand_n1 stage0 stage3 nand_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnand_n2 nand_mid en nand_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnand_base nand_foot foot_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.72 l=0.5 nf=8 ad=1.949 as=1.949 pd=18.08 ps=18.08
-xstage1 stage0 stage1 foot_bias head_bias en_n code0 code1 code2 code3 vbat vss ring_osc_stage
-xstage2 stage1 stage2 foot_bias head_bias en_n code0 code1 code2 code3 vbat vss ring_osc_stage
-xstage3 stage2 stage3 foot_bias head_bias en_n code0 code1 code2 code3 vbat vss ring_osc_stage
+* start delay, threshold
+* the snap pfet closes a positive feedback loop once the timer passes the trip point,
+* so the long inverter conducts only briefly
+xearly_p early timer vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xearly_n early timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnap timer early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* rest state while disabled, because every header and foot is off then and the
-* ramps would float into the restoring inverters' crowbar
-xrest0 stage0 en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* run, high once the delay is over or at code 0
+xrun_p1 run early vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrun_p2 run delay0 run_a vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrun_p3 run_a delay1 run_b vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrun_p4 run_b delay2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrun_n1 run early run_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrun_n2 run_c delay0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrun_n3 run_c delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrun_n4 run_c delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrunb_p run_n run vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrunb_n run_n run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* output buffer, three inversions so that clk is low while disabled
-xbuf1p buf1 stage3 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbuf1n buf1 stage3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* go = en and run, shifted up to vbat
+* go is held low by en_n alone while en is low, with or without vdd
+xgo_a go_n en go_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgo_b go_mid run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstop_a go en_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstop_b go run_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgo_p go_n go vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstop_p go go_n vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ring, three starved stages and the buffer's first inverter, seven inversions
+* Stopped, every ramp is low. On go the three ramps rise in turn, unstarved, and
+* the first clk edge follows within a few ns. The loop is closed from a restored
+* edge, because a ramp driving the next stage directly stalled at mid-rail at ff.
+xstage0 buf1 go_n out0 ramp0 bias code0 code1 code2 code3 vbat vss ring_osc_stage
+xstage1 out0 vss out1 ramp1 bias code0 code1 code2 code3 vbat vss ring_osc_stage
+xstage2 out1 vss out2 ramp2 bias code0 code1 code2 code3 vbat vss ring_osc_stage
+
+* output buffer, low while stopped, its first inverter in the loop
+xbuf1p buf1 out2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbuf1n buf1 out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbuf2p buf2 buf1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xbuf2n buf2 buf1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbuf2n buf2 buf1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbuf3p clk buf2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xbuf3n clk buf2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * estimated wire loads
-cwire_bias foot_bias vss 10f
-cwire_head head_bias vss 10f
-cwire_stage0 stage0 vss 2f
-cwire_stage1 stage1 vss 2f
-cwire_stage2 stage2 vss 2f
-cwire_stage3 stage3 vss 2f
+cwire_bias bias vss 10f
+cwire_timer timer vss 3f
+cwire_go go vss 2f
+cwire_go_n go_n vss 4f
+cwire_out0 out0 vss 2f
+cwire_out1 out1 vss 2f
+cwire_out2 out2 vss 2f
 .ends ring_osc

@@ -1,6 +1,6 @@
 ring_osc frequency, first period, energy and idle current, loaded by the detector
 
-.param code = 7
+.param code = 8
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4) - 2*floor(code/8)}
@@ -25,9 +25,10 @@ clx lx 0 1p
 
 * receiver code
 vring ring_supply 0 {vbat}
+vring_vdd ring_vdd 0 {vdd}
 ireference iref 0 10n
 xreference iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xring en 0 0 0 code0 code1 code2 code3 iref clk vdd ring_supply 0 ring_osc
+xring en 0 0 0 code0 code1 code2 code3 iref clk ring_vdd ring_supply 0 ring_osc
 xdet lx vbat clk en done vdd 0 vbat_detector
 
 * code 0
@@ -49,21 +50,21 @@ let half = v(vbat)[0]/2
 let failed = 0
 
 * frequency over periods 4 to 12, first period against it
-let t1 = -1
-let t2 = -1
-let t4 = -1
-let t12 = -1
-meas tran t1 when v(clk)=$&half rise=1
-meas tran t2 when v(clk)=$&half rise=2
-meas tran t4 when v(clk)=$&half rise=4
-meas tran t12 when v(clk)=$&half rise=12
-if t1 < 100n or t2 < t1 or t4 < t2 or t12 < t4 or t12 > 1.8u
+let edge1 = -1
+let edge2 = -1
+let edge4 = -1
+let edge12 = -1
+meas tran edge1 when v(clk)=$&half rise=1
+meas tran edge2 when v(clk)=$&half rise=2
+meas tran edge4 when v(clk)=$&half rise=4
+meas tran edge12 when v(clk)=$&half rise=12
+if edge1 < 100n or edge2 < edge1 or edge4 < edge2 or edge12 < edge4 or edge12 > 1.8u
   echo "error: the ring did not run at the receiver code"
   quit 1
 end
-let period = (t12 - t4)/8
+let period = (edge12 - edge4)/8
 let freq_mhz = 1e-6/period
-let first_period_ratio = (t2 - t1)/period
+let first_period_ratio = (edge2 - edge1)/period
 echo "freq_mhz = $&freq_mhz"
 echo "first_period_ratio = $&first_period_ratio"
 
@@ -91,7 +92,7 @@ let freq_code15_mhz = 8e-6/(h12 - h4)
 echo "freq_code15_mhz = $&freq_code15_mhz"
 
 * energy from vbat over eight periods at the receiver code
-meas tran ring_charge integ i(vring) from=$&t4 to=$&t12
+meas tran ring_charge integ i(vring) from=$&edge4 to=$&edge12
 let energy_pj_per_cycle = -1e12*ring_charge*v(vbat)[0]/8
 echo "energy_pj_per_cycle = $&energy_pj_per_cycle"
 
@@ -99,5 +100,10 @@ echo "energy_pj_per_cycle = $&energy_pj_per_cycle"
 meas tran idle_charge integ i(vring) from=2.8u to=3.3u
 let idle_na = -1e9*idle_charge/0.5u
 echo "idle_na = $&idle_na"
+
+* static current from vdd over the same window, mostly the 20 nA bias
+meas tran vdd_charge integ i(vring_vdd) from=2.8u to=3.3u
+let vdd_static_na = -1e9*vdd_charge/0.5u
+echo "vdd_static_na = $&vdd_static_na"
 .endc
 .end

@@ -1,6 +1,6 @@
 ring_osc start into the detector, and the start delay at each delay code
 
-.param code = 7
+.param code = 8
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4) - 2*floor(code/8)}
@@ -14,8 +14,8 @@ vcode2 code2 0 {bit2*vdd}
 vcode3 code3 0 {bit3*vdd}
 vhigh high 0 {vdd}
 
-* switch 2 gate, two events 2 us apart
-vgate gates 0 pwl(0 {vbat} 200n {vbat} 202n 0 1.2u 0 1.202u {vbat} 3.2u {vbat} 3.202u 0 4.4u 0 4.402u {vbat})
+* switch 2 gate, two events with en low for 10 us between them
+vgate gates 0 pwl(0 {vbat} 200n {vbat} 202n 0 1.2u 0 1.202u {vbat} 11.2u {vbat} 11.202u 0 12.4u 0 12.402u {vbat})
 rgate gates g2a 500
 cgate g2a 0 10f
 
@@ -43,7 +43,7 @@ xcase7 g2a lx high high high code0 code1 code2 code3 en7 clk7 vdd vbat start_cas
 
 .control
 set num_threads=1
-tran 0.2n 4.4u
+tran 0.2n 12.4u 0 1n
 let half = v(vbat)[0]/2
 let full = 0.9*v(vbat)[0]
 
@@ -79,12 +79,12 @@ foreach k 1 3 7
   echo "delay_ns_code$k = $&delay_ns"
 end
 
-* second event after 2 us with en low, delay code 7
+* second event, delay code 7
 let ten = -1
 let tclk = -1
 meas tran ten when v(en7)=$&half rise=2
-meas tran tclk when v(clk7)=$&half rise=1 td=3.2u
-if ten < 3.2u or tclk < ten
+meas tran tclk when v(clk7)=$&half rise=1 td=11.2u
+if ten < 11.2u or tclk < ten
   echo "error: no clock edge in the second event"
   quit 1
 end
@@ -92,7 +92,7 @@ let delay_ns_code7_repeat = 1e9*(tclk - ten)
 echo "delay_ns_code7_repeat = $&delay_ns_code7_repeat"
 
 * clk stays low between the events
-meas tran clk_gap max v(clk7) from=1.3u to=3.2u
+meas tran clk_gap max v(clk7) from=1.3u to=11.2u
 let clk_gap_v = clk_gap
 echo "clk_gap_v = $&clk_gap_v"
 .endc

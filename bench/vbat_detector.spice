@@ -1,6 +1,6 @@
 vbat_detector decision on a falling lx, clocked by the ring, with energy and leakage
 
-.param code = 7
+.param code = 8
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4) - 2*floor(code/8)}

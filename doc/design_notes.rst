@@ -141,6 +141,44 @@ start stalled after two edges, after which the detector, its clock held high, re
 with 193 uA still in the coil. Rest devices now hold every stage while ``en`` is low. The core
 then draws 0.26 nA from vbat at typical and 3.4 nA at ff, 70 C, 3.0 V.
 
+**Spread and slow start of the resistor-biased ring.** The ring took its current from a
+res_xhigh_po resistor on vbat, switched on by ``sw2_on``. In the whole receiver it ran at 9.5 to 52
+MHz at code 8 over the corners, its first periods at ff were 7, 9, 11 and 20 ns before it settled
+near 50 ns, and at ss the first ``det_clk`` edge came about 150 ns after ``sw2_on``. The ring now
+mirrors 20 nA from the 10 nA reference on vdd into an NMOS diode that stays biased between events,
+and only its pull-downs are starved.
+
+**Charge sharing at the foot.** The first reference-biased cut kept the stage NMOS above the
+starved sources. Each foot node, about 15 fF of drain, rose to about 1 V as the stage turned on,
+so the ramp fell by charge sharing and not at I/C. It ran at 112 MHz at code 9 and 15 MHz at code
+0 (schematic, tt, ring bench). The sources now sit above one switch at the foot.
+
+**Bias pulled down by the floating source node.** With the switch at the foot, the common source
+node floated up to 0.45 V while the stage was off. Each time the switch closed, the sources pulled
+the bias node down by about 30 mV, so over 400 ns the bias fell from 0.68 to 0.53 V and a ramp
+took 100 ns to fall (schematic, tt, code 9, a single-ring deck). A bleed of four diode fingers now
+holds that node within 0.1 V of vss. The ramps rest low while the ring is stopped, so no source
+draws current from vbat in idle.
+
+**Mid-rail stall at ff with the loop closed from a ramp.** A five-inversion ring, closed from the
+last ramp straight into the first stage, stalled at ff, 70 C with its ramps between 0.4 and 1.4 V
+and no clock edge at code 9 (schematic, a single-ring deck). The loop is now closed through the
+buffer's first inverter, seven inversions, and every starved stage is driven by a restored edge.
+Code 9 then ran at 15.1, 14.6 and 14.2 MHz at tt, ss and ff.
+
+**Code range too narrow.** With bank units of three diode fingers the ring spanned 5.5 to 21.6 MHz
+at tt. The units are now six fingers and the base eleven, which gives 4.5 to 28.6 MHz and 20.6 MHz
+at code 8.
+
+**Start delay steps of 75 ns.** With 22 fF timing units the delay at codes 1, 3 and 7 was 126, 276
+and 572 ns at tt (schematic, ring_start). The units are now 3.8 by 3.8 um, which gives 150, 345 and
+734 ns.
+
+**Second event later than the first.** With en low for 2 us between two events, the code 7 delay
+of the second was 604 ns against 572 ns at tt, because the bias node settles over microseconds
+after an event. The bench now holds en low for 10 us, the shortest gap in the receiver, and the two
+events agree within 0.5%.
+
 Power path
 ----------
 

@@ -55,15 +55,15 @@ xdelay_source timer delay_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58
 xdelay_reset timer en_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start delay, timing capacitors
-* 22 fF units, about 100 ns each at 200 nA to vdd/2. An unselected capacitor's bottom
+* units of about 29 fF, 100 ns each at 200 nA. An unselected capacitor's bottom
 * plate floats up with the timer and back, so it loads the timer by its junction alone.
-xcap0 timer plate0 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-xcap1a timer plate1 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-xcap1b timer plate1 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-xcap2a timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-xcap2b timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-xcap2c timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-xcap2d timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xcap0 timer plate0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcap1a timer plate1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcap1b timer plate1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcap2a timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcap2b timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcap2c timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcap2d timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xplate0 plate0 delay0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplate1 plate1 delay1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplate2 plate2 delay2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

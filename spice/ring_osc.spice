@@ -1,16 +1,16 @@
 .subckt ring_osc_stage in rest out ramp bias code0 code1 code2 code3 vbat vss
 
 * starved stage, pull-down only
-* rest holds the ramp low while the ring is stopped, so that no source carries current
+* rest holds the ramp low while the ring is stopped, so no source carries current
 xp_in ramp in pull vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp_rest pull rest vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn_in mid in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn_rest ramp rest vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * current sources above the switch
-* The switch sits at the foot, so that no large drain node shares its charge with the ramp.
-* The bleed keeps mid within about 0.1 V of vss while the switch is off. Left to float, mid
-* rose to 0.45 V, and every switching step pulled the bias down by about 30 mV.
+* the switch sits at the foot, so no large drain node shares its charge with the ramp.
+* the bleed keeps mid within 0.1 V of vss while the switch is off. Left to float, mid rose
+* to 0.45 V and every closing of the switch pulled the bias down by about 30 mV
 xbleed mid bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 * eleven fingers always on and a binary bank of six-finger units, about 20 nA a finger
 xbase ramp bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=1 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38
@@ -24,8 +24,8 @@ xswitch2 ramp code2 bank2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xswitch3 ramp code3 bank3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * restoring inverter
-* Every starved ramp drives one, so the next stage sees a sharp edge. Two starved
-* stages in a row stalled at mid-rail at ff. Long devices limit the crowbar on the ramp.
+* every starved ramp drives one, because two starved stages in a row stalled at mid-rail
+* at ff. Long devices limit the crowbar while the ramp passes
 xrestore_p out ramp vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrestore_n out ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -34,8 +34,8 @@ cwire_ramp ramp vss 2f
 
 .subckt ring_osc en delay0 delay1 delay2 code0 code1 code2 code3 iref clk vdd vbat vss
 
-* foot bias, 20 nA from the reference, always on
-* The ring runs the moment it is enabled, because this node is settled between events.
+* foot bias, 20 nA from the reference
+* always on, so the first period after enable is a steady one
 xfeed_a bias iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfeed_b bias iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode bias bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,8 +55,8 @@ xdelay_source timer delay_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58
 xdelay_reset timer en_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start delay, timing capacitors
-* units of about 29 fF, 100 ns each at 200 nA. An unselected capacitor's bottom
-* plate floats up with the timer and back, so it loads the timer by its junction alone.
+* units of about 29 fF, 100 ns each at 200 nA. An unselected unit's bottom plate
+* floats up with the timer and back, so it loads the timer by its junction alone
 xcap0 timer plate0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xcap1a timer plate1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xcap1b timer plate1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
@@ -97,9 +97,9 @@ xgo_p go_n go vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.12
 xstop_p go go_n vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ring, three starved stages and the buffer's first inverter, seven inversions
-* Stopped, every ramp is low. On go the three ramps rise in turn, unstarved, and
-* the first clk edge follows within a few ns. The loop is closed from a restored
-* edge, because a ramp driving the next stage directly stalled at mid-rail at ff.
+* stopped, every ramp is low. On go the three ramps rise in turn, unstarved, and the
+* first clk edge follows within a few ns. The loop is closed from a restored edge,
+* because a ramp driving the first stage directly stalled at mid-rail at ff
 xstage0 buf1 go_n out0 ramp0 bias code0 code1 code2 code3 vbat vss ring_osc_stage
 xstage1 out0 vss out1 ramp1 bias code0 code1 code2 code3 vbat vss ring_osc_stage
 xstage2 out1 vss out2 ramp2 bias code0 code1 code2 code3 vbat vss ring_osc_stage

@@ -13,9 +13,11 @@ for Implantable Systems", IEEE Journal of Solid-State Circuits, December 2016, S
 Blocks
 ------
 
-Every device on ``lx`` or ``vc`` is a g5v0d10v5 device. With the sequencer stalled in resonance the
-tank swings to about +/-2 V at 4 uW, so these devices take +/-2.5 V with every gate-to-channel
-voltage at or below 5 V.
+Every device on ``lx`` or ``vc`` is a g5v0d10v5 device. In operation V_C swings up to about
++/-1 V, and over that swing no junction forward-biases, no off switch conducts and every
+gate-to-channel voltage stays at or below 5 V. With the sequencer stalled in resonance the tank
+would swing to about +/-2.4 V at 4 uW, where switch 1's NMOS gate would see V_BAT + 2.4 V. That case
+is open.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +26,7 @@ voltage at or below 5 V.
      - function
      - supplies
    * - ``switch1``
-     - NMOS in deep n-well (p-well on ``vc``, deep n-well on ``vbat``, gate from vdd) in parallel with a PMOS (n-well on ``vbat``), R_SW1 about 30 ohm near V_C = 0
+     - NMOS in deep n-well (p-well on ``vc``, deep n-well on ``vbat``, gate driven 0 to V_BAT) in parallel with a PMOS (n-well on ``vbat``), R_SW1 about 20 ohm near V_C = 0 and at most 60 ohm over +/-1 V. The well junction's capacitance (150 fF from ``vc`` to ``vbat``) stands in the core, because the kit's diode model for it does not conserve energy in ngspice
      - gates only
    * - ``switch2``
      - two series PMOS from ``lx`` to ``vbat``, R_SW2 300 to 400 ohm
@@ -33,7 +35,7 @@ voltage at or below 5 V.
      - 1.8 V to V_BAT, cross-coupled, at most 10 ns
      - vdd, vbat
    * - ``switch_driver``
-     - break-before-make drive from ``charge``; switch 2 forced off by ``timeout`` or by ``vdd_ok`` low; ``sw2_on`` at V_BAT level and ``sw2_on_lv`` at 1.8 V
+     - break-before-make drive from ``charge``, every switch gate at V_BAT level. Switch 2 is forced off by ``timeout``, by ``vdd_ok`` low, or by a collapsing vdd. ``sw2_on`` at V_BAT level and ``sw2_on_lv`` at 1.8 V
      - vdd, vbat
    * - ``supply_monitor``
      - ``vdd_ok`` at V_BAT level, low while vdd is below about 1.2 V; powers up low; at most 1 nA
@@ -45,14 +47,29 @@ voltage at or below 5 V.
      - double-tail dynamic comparator of ``lx`` against ``vbat`` with an SR latch held reset while ``sw2_on`` is low, level-down output ``done``
      - vbat, vdd
    * - ``ring_osc``
-     - current-starved ring, 5 to 20 MHz over ``osc_code``, enabled by ``sw2_on``
-     - vbat
+     - ring of three pull-down-starved stages, about 20 MHz at ``osc_code`` 8. Its bias is 20 nA mirrored from the 10 nA reference and stays settled between events, so the first period equals the steady one. It starts ``det_delay`` x about 105 ns after ``sw2_on`` and stops when ``sw2_on`` falls
+     - vbat (vdd for the bias and the start delay)
    * - ``charge_timer``
      - one-shot started by ``sw2_on``: ``timeout`` 1.5 to 2.3 us later, independent of vdd and of the ring
      - vbat (vdd for ``timeout_lv``)
 
 ``spice/rigtank_core.spice`` wires the leaf cells together and carries estimated wire loads until
-the core is drawn. The decks include it.
+the core is drawn. The decks include it. Four codes are pins of the core, set for each received
+power from the datasheet's table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - function
+   * - ``n_reso[3:0]``
+     - N, resonance cycles an event (sequencer input)
+   * - ``zcd_code[3:0]``
+     - zero-crossing comparator tail, code x 10 nA
+   * - ``osc_code[3:0]``
+     - ring frequency, about 20 MHz at code 8
+   * - ``delay_code[2:0]``
+     - detector start delay (``det_delay``), code x about 105 ns after ``sw2_on``
 
 The sequencer, ``rtl/rigtank_sequencer.sv``, is co-simulated in ngspice through d_cosim with Icarus.
 
@@ -109,8 +126,10 @@ Operation
    envelope time constant 2L/(R_L + R_SW1), about 194 us.
 2. Switch into charging at the N-th counted edge. Switch 1 opens first. ``lx`` rises on the coil
    current and reaches V_BAT in 12.5 to 30 ns. Switch 2 closes at most 10 ns after switch 1 opened.
-3. Charging. ``sw2_on`` starts the ring and the charge timer and releases the detector latch. The
-   coil current falls linearly for L I_pk / V_BAT, 0.5 to 0.75 us at the operating points and up
+3. Charging. ``sw2_on`` starts the charge timer and the ring's start delay and releases the
+   detector latch. The ring, and with it ``det_clk``, runs once the delay has passed, so the
+   detector is clocked for the last few cycles of the window only, as in Choi et al., Section III.
+   The coil current falls linearly for L I_pk / V_BAT, 0.5 to 0.75 us at the operating points and up
    to 1.41 us for a 1 V tank at 2.25 V. ``done`` rises when ``lx`` falls to ``vbat``.
 4. Return. Switch 2 opens, and switch 1 closes within 30 ns of it at every corner, still break
    before make. With 75 uA of reverse coil current left, ``lx`` would pass -0.4 V 54 ns after
@@ -161,21 +180,23 @@ Changes from the first plan
 
    * - change
      - reason
-   * - two arm levels, selected by ``arm_deep``
-     - a single -100 mV level misses the first trough at 1 uW
-   * - from the sequencer
-     - (N wrong by one) and is beaten by the residual swing left by a late ``done`` in an idle tank
-   * - switch 1 closes within 30 ns of switch 2,
-     - with reverse coil current left, ``lx`` reaches -0.4 V in
-   * - not 80 ns
-     - 54 ns
-   * - charge timer 1.5 to 2.3 us, not 1.0 to
+   * - two arm levels, selected by ``arm_deep`` from the sequencer
+     - a single -100 mV level misses the first trough at 1 uW (N wrong by one) and is beaten by the residual swing left by a late ``done`` in an idle tank
+   * - switch 1 closes within 30 ns of switch 2, not 80 ns
+     - with reverse coil current left, ``lx`` reaches -0.4 V in 54 ns
+   * - charge timer 1.5 to 2.3 us, not 1.0 to 1.6 us
      - a 1 V tank at 2.25 V charges for 1.41 us
-   * - 1.6 us
-     -  
-   * - whole-receiver benches are command
-     - d_cosim's Icarus cannot restart within one ngspice process,
-   * - benches that run the same plain deck
-     - so the P_IN calibration passes run as separate ngspice runs
-   * - several times
-     -  
+   * - whole-receiver benches are command benches that run the same plain deck several times
+     - d_cosim's Icarus cannot restart within one ngspice process, so the P_IN calibration passes run as separate ngspice runs
+   * - switch 1's NMOS gate driven at V_BAT level, not from vdd
+     - from vdd at 1.62 V the NMOS opened above V_C of about +0.7 V, and the PMOS does not conduct near zero
+   * - the well junction of switch 1 as its capacitance
+     - the kit's diode model for it created or lost tank energy with the time step
+   * - the ring biased from the 10 nA reference, its pull-downs starved, the bias settled between events
+     - a poly resistor on V_BAT switched by ``sw2_on`` gave 9.5 to 52 MHz over the corners and short first periods
+   * - a coded start delay (``det_delay``) before the ring runs
+     - the detector took 1.8 to 4 pJ a cycle for 11 to 17 cycles a window
+   * - det_clk about 20 MHz, not 10 MHz
+     - a period of lateness leaves V_BAT T / L in the coil, 35 uA at 10 MHz, against +/-30 uA allowed at opening
+   * - the simulations watch charges of 1e-16 C (``chgtol``)
+     - latches of a few fF flipped inside long steps, and ``done`` rose falsely

@@ -87,7 +87,8 @@ def input_power(data, start, stop):
 
 
 def window_stop(cycles, events):
-    return PERIOD * (events * cycles + 1) + events * 3e-6
+    """End of a run that holds the given number of switch events, with a period to spare."""
+    return PERIOD * (events * cycles + 2) + events * 3e-6
 
 
 def next_emf(history, target):
@@ -125,7 +126,7 @@ def calibrate(folder, settings, target, vdd, report):
     history = []
     best = None
     for attempt in range(1, CALIBRATION_PASSES + 1):
-        settings.update(emf_amplitude=emf, t_stop=window_stop(settings["n_reso"], WINDOW_LAST + 1))
+        settings.update(emf_amplitude=emf, t_stop=window_stop(settings["n_reso"], WINDOW_LAST))
         data = simulate(folder, f"window{attempt}", settings)
         start, stop = wf.window_of_events(switch_times(data, vdd), WINDOW_FIRST, WINDOW_LAST)
         power = input_power(data, start, stop)
@@ -343,7 +344,7 @@ def main():
     else:
         if args.emf:
             emf, passes = args.emf, 0
-            settings.update(emf_amplitude=emf, t_stop=window_stop(args.cycles, WINDOW_LAST + 1))
+            settings.update(emf_amplitude=emf, t_stop=window_stop(args.cycles, WINDOW_LAST))
             data = simulate(folder, "fixed", settings)
         else:
             data, emf, passes = calibrate(folder, settings, args.power, vdd, report)

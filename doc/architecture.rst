@@ -26,7 +26,7 @@ is open.
      - function
      - supplies
    * - ``switch1``
-     - NMOS in deep n-well (p-well on ``vc``, deep n-well on ``vbat``, gate driven 0 to V_BAT) in parallel with a PMOS (n-well on ``vbat``), R_SW1 about 20 ohm near V_C = 0 and at most 60 ohm over +/-1 V. The well junction's capacitance (150 fF from ``vc`` to ``vbat``) stands in the core, because the kit's diode model for it does not conserve energy in ngspice
+     - NMOS in deep n-well (p-well on ``vc``, deep n-well on ``vbat``, gate driven 0 to V_BAT) in parallel with a PMOS (n-well on ``vbat``), R_SW1 about 20 ohm near V_C = 0, at most 60 ohm for abs(V_C) up to 0.3 V and at most 500 ohm out to +/-1 V. The well junction's capacitance (150 fF from ``vc`` to ``vbat``) stands in the core, because the kit's diode model for it does not conserve energy in ngspice
      - gates only
    * - ``switch2``
      - two series PMOS from ``lx`` to ``vbat``, R_SW2 300 to 400 ohm
@@ -47,7 +47,7 @@ is open.
      - double-tail dynamic comparator of ``lx`` against ``vbat`` with an SR latch held reset while ``sw2_on`` is low, level-down output ``done``
      - vbat, vdd
    * - ``ring_osc``
-     - ring of three pull-down-starved stages, about 20 MHz at ``osc_code`` 8. Its bias is 20 nA mirrored from the 10 nA reference and stays settled between events, so the first period equals the steady one. It starts ``det_delay`` x about 105 ns after ``sw2_on`` and stops when ``sw2_on`` falls
+     - ring of three pull-down-starved stages, each followed by a restoring inverter so that every stage and ``det_clk`` swing rail to rail, about 20 MHz at ``osc_code`` 8. Its bias is 20 nA mirrored from the 10 nA reference and stays settled between events, so the first period equals the steady one. It starts ``det_delay`` x about 105 ns after ``sw2_on`` and stops when ``sw2_on`` falls
      - vbat (vdd for the bias and the start delay)
    * - ``charge_timer``
      - one-shot started by ``sw2_on``: ``timeout`` 1.5 to 2.3 us later, independent of vdd and of the ring
@@ -129,6 +129,11 @@ Operation
 3. Charging. ``sw2_on`` starts the charge timer and the ring's start delay and releases the
    detector latch. The ring, and with it ``det_clk``, runs once the delay has passed, so the
    detector is clocked for the last few cycles of the window only, as in Choi et al., Section III.
+   The delay must stay below about 300 ns at every corner. A window shorter than the delay (the
+   first event after the field stops, for example) ends only at the first clock edge, with the
+   coil current reversed by V_BAT / L times the excess. Beyond about 300 ns at 3.0 V that reverse
+   current leaves a swing above the deep arm level, and the tank would trigger itself from the
+   battery.
    The coil current falls linearly for L I_pk / V_BAT, 0.5 to 0.75 us at the operating points and up
    to 1.41 us for a 1 V tank at 2.25 V. ``done`` rises when ``lx`` falls to ``vbat``.
 4. Return. Switch 2 opens, and switch 1 closes within 30 ns of it at every corner, still break

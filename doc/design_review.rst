@@ -192,3 +192,45 @@ event at ss, tt and ff. These are the failing cases found there.
      - minor
      - energy balance printed by every charge deck, and one rerun at a five times smaller step
      - rows energy_balance_4u and energy_balance_2u, the step note in the design notes
+
+Review of the changed plan
+--------------------------
+
+The plan as changed by S1 to S8 (switch 1's gate at V_BAT level, the junction as its capacitance,
+the reference-biased ring at about 20 MHz with a coded start delay) was read by one reviewer that
+had no part in it and saw only the specification and the plan. The cases were worked by hand
+arithmetic and a few small ngspice runs of single devices and of a three-stage test ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - a window shorter than the start delay (the first event after the field stops, 115 uA peak at 3.0 V, a 276 ns window against a 420 ns delay) ends at the first clock edge with 81 to 133 uA reversed, and the tank then triggers itself from the battery, about 220 nA
+     - serious
+     - the delay code is 2 (about 250 ns) at every power, below the 374 ns at which the reverse current's swing reaches the deep arm level at ff (78 uA to arm, 78 uA to rearm)
+     - ``idle`` at every corner with the delay code of 2 uW (row battery_drain_idle); the same run with the 4 uW settings at ff is listed until it has a row
+   * - E2
+     - a full det_clk period of lateness plus the 75 ns path and a 10 mV detector offset at 300 ohm give 85 uA reversed at 3.0 V, 26 pJ an event and a 193 mV swing
+     - serious
+     - none in the circuit yet. The nominal lateness is measured, and the offset cases are listed
+     - rows coil_current_at_open and coil_current_reversed at 2 and 4 uW (+/-30 uA, every corner); idle_detector_offset and return_detector_offset in signoff/pending
+   * - E3
+     - in a stall (reset held, power-up or vdd loss with the field present) the tank rings to about +/-2.4 V at 4 uW, and switch 1's NMOS gate at 3.0 V then sees 5.4 V
+     - serious
+     - open. A stall guard on V_BAT that opens switch 1 at a V_C peak, or a clamped gate level, is not built
+     - listed in signoff/pending (switch1_stall_gate_stress)
+   * - E4
+     - a ring with only its pull-downs starved swings its nodes only about 1 V below V_BAT, so a plain inverter gives no ``det_clk`` at ss or ff
+     - serious
+     - none needed. Each starved stage drives a restoring inverter, so every stage and the buffer swing rail to rail. The plan now says so
+     - ring_start (first edge must reach 90% of V_BAT), ring_osc rows at every corner
+   * - E5
+     - the plan said R_SW1 at most 60 ohm over +/-1 V, which a 150 um NMOS misses at ss (about 66 ohm at +1 V), and the PMOS is off over the whole swing while its gate is charged every event
+     - minor
+     - the plan's text now states the rows (60 ohm for abs(V_C) up to 0.3 V, 500 ohm to +/-1 V). The PMOS stays small (20 um)
+     - switch1_swing rows rsw1_near_zero and rsw1_swing

@@ -96,17 +96,22 @@ xstop_b go run_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd
 xgo_p go_n go vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xstop_p go go_n vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ring, three starved stages and the buffer's first inverter, seven inversions
+* ring, three starved stages and one inverter, seven inversions
 * stopped, every ramp is low. On go the three ramps rise in turn, unstarved, and the
 * first clk edge follows within a few ns. The loop is closed from a restored edge,
 * because a ramp driving the first stage directly stalled at mid-rail at ff
-xstage0 buf1 go_n out0 ramp0 bias code0 code1 code2 code3 vbat vss ring_osc_stage
+xstage0 loop go_n out0 ramp0 bias code0 code1 code2 code3 vbat vss ring_osc_stage
 xstage1 out0 vss out1 ramp1 bias code0 code1 code2 code3 vbat vss ring_osc_stage
 xstage2 out1 vss out2 ramp2 bias code0 code1 code2 code3 vbat vss ring_osc_stage
+xloop_p loop out2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xloop_n loop out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* output buffer, low while stopped, its first inverter in the loop
-xbuf1p buf1 out2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbuf1n buf1 out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* output buffer from the middle stage, low while stopped
+* clk is high through two of the three starved falls and low through the third, so the
+* detector gets about a third of a period to precharge. Taken after the last stage, clk
+* was low for 5 ns in 48, and the preamplifier started each decision 80 mV unbalanced
+xbuf1p buf1 out1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbuf1n buf1 out1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbuf2p buf2 buf1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xbuf2n buf2 buf1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbuf3p clk buf2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94

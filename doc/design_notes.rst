@@ -106,6 +106,20 @@ their wiring estimate, 10 fF each, and the same event then ends at -1.5 mV with 
 **Offset runs with no value.** The offset bench held ``en`` high from t = 0, so the latch started
 wherever the operating point left it. The bench now raises ``en`` at 0.5 us.
 
+**Short precharge phase from the ring.** Clocked by the reference-biased ring with ``det_clk``
+taken after its last stage, the clock was low for about 5 ns of a 48 ns period (code 8, tt), and
+the preamplifier began each decision with ``dl`` 80 mV below ``db``. ``det_clk`` now comes from the
+ring's middle stage, high for about 26 ns and low for 22 ns, and ``dl`` and ``db`` start each
+decision within 3 mV of each other.
+
+**Decisions with lx just above vbat at the clock edge.** With ``lx`` falling through ``vbat`` at
+the receiver's slope (0.12 mV/ns at 2.5 V) and the crossing placed at four phases of the ring's
+clock, one phase in four decided ``lx`` below ``vbat`` on an edge at which ``lx`` was still 1.4 mV
+above it at tt and 1.3 mV above it at ss (schematic, vbat_detector bench). ``done`` follows the
+deciding edge by 12 to 14 ns, and ``lx`` falls by about 1.5 mV over that time, so the comparator
+decides some nanoseconds into the evaluation phase and not at the edge. The row
+``detector_early_done`` fails for this. It is not mended, and the comparator is unchanged.
+
 ring_osc
 --------
 

@@ -114,10 +114,11 @@ decision within 3 mV of each other.
 
 **Decisions with lx just above vbat at the clock edge.** With ``lx`` falling through ``vbat`` at
 the receiver's slope (0.12 mV/ns at 2.5 V) and the crossing placed at four phases of the ring's
-clock, one phase in four decided ``lx`` below ``vbat`` on an edge at which ``lx`` was still 1.4 mV
-above it at tt and 1.3 mV above it at ss (schematic, vbat_detector bench). ``done`` follows the
-deciding edge by 12 to 14 ns, and ``lx`` falls by about 1.5 mV over that time, so the comparator
-decides some nanoseconds into the evaluation phase and not at the edge. The row
+clock, the detector decided ``lx`` below ``vbat`` on an edge at which ``lx`` was still above it in
+one phase of four at tt (1.4 mV) and ss (1.3 mV) and in two at ff (0.6 and 2.1 mV) (schematic,
+vbat_detector bench). ``done`` follows the deciding edge by 12 to 15 ns, and ``lx`` falls by 1.5 to
+2.2 mV over that time, so the comparator decides some nanoseconds into the evaluation phase and
+not at the edge. The row
 ``detector_early_done`` fails for this. It is not mended, and the comparator is unchanged.
 
 ring_osc

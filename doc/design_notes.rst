@@ -138,6 +138,21 @@ their wiring estimate, 10 fF each, and the same event then ends at -1.5 mV with 
 **Offset runs with no value.** The offset bench held ``en`` high from t = 0, so the latch started
 wherever the operating point left it. The bench now raises ``en`` at 0.5 us.
 
+**Short precharge phase from the ring.** Clocked by the reference-biased ring with ``det_clk``
+taken after its last stage, the clock was low for about 5 ns of a 48 ns period (code 8, tt), and
+the preamplifier began each decision with ``dl`` 80 mV below ``db``. ``det_clk`` now comes from the
+ring's middle stage, high for about 26 ns and low for 22 ns, and ``dl`` and ``db`` start each
+decision within 3 mV of each other.
+
+**Decisions with lx just above vbat at the clock edge.** With ``lx`` falling through ``vbat`` at
+the receiver's slope (0.12 mV/ns at 2.5 V) and the crossing placed at four phases of the ring's
+clock, the detector decided ``lx`` below ``vbat`` on an edge at which ``lx`` was still above it in
+one phase of four at tt (1.4 mV) and ss (1.3 mV) and in two at ff (0.6 and 2.1 mV) (schematic,
+vbat_detector bench). ``done`` follows the deciding edge by 12 to 15 ns, and ``lx`` falls by 1.5 to
+2.2 mV over that time, so the comparator decides some nanoseconds into the evaluation phase and
+not at the edge. The row
+``detector_early_done`` fails for this. It is not mended, and the comparator is unchanged.
+
 ring_osc
 --------
 

@@ -8,7 +8,7 @@ LIB_FF_HOT := $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 SEQ := build/sequencer
 RTL := rtl/rigtank_sequencer.sv
 
-.PHONY: all sequencer sequencer_bench test receiver clean
+.PHONY: all sequencer sequencer_bench test receiver layout clean
 
 all: sequencer
 
@@ -40,6 +40,9 @@ sequencer_bench: $(SEQ)/tb.vvp
 
 test: sequencer
 	python3 -m pytest -q tests
+
+layout:
+	$(PYTHON_EXE) layout/rigtank_core.py build/layout
 
 receiver: sequencer
 	signoff sim signoff/rigtank.toml charge_4u --corner tt_27C_1v80

@@ -75,9 +75,9 @@ class Block:
         self.box(kind + "diff", x, y, centres[-1] + 0.145, y + w)
         pins = []
         for centre, net in zip(centres, strips):
-            self.cuts("licon", centre - 0.085, y + 0.06, centre + 0.085, y + w - 0.06)
+            self.cuts("licon", centre - 0.085, y + 0.1, centre + 0.085, y + w - 0.1)
             self.box("li", centre - 0.085, y, centre + 0.085, y + w)
-            self.cuts("mcon", centre - 0.085, y + 0.06, centre + 0.085, y + w - 0.06)
+            self.cuts("mcon", centre - 0.085, y + 0.1, centre + 0.085, y + w - 0.1)
             self.box("m1", centre - 0.13, y, centre + 0.13, y + w)
             pins.append((net, centre, "strip"))
         for index, (net, side) in enumerate(zip(gates, sides)):
@@ -110,10 +110,10 @@ class Block:
             self.box(layer, outer[0] + margin, outer[1] + margin, outer[2] - margin, outer[1] + width - margin)
         inset = (width - 0.17) / 2
         for layer in ("licon", "mcon"):
-            self.cuts(layer, x1, outer[1] + inset, x2, y1 - inset)
-            self.cuts(layer, x1, y2 + inset, x2, outer[3] - inset)
-            self.cuts(layer, outer[0] + inset, y1, x1 - inset, y2)
-            self.cuts(layer, x2 + inset, y1, outer[2] - inset, y2)
+            self.cuts(layer, x1 + 0.2, outer[1] + inset, x2 - 0.2, y1 - inset)
+            self.cuts(layer, x1 + 0.2, y2 + inset, x2 - 0.2, outer[3] - inset)
+            self.cuts(layer, outer[0] + inset, y1 + 0.2, x1 - inset, y2 - 0.2)
+            self.cuts(layer, x2 + inset, y1 + 0.2, outer[2] - inset, y2 - 0.2)
 
     def write(self, folder):
         # implants, thick oxide and hvntm follow the drawn diffusion
@@ -174,6 +174,171 @@ def switch2(folder):
     block.write(folder)
 
 
+# vbat_detector rows, (strips, gates, finger width, length)
+# input pair AABBBBAA with an end dummy each side, so both halves share one centroid
+PAIR = (["tail", "tail", "dl", "tail", "db", "tail", "db", "tail", "dl", "tail", "tail"],
+        ["tail", "lx", "lx", "vbat", "vbat", "vbat", "vbat", "lx", "lx", "tail"], 4.0, 2.0)
+DETECTOR_N = [
+    PAIR,
+    (["tail", "vss"], ["clk"], 0.42, 6.0),
+    (["vss", "out_high", "vss"], ["dl", "out_low"], 1.0, 1.0),
+    (["vss", "out_low", "vss"], ["out_high", "db"], 1.0, 1.0),
+    (["clkb", "vss", "enb"], ["clk", "en"], 0.42, 0.5),
+    (["q", "vss", "q"], ["enb", "qb"], 0.42, 0.5),
+    (["qb", "vss", "qb"], ["out_low", "q"], 0.42, 0.5),
+    (["dummy", "vss", "done"], ["out_high", "qb"], 0.42, 0.5),
+]
+DETECTOR_P = [
+    (["enb", "vbat", "tail"], ["en", "en"], 0.42, 0.5),
+    (["clkb", "vbat", "dummy"], ["clk", "out_high"], 0.84, 0.5),
+    (["dl", "vbat", "db"], ["clk", "clk"], 0.42, 0.5),
+    (["vbat", "top"], ["clkb"], 1.0, 0.5),
+    (["out_high", "top", "out_low"], ["out_low", "out_high"], 1.0, 1.0),
+    (["q", "sq1", "vbat", "sb1", "qb"], ["qb", "enb", "out_low", "q"], 0.84, 0.5),
+]
+DETECTOR_VDD = (["done", "vdd"], ["qb"], 1.0, 0.5)
+DETECTOR_PORTS = ["lx", "clk", "en", "done"]
+
+
+def place_row(block, kind, row, x, y, spacing, space=0.4):
+    # devices left to right with their diffusion bottoms on y
+    pins = []
+    side = "top" if kind == "n" else "bottom"
+    for strips, gates, w, l in row:
+        gap = max(0.1, spacing - 0.085 - l / 2)
+        found, right = block.mos(kind, x, y, w, l, strips, gates, [side] * len(gates), gap)
+        contact = y + w + 0.32 if kind == "n" else y - 0.32
+        pins += [(net, px, where == "strip", w, contact) for net, px, where in found]
+        x = right + space
+    return pins, x - space
+
+
+def rail(block, kind, x1, y1, x2, y2):
+    block.box(kind + "tap", x1, y1, x2, y2)
+    block.box("li", x1, y1 + 0.06, x2, y2 - 0.06)
+    block.box("m1", x1 - 0.015, y1 - 0.015, x2 + 0.015, y2 + 0.015)
+    block.cuts("licon", x1 + 0.12, y1 + 0.06, x2 - 0.12, y2 - 0.06)
+    block.cuts("mcon", x1 + 0.12, y1 + 0.06, x2 - 0.12, y2 - 0.06)
+
+
+def vbat_detector(folder):
+    # nmos row on a vss tap rail, met2 channel, pmos row under a vbat tap rail;
+    # nmos pins rise to the channel on met1, pmos pins fall on met3
+    block = Block("vbat_detector")
+    rows = DETECTOR_N + DETECTOR_P + [DETECTOR_VDD]
+    count = {net: DETECTOR_PORTS.count(net) for net in DETECTOR_PORTS}
+    for strips, gates, *_ in rows:
+        for net in strips + gates:
+            count[net] = count.get(net, 0) + 1
+    nets = [net for net in count if net not in ("vss", "vdd") and count[net] > 1]
+    y_n = 0.74
+    first = y_n + max(w for _, _, w, _ in DETECTOR_N) + 0.465 + 0.45
+    track = {net: first + 0.5 * index for index, net in enumerate(nets)}
+    y_p = max(track.values()) + 0.9
+    y_rail = y_p + max(w for _, _, w, _ in DETECTOR_P + [DETECTOR_VDD]) + 0.45
+
+    n_pins, n_right = place_row(block, "n", DETECTOR_N, 0, y_n, 0.415)
+    p_pins, p_right = place_row(block, "p", DETECTOR_P, 0.4, y_p, 0.65)
+    vdd_left = p_right + 3.6
+    vdd_pins, vdd_right = place_row(block, "p", [DETECTOR_VDD], vdd_left, y_p, 0.65)
+
+    # rails and wells
+    right = max(n_right, vdd_right) + 0.4
+    rail(block, "p", -0.4, 0, right, 0.29)
+    rail(block, "n", 0.4 - 0.4, y_rail, p_right + 0.4, y_rail + 0.29)
+    rail(block, "n", vdd_left - 0.4, y_rail, vdd_right + 0.4, y_rail + 0.29)
+    block.box("nwell", -0.33, y_p - 0.33, p_right + 0.73, y_rail + 0.62)
+    block.box("nwell", vdd_left - 0.73, y_p - 0.33, vdd_right + 0.73, y_rail + 0.62)
+    block.label("m1", "vss", 0.2, 0.145)
+    block.label("m1", "vbat", 0.4, y_rail + 0.145)
+    block.label("m1", "vdd", vdd_left, y_rail + 0.145)
+
+    # nmos pins
+    spans = {net: [] for net in nets}
+    for net, x, strip, w, contact in n_pins:
+        if strip and net == "vss":
+            block.box("m1", x - 0.13, 0.15, x + 0.13, y_n + 0.1)
+        elif net in track:
+            bottom = y_n + w / 2 if strip else contact
+            block.box("m1", x - 0.13, bottom, x + 0.13, track[net] + 0.16)
+            block.via(x, track[net])
+            spans[net].append(x)
+
+    # pmos pins
+    for net, x, strip, w, contact in p_pins + vdd_pins:
+        if strip and net in ("vbat", "vdd"):
+            block.box("m1", x - 0.13, y_p + w - 0.1, x + 0.13, y_rail + 0.15)
+        if net in track:
+            start = y_p + w / 2 if strip else contact
+            block.via(x, start, upper=2)
+            block.box("m3", x - 0.165, track[net] - 0.165, x + 0.165, start + 0.165)
+            block.via2(x, track[net])
+            spans[net].append(x)
+
+    # channel
+    for net, xs in spans.items():
+        block.box("m2", min(xs) - 0.2, track[net] - 0.16, max(xs) + 0.2, track[net] + 0.16)
+        if net in DETECTOR_PORTS:
+            block.label("m2", net, min(xs), track[net])
+    block.write(folder)
+
+
+def switch1(folder):
+    # nmos fingers in a p-well on vc inside a deep n-well on vbat; the pmos sits in
+    # the deep n-well's own n-well ring, just outside the deep n-well
+    block = Block("switch1")
+    widths = {w / nf for _, w, _, nf in SWITCH1["nmos"]}
+    w, l = widths.pop(), SWITCH1["nmos"][0][2]
+    fingers = sum(nf for *_, nf in SWITCH1["nmos"])
+    strips = ["vc" if i % 2 == 0 else "lx" for i in range(fingers + 1)]
+    n_pins, n_right = block.mos("n", 0, 0, w, l, strips, ["g1n"] * fingers, ["top"] * fingers)
+
+    # vc tap ring, vbat tap ring with its n-well over the deep n-well's edge
+    x1, y1, x2, y2 = -0.4, -0.5, n_right + 0.4, w + 0.9
+    block.ring("p", x1, y1, x2, y2)
+    n1 = (x1 - 1.09, y1 - 1.09, x2 + 1.09, y2 + 1.09)
+    block.ring("n", *n1)
+    hole = (n1[0] + 0.33, n1[1] + 0.33, n1[2] - 0.33, n1[3] - 0.33)
+    deep = (hole[0] - 1.08, hole[1] - 1.08, hole[2] + 1.08, hole[3] + 1.08)
+    outer = (deep[0] - 0.45, deep[1] - 0.45, deep[2] + 0.45, deep[3] + 0.45)
+    block.box("dnwell", *deep)
+
+    # pmos beside the deep n-well
+    _, w_p, l_p, nf_p = SWITCH1["pmos"]
+    x_p = deep[2] + 0.6
+    p_strips = ["vc" if i % 2 == 0 else "lx" for i in range(nf_p + 1)]
+    p_pins, p_right = block.mos("p", x_p, 0, w_p / nf_p, l_p, p_strips, ["g1p"] * nf_p, ["top"] * nf_p)
+    outer = (outer[0], outer[1], p_right + 0.33, outer[3])
+    for box in ((outer[0], outer[1], outer[2], hole[1]), (outer[0], hole[3], outer[2], outer[3]),
+                (outer[0], hole[1], hole[0], hole[3]), (hole[2], hole[1], outer[2], hole[3])):
+        block.box("nwell", *box)
+    block.ring("p", outer[0] - 0.45, outer[1] - 0.45, outer[2] + 0.45, outer[3] + 0.45)
+    block.label("m1", "vss", outer[0] - 0.595, 0)
+    block.label("m1", "vbat", n1[0] - 0.145, 0)
+
+    # gate bars
+    for pins, net in ((n_pins, "g1n"), (p_pins, "g1p")):
+        xs = [x for name, x, where in pins if where == "top"]
+        y = max(w, w_p / nf_p) + 0.32
+        block.box("m1", xs[0] - 0.145, y - 0.145, xs[-1] + 0.145, y + 0.145)
+        block.label("m1", net, xs[0], y)
+
+    # source and drain buses on met2, the vc bus tied to the p-well ring
+    strip_xs = [(name, x) for name, x, where in n_pins + p_pins if where == "strip"]
+    bands = {"vc": (0.2, w / 2 - 0.3), "lx": (w / 2 + 0.3, w - 0.2)}
+    for net, (bottom, top) in bands.items():
+        xs = [x for name, x in strip_xs if name == net]
+        if net == "vc":
+            xs = sorted(xs + [x1 - 0.145, x2 + 0.145])
+        block.box("m2", xs[0] - 0.2, bottom, xs[-1] + 0.2, top)
+        for x in xs:
+            block.cuts("via", x - 0.075, bottom + 0.1, x + 0.075, top - 0.1)
+        block.label("m2", net, xs[0], (bottom + top) / 2)
+    block.write(folder)
+
+
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     switch2(folder)
+    vbat_detector(folder)
+    switch1(folder)

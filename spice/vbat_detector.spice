@@ -46,16 +46,4 @@ xsbn2 qb q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 p
 xdonen done qb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdonep done qb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cwclk clk vss 2f
-cwdl dl vss 1f
-cwdb db vss 1f
-cwoh out_high vss 1f
-cwol out_low vss 1f
-cwdone done vss 2f
-* the set-reset latch's outputs run across the block to the level-down, about 10 fF each
-* with wiring. Without it the latch, a few fF a node, was flipped by the simulator in long
-* quiet steps of the whole receiver while the comparator held its decision
-cwq q vss 10f
-cwqb qb vss 10f
 .ends vbat_detector

@@ -7,6 +7,7 @@ LIB_FF_COLD := $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 LIB_FF_HOT := $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 SEQ := build/sequencer
 RTL := rtl/rigtank_sequencer.sv
+PYTHON_EXE ?= python3
 
 .PHONY: all sequencer sequencer_bench test receiver layout clean
 

@@ -2,6 +2,7 @@ import os
 import sys
 
 import klayout.db as db
+import klayout.lay as lay
 
 # switch 1 sizes, kept in step with spice/switch1.spice
 SWITCH1 = {
@@ -53,9 +54,7 @@ class Block:
         self.box("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
         self.box("m2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
         if upper == 2:
-            self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-            self.box("m2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-            self.box("m3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+            self.via2(x, y)
 
     def via2(self, x, y):
         self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
@@ -174,40 +173,57 @@ def switch2(folder):
     block.write(folder)
 
 
-# vbat_detector rows, (strips, gates, finger width, length)
+# vbat_detector devices, (strips, gates, finger width, length); the preamplifier and
+# the regenerative latch are mirrored about the block's centre line
 # input pair AABBBBAA with an end dummy each side, so both halves share one centroid
 PAIR = (["tail", "tail", "dl", "tail", "db", "tail", "db", "tail", "dl", "tail", "tail"],
         ["tail", "lx", "lx", "vbat", "vbat", "vbat", "vbat", "lx", "lx", "tail"], 4.0, 2.0)
-DETECTOR_N = [
-    PAIR,
-    (["tail", "vss"], ["clk"], 0.42, 6.0),
+DETECTOR_LOWER = [
     (["vss", "out_high", "vss"], ["dl", "out_low"], 1.0, 1.0),
+    PAIR,
     (["vss", "out_low", "vss"], ["out_high", "db"], 1.0, 1.0),
-    (["clkb", "vss", "enb"], ["clk", "en"], 0.42, 0.5),
-    (["q", "vss", "q"], ["enb", "qb"], 0.42, 0.5),
-    (["qb", "vss", "qb"], ["out_low", "q"], 0.42, 0.5),
-    (["dummy", "vss", "done"], ["out_high", "qb"], 0.42, 0.5),
+    (["tail", "vss"], ["clk"], 0.42, 6.0),
 ]
-DETECTOR_P = [
-    (["enb", "vbat", "tail"], ["en", "en"], 0.42, 0.5),
-    (["clkb", "vbat", "dummy"], ["clk", "out_high"], 0.84, 0.5),
-    (["dl", "vbat", "db"], ["clk", "clk"], 0.42, 0.5),
-    (["vbat", "top"], ["clkb"], 1.0, 0.5),
-    (["out_high", "top", "out_low"], ["out_low", "out_high"], 1.0, 1.0),
-    (["q", "sq1", "vbat", "sb1", "qb"], ["qb", "enb", "out_low", "q"], 0.84, 0.5),
+# xltail is drawn as two 0.5 um fingers, one each side of the centre line
+DETECTOR_UPPER = [
+    ("p", "vbat", [
+        (["enb", "vbat", "tail"], ["en", "en"], 0.42, 0.5),
+        (["clkb", "vbat", "dummy"], ["clk", "out_high"], 0.84, 0.5),
+        (["dl", "vbat"], ["clk"], 0.42, 0.5),
+        (["out_high", "top"], ["out_low"], 1.0, 1.0),
+        (["vbat", "top", "vbat"], ["clkb", "clkb"], 0.5, 0.5),
+        (["top", "out_low"], ["out_high"], 1.0, 1.0),
+        (["vbat", "db"], ["clk"], 0.42, 0.5),
+        (["q", "sq1", "vbat", "sb1", "qb"], ["qb", "enb", "out_low", "q"], 0.84, 0.5),
+    ]),
+    ("n", "vss", [
+        (["clkb", "vss", "enb"], ["clk", "en"], 0.42, 0.5),
+        (["q", "vss", "q"], ["enb", "qb"], 0.42, 0.5),
+        (["qb", "vss", "qb"], ["out_low", "q"], 0.42, 0.5),
+        (["dummy", "vss", "done"], ["out_high", "qb"], 0.42, 0.5),
+    ]),
+    ("p", "vdd", [(["done", "vdd"], ["qb"], 1.0, 0.5)]),
 ]
-DETECTOR_VDD = (["done", "vdd"], ["qb"], 1.0, 0.5)
+# channel tracks from the lower row up; both halves of a differential net span the same
+# length between full-width quiet tracks, and never lie side by side
+TRACKS = ["tail", "vss", "dl", "lx", "db", "vbat", "out_high", "en", "out_low", "enb",
+          "clk", "clkb", "top", "q", "qb", "dummy", "done"]
+MATCHED = [("dl", "db"), ("out_high", "out_low")]
 DETECTOR_PORTS = ["lx", "clk", "en", "done"]
 
 
-def place_row(block, kind, row, x, y, spacing, space=0.4):
+def row_width(row, spacing, space=0.4):
+    return sum(0.29 + (len(strips) - 1) * (0.17 + 2 * max(0.1, spacing - 0.085 - l / 2) + l)
+               for strips, _, _, l in row) + space * (len(row) - 1)
+
+
+def place_row(block, kind, row, x, y, spacing, side, space=0.4):
     # devices left to right with their diffusion bottoms on y
     pins = []
-    side = "top" if kind == "n" else "bottom"
     for strips, gates, w, l in row:
         gap = max(0.1, spacing - 0.085 - l / 2)
         found, right = block.mos(kind, x, y, w, l, strips, gates, [side] * len(gates), gap)
-        contact = y + w + 0.32 if kind == "n" else y - 0.32
+        contact = y + w + 0.32 if side == "top" else y - 0.32
         pins += [(net, px, where == "strip", w, contact) for net, px, where in found]
         x = right + space
     return pins, x - space
@@ -222,60 +238,77 @@ def rail(block, kind, x1, y1, x2, y2):
 
 
 def vbat_detector(folder):
-    # nmos row on a vss tap rail, met2 channel, pmos row under a vbat tap rail;
-    # nmos pins rise to the channel on met1, pmos pins fall on met3
+    # lower nmos row on a vss tap rail, met2 channel, upper row of pmos and small nmos
+    # under their own tap rails; lower pins rise to the channel on met1, upper pins fall on met3
     block = Block("vbat_detector")
-    rows = DETECTOR_N + DETECTOR_P + [DETECTOR_VDD]
-    count = {net: DETECTOR_PORTS.count(net) for net in DETECTOR_PORTS}
-    for strips, gates, *_ in rows:
+    count = {net: 1 for net in DETECTOR_PORTS}
+    for strips, gates, *_ in DETECTOR_LOWER + [d for *_, row in DETECTOR_UPPER for d in row]:
         for net in strips + gates:
             count[net] = count.get(net, 0) + 1
-    nets = [net for net in count if net not in ("vss", "vdd") and count[net] > 1]
+    missing = [net for net in count if count[net] > 1 and net not in TRACKS + ["vdd"]]
+    assert not missing, missing
     y_n = 0.74
-    first = y_n + max(w for _, _, w, _ in DETECTOR_N) + 0.465 + 0.45
-    track = {net: first + 0.5 * index for index, net in enumerate(nets)}
-    y_p = max(track.values()) + 0.9
-    y_rail = y_p + max(w for _, _, w, _ in DETECTOR_P + [DETECTOR_VDD]) + 0.45
+    first = y_n + max(w for _, _, w, _ in DETECTOR_LOWER) + 0.465 + 0.45
+    track = {net: first + 0.5 * index for index, net in enumerate(TRACKS)}
+    y_up = max(track.values()) + 0.9
+    y_rail = y_up + max(w for *_, row in DETECTOR_UPPER for _, _, w, _ in row) + 0.45
 
-    n_pins, n_right = place_row(block, "n", DETECTOR_N, 0, y_n, 0.415)
-    p_pins, p_right = place_row(block, "p", DETECTOR_P, 0.4, y_p, 0.65)
-    vdd_left = p_right + 3.6
-    vdd_pins, vdd_right = place_row(block, "p", [DETECTOR_VDD], vdd_left, y_p, 0.65)
+    # lower row centred on the pair
+    mirrored = DETECTOR_LOWER[:3]
+    x = -row_width(mirrored, 0.415) / 2
+    pins, right = place_row(block, "n", DETECTOR_LOWER, x, y_n, 0.415, "top")
+    lower = [(net, px, strip, w, contact, "vss") for net, px, strip, w, contact in pins]
+    mirrored_pins = sum(len(strips) + len(gates) for strips, gates, *_ in mirrored)
+    rail(block, "p", x - 0.4, 0, right + 0.4, 0.29)
+    block.label("m1", "vss", x, 0.145)
 
-    # rails and wells
-    right = max(n_right, vdd_right) + 0.4
-    rail(block, "p", -0.4, 0, right, 0.29)
-    rail(block, "n", 0.4 - 0.4, y_rail, p_right + 0.4, y_rail + 0.29)
-    rail(block, "n", vdd_left - 0.4, y_rail, vdd_right + 0.4, y_rail + 0.29)
-    block.box("nwell", -0.33, y_p - 0.33, p_right + 0.73, y_rail + 0.62)
-    block.box("nwell", vdd_left - 0.73, y_p - 0.33, vdd_right + 0.73, y_rail + 0.62)
-    block.label("m1", "vss", 0.2, 0.145)
-    block.label("m1", "vbat", 0.4, y_rail + 0.145)
-    block.label("m1", "vdd", vdd_left, y_rail + 0.145)
+    # upper row, the latch pmos centred
+    upper = []
+    x = -row_width(DETECTOR_UPPER[0][2][2:7], 0.65) / 2 - row_width(DETECTOR_UPPER[0][2][:2], 0.65) - 0.4
+    for segment, (kind, net, row) in enumerate(DETECTOR_UPPER):
+        pins, right = place_row(block, kind, row, x, y_up, 0.65, "bottom")
+        upper += [(name, px, strip, w, contact, net, segment) for name, px, strip, w, contact in pins]
+        rail(block, "n" if kind == "p" else "p", x - 0.4, y_rail, right + 0.4, y_rail + 0.29)
+        if kind == "p":
+            block.box("nwell", x - 0.73, y_up - 0.33, right + 0.73, y_rail + 0.62)
+        block.label("m1", net, x, y_rail + 0.145)
+        x = right + 3.0
 
-    # nmos pins
-    spans = {net: [] for net in nets}
-    for net, x, strip, w, contact in n_pins:
-        if strip and net == "vss":
+    # lower pins; the rail reaches its track at both ends of the mirrored devices
+    spans = {net: [] for net in TRACKS}
+    ties = [x for net, x, strip, *_ in lower[:mirrored_pins] if strip and net == "vss"]
+    for net, x, strip, w, contact, rail_net in lower:
+        if strip and net == rail_net:
             block.box("m1", x - 0.13, 0.15, x + 0.13, y_n + 0.1)
-        elif net in track:
+        if count[net] > 1 and (net != rail_net or x in (ties[0], ties[-1])):
             bottom = y_n + w / 2 if strip else contact
             block.box("m1", x - 0.13, bottom, x + 0.13, track[net] + 0.16)
             block.via(x, track[net])
             spans[net].append(x)
 
-    # pmos pins
-    for net, x, strip, w, contact in p_pins + vdd_pins:
-        if strip and net in ("vbat", "vdd"):
-            block.box("m1", x - 0.13, y_p + w - 0.1, x + 0.13, y_rail + 0.15)
+    # upper pins
+    tied = set()
+    for net, x, strip, w, contact, rail_net, segment in upper:
+        if strip and net == rail_net:
+            block.box("m1", x - 0.13, y_up + w - 0.1, x + 0.13, y_rail + 0.15)
+            if segment in tied:
+                continue
+            tied.add(segment)
         if net in track:
-            start = y_p + w / 2 if strip else contact
+            start = y_up + w / 2 if strip else contact
             block.via(x, start, upper=2)
             block.box("m3", x - 0.165, track[net] - 0.165, x + 0.165, start + 0.165)
             block.via2(x, track[net])
             spans[net].append(x)
 
     # channel
+    for pair in MATCHED:
+        both = [x for net in pair for x in spans[net]]
+        for net in pair:
+            spans[net] += [min(both), max(both)]
+        for index in (TRACKS.index(net) for net in pair):
+            for quiet in (TRACKS[index - 1], TRACKS[index + 1]):
+                spans[quiet] += [min(both) - 1, max(both) + 1]
     for net, xs in spans.items():
         block.box("m2", min(xs) - 0.2, track[net] - 0.16, max(xs) + 0.2, track[net] + 0.16)
         if net in DETECTOR_PORTS:
@@ -337,8 +370,34 @@ def switch1(folder):
     block.write(folder)
 
 
+def plot(folder, path):
+    # the drawn blocks side by side, in the kit's layer colours
+    layout = db.Layout()
+    top = layout.create_cell("rigtank_core")
+    x = 0
+    for name in ("switch2", "vbat_detector", "switch1"):
+        part = db.Layout()
+        part.read(os.path.join(folder, name + ".gds"))
+        cell = layout.create_cell(name)
+        cell.copy_tree(part.top_cell())
+        box = cell.bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
+        x += box.width() + 4000
+    combined = os.path.join(folder, "rigtank_core.gds")
+    layout.write(combined)
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.load_layout(combined, True)
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 1400, 420)
+
+
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     switch2(folder)
     vbat_detector(folder)
     switch1(folder)
+    if len(sys.argv) > 2:
+        plot(folder, sys.argv[2])

@@ -106,6 +106,23 @@ their wiring estimate, 10 fF each, and the same event then ends at -1.5 mV with 
 **Offset runs with no value.** The offset bench held ``en`` high from t = 0, so the latch started
 wherever the operating point left it. The bench now raises ``en`` at 0.5 us.
 
+**Offset of the first layout.** The first drawn detector, its channel tracks in order of first
+use, gave -7.0 to +12.6 mV (mean and 3 sigma of 30 samples at typical, extracted netlist) against
+-7.3 to +8.4 mV from the schematic. The extraction put about 12 fF on ``dl`` and ``db`` and 17 fF on
+the latch outputs (1 fF each had been estimated), and coupled the latch clock ``clkb`` to
+``out_low`` alone (2.9 fF). Mirroring the preamplifier and the latch about the centre line still
+gave -5.6 to +12.9 mV. Without mismatch the extracted detector then decided at +3.0 mV, against
++0.5 mV for the schematic, with 1.1 fF more on ``dl`` than on ``db``. A 0.67 fF capacitor added to
+``db`` in a copy of that netlist moved it to +0.25 mV, about 2 mV per femtofarad of imbalance. Both
+halves of each differential net now run the same length between full-width quiet tracks, and the
+substrate rail joins the channel at both ends of the mirrored devices. ``dl`` and ``db`` then differ
+by 0.2 fF and the offset without mismatch is 0 mV, but 30 samples still gave -8.9 to +10.5 mV
+(mean +0.8 mV, sigma 3.2 mV). The halves had still run side by side (3.3 fF between ``dl`` and
+``db``, 6.7 fF between the latch outputs), which adds to the differential load. A quiet track now
+lies between the halves of each pair, and the same 30 samples give -7.8 to +9.8 mV (mean +1.0 mV,
+sigma 2.9 mV). The row holds with 0.2 mV to spare, so the pair's area, not the layout, sets the
+margin.
+
 ring_osc
 --------
 
@@ -167,6 +184,12 @@ drew 53 pC at typical. The release PMOS is now 0.42/4.
 
 **Start-up failure at ff.** A ``uic`` start with ``.ic`` stopped with "timestep too small" at
 t = 0. The bench starts from an operating point.
+
+**Switch 1 deep n-well in LVS.** Magic's SKY130 extraction has no device for a deep n-well's
+junction to the substrate (it extracts ``diode_ps2dn`` only under the photodiode marker), so the
+drawn switch 1 lacks the schematic's ``dsub`` and fails LVS on that device alone. The same layout
+matches a copy of the schematic without ``dsub``. The drawn deep n-well is 311 um2 with an 82 um
+perimeter, against the 900 um2 and 130 um that ``dsub`` assumes.
 
 charge_timer
 ------------

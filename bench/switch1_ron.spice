@@ -21,7 +21,12 @@ xsw lx vc g1n g1p vbat 0 switch1
 set num_threads=1
 tran 10n 2u
 let drop = v(lx) - v(vc)
+let vdrop = -1
 meas tran vdrop avg drop from=1.5u to=2u
+if vdrop <= 0
+  echo "error: no drop measured across the switch"
+  quit 1
+end
 let ron = vdrop/200u
 echo "ron = $&ron"
 .endc

@@ -17,7 +17,12 @@ xsw lx vbat g2a g2b 0 switch2
 set num_threads=1
 tran 10n 2u
 let drop = v(lx) - v(vbat)
+let vdrop = -1
 meas tran vdrop avg drop from=1.5u to=2u
+if vdrop <= 0
+  echo "error: no drop measured across the switch"
+  quit 1
+end
 let ron = vdrop/200u
 echo "ron = $&ron"
 .endc

@@ -22,6 +22,7 @@ BENCH = {"coil_inductance": 7.2e-3, "coil_resistance": 44.4, "tank_capacitance":
          "pad_capacitance": 1e-12, "battery_resistance": 10.0, "reference_current": 10e-9}
 R_TOTAL = BENCH["coil_resistance"] + 30.0
 CALIBRATION_PASSES = 3
+LEVEL_TIME = 200e-6
 WINDOW_FIRST, WINDOW_LAST = 1, 11
 
 
@@ -123,6 +124,7 @@ def calibrate(folder, settings, target, vdd, report):
     the next build-up, so a short run of a few events predicts the window's P_IN no better than
     the first guess does."""
     emf = first_guess(target, settings["n_reso"])
+    settings.update(power_target=target, level_gain=1e-12 / (2 * target * LEVEL_TIME))
     history = []
     best = None
     for attempt in range(1, CALIBRATION_PASSES + 1):

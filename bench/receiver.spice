@@ -14,9 +14,20 @@ rigtank receiver, coil to battery through the core and the sequencer
 .param pad_capacitance = 1p
 .param battery_resistance = 10
 .param reference_current = 10n
+.param power_target = 0
+.param level_gain = 0
+
+* field with a slow level control
+* The level follows the energy received so far against power_target, because P_IN is rough in
+* the amplitude. The coil current left by each event moves the next build-up by several percent.
+breceived 0 received i = (time > 0 ? v(emf) * i(vfield) - {power_target} : 0)
+creceived received 0 1p
+rreceived received 0 1t
+bemf field 0 v = {emf_amplitude} * min(1.2, max(0.8, 1 - {level_gain} * v(received)))
++ * sin(2 * pi * 50k * time) * (time < {emf_stop} ? 1 : 0)
+vfield field emf 0
 
 * coil, tank and pads
-bemf emf 0 v = {emf_amplitude} * sin(2 * pi * 50k * time) * (time < {emf_stop} ? 1 : 0)
 lcoil emf coil {coil_inductance}
 rcoil coil lx {coil_resistance}
 ctank vc 0 {tank_capacitance}

@@ -76,6 +76,17 @@ below 4 uW at typical, and the window pass corrected from it came 4.2% below, so
 gave no better start than the first guess. Every calibration pass now runs the whole window, at
 most three of them.
 
+**P_IN still rough with the 20 MHz clock.** With the reference-biased ring at code 8 and a fixed
+field, a 1.3% step up in EMF at 4 uW, typical, raised P_IN by 0.6% only, and at 2 uW, ss, V_BAT 2.5
+V a 3.3% step raised it by 0.4%. Event energies alternated between 107 and 118 pJ with the coil
+current left at opening (-15.8 and -4.6 uA) in the first of those passes, and drifted from 121 to
+109 pJ as that current grew from -10 to -18 uA in the second. The left current is a sawtooth of
+the clock phase at the decision, and about 10 uA of it moves the next event's input by 10%, so no
+secant on the amplitude converges reliably in three passes. The bench's field now holds its level
+on the energy received so far against the target, with a 200 us time constant and a +/-20% range,
+so a single window pass brings P_IN to the target. Secant passes on the base amplitude remain for a
+pass that still misses.
+
 **Power-up deck run time.** With ``tran 0.2n 20u`` the step was capped at 0.2 ns, and three cores
 took more than 20 minutes. The deck now caps the step at 10 ns (90 s at typical).
 

@@ -22,7 +22,7 @@ BENCH = {"coil_inductance": 7.2e-3, "coil_resistance": 44.4, "tank_capacitance":
          "pad_capacitance": 1e-12, "battery_resistance": 10.0, "reference_current": 10e-9}
 R_TOTAL = BENCH["coil_resistance"] + 30.0
 CALIBRATION_PASSES = 3
-LEVEL_TIME = 200e-6
+LEVEL_TIME = 100e-6
 WINDOW_FIRST, WINDOW_LAST = 1, 11
 
 
@@ -92,39 +92,22 @@ def window_stop(cycles, events):
     return PERIOD * (events * cycles + 2) + events * 3e-6
 
 
-def next_emf(history, target):
-    """Next EMF amplitude from the passes so far.
-
-    P_IN is not smooth in the EMF, because the coil current left by each event adds to the next
-    build-up in or out of phase. Once passes lie on both sides of the target, the step is a
-    secant of log P against log E between the closest pass above and the closest below, kept
-    inside that bracket. Before that, P is taken as proportional to E squared."""
-    emf, power = history[-1]
-    below = [(e, p) for e, p in history if p < target]
-    above = [(e, p) for e, p in history if p >= target]
-    if not below or not above:
-        return math.exp(math.log(emf) + (math.log(target) - math.log(power)) / 2)
-    e0, p0 = max(below, key=lambda pair: pair[1])
-    e1, p1 = min(above, key=lambda pair: pair[1])
-    low, high = sorted((e0, e1))
-    slope = (math.log(p1) - math.log(p0)) / (math.log(e1) - math.log(e0)) if e0 != e1 else 0
-    if slope > 0:
-        guess = math.exp(math.log(e0) + (math.log(target) - math.log(p0)) / slope)
-    else:
-        guess = math.sqrt(low * high)
-    if not low < guess < high:
-        guess = math.sqrt(low * high)
-    return guess
+def field_amplitude(data, start, stop):
+    """Mean amplitude of the field over the window, from its RMS."""
+    time = data["time"]
+    square = wf.integral(time, data["v(emf)"] ** 2, start, stop) / (stop - start)
+    return math.sqrt(2 * square)
 
 
 def calibrate(folder, settings, target, vdd, report):
-    """Set the EMF so that P_IN over the window is within 1% of target.
+    """Bring P_IN over the window within 1% of target.
 
-    Every pass runs the whole window, because each event leaves some coil current that shifts
-    the next build-up, so a short run of a few events predicts the window's P_IN no better than
-    the first guess does."""
+    The field's level control starts at about the first switch and holds the energy received
+    since then to the target. A pass that still misses starts the next one from the mean level
+    that the control reached, where the first pass started from the first guess."""
     emf = first_guess(target, settings["n_reso"])
-    settings.update(power_target=target, level_gain=1e-12 / (2 * target * LEVEL_TIME))
+    settings.update(power_target=target, level_gain=1e-12 / (2 * target * LEVEL_TIME),
+                    level_start=(settings["n_reso"] + 0.25) * PERIOD)
     history = []
     best = None
     for attempt in range(1, CALIBRATION_PASSES + 1):
@@ -132,16 +115,16 @@ def calibrate(folder, settings, target, vdd, report):
         data = simulate(folder, f"window{attempt}", settings)
         start, stop = wf.window_of_events(switch_times(data, vdd), WINDOW_FIRST, WINDOW_LAST)
         power = input_power(data, start, stop)
+        level = field_amplitude(data, start, stop)
         history.append((emf, power))
-        report(f"window pass {attempt}: emf {emf * 1e3:.3f} mV gives {power * 1e6:.4f} uW")
+        report(f"window pass {attempt}: emf {emf * 1e3:.3f} mV, held at {level * 1e3:.3f} mV on average, "
+               f"gives {power * 1e6:.4f} uW")
         miss = abs(power / target - 1)
         if best is None or miss < best[0]:
             best = (miss, data, emf)
         if miss <= 0.01:
             break
-        emf = next_emf(history, target)
-        if any(abs(emf / earlier - 1) < 1e-4 for earlier, _ in history):
-            break
+        emf = level * math.sqrt(target / power)
     # the pass closest to target stands, and the caller fails it beyond 2%
     return best[1], best[2], len(history)
 

@@ -16,11 +16,12 @@ rigtank receiver, coil to battery through the core and the sequencer
 .param reference_current = 10n
 .param power_target = 0
 .param level_gain = 0
+.param level_start = 1
 
 * field with a slow level control
 * The level follows the energy received so far against power_target, because P_IN is rough in
 * the amplitude. The coil current left by each event moves the next build-up by several percent.
-breceived 0 received i = (time > 0 ? v(emf) * i(vfield) - {power_target} : 0)
+breceived 0 received i = (time > {level_start} ? v(emf) * i(vfield) - {power_target} : 0)
 creceived received 0 1p
 rreceived received 0 1t
 bemf field 0 v = {emf_amplitude} * min(1.2, max(0.8, 1 - {level_gain} * v(received)))

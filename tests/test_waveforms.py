@@ -134,25 +134,16 @@ def test_serious_errors_pass_only_tiny_time_reversals():
     assert receiver.serious_errors(other + "\n" + tiny) == [other]
 
 
-def test_next_emf_starts_from_a_square_law():
-    # 2 uW at 50 mV: a square law asks for 50 * sqrt(2)
-    assert receiver.next_emf([(0.050, 2e-6)], 4e-6) == pytest.approx(0.050 * math.sqrt(2))
-    assert receiver.next_emf([(0.050, 8e-6)], 4e-6) == pytest.approx(0.050 / math.sqrt(2))
-
-
-def test_next_emf_stays_inside_the_bracket_in_both_orders():
-    for history in ([(0.060, 3.0e-6), (0.070, 5.0e-6)], [(0.070, 5.0e-6), (0.060, 3.0e-6)]):
-        guess = receiver.next_emf(history, 4e-6)
-        assert 0.060 < guess < 0.070
-    # a pass below target at a higher EMF than one above it is jumpy data: the bracket holds
-    guess = receiver.next_emf([(0.060, 4.4e-6), (0.066, 3.8e-6)], 4e-6)
-    assert 0.060 < guess < 0.066
-
-
-def test_next_emf_uses_the_closest_passes():
-    history = [(0.050, 2.0e-6), (0.058, 3.9e-6), (0.060, 4.1e-6), (0.080, 9.0e-6)]
-    guess = receiver.next_emf(history, 4e-6)
-    assert 0.058 < guess < 0.060
+def test_field_amplitude_of_a_sine_and_of_a_step_in_level():
+    time, signal = sine(amplitude=0.05, stop=200e-6, points=200001)
+    data = {"time": time, "v(emf)": signal}
+    assert receiver.field_amplitude(data, 0.0, 200e-6) == pytest.approx(0.05, rel=1e-4)
+    # half the window at 40 mV and half at 60 mV average to the RMS of both
+    data["v(emf)"] = signal * np.where(time < 100e-6, 0.8, 1.2)
+    expected = 0.05 * math.sqrt((0.8 ** 2 + 1.2 ** 2) / 2)
+    assert receiver.field_amplitude(data, 0.0, 200e-6) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(wf.MeasureError):
+        receiver.field_amplitude(data, 0.0, 300e-6)
 
 
 def test_energy_balance_of_a_lossless_tank_is_zero_and_sees_a_loss():

@@ -14,10 +14,12 @@ LAYERS = {
     "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44),
     "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
     "hvi": (75, 20), "hvntm": (125, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
-CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.2, 0.2)}
+CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.2, 0.2),
+        "via3": (0.2, 0.2)}
 
 
 class Block:
@@ -28,6 +30,7 @@ class Block:
         self.name = name
         self.shapes = {key: db.Region() for key in LAYERS}
         self.ndiff, self.pdiff, self.ntap, self.ptap = (db.Region() for _ in range(4))
+        self.thin = db.Region()
 
     def box(self, layer, x1, y1, x2, y2):
         scale = 1 / self.layout.dbu
@@ -88,6 +91,8 @@ class Block:
             else:
                 contact = y - 0.32
                 self.box("poly", left, y - 0.485, left + l, y + w + 0.13)
+            if l < 0.33:
+                self.box("poly", middle - 0.165, contact - 0.165, middle + 0.165, contact + 0.165)
             self.box("licon", middle - 0.085, contact - 0.085, middle + 0.085, contact + 0.085)
             self.box("npc", middle - 0.185, contact - 0.185, middle + 0.185, contact + 0.185)
             self.box("li", middle - 0.165, contact - 0.115, middle + 0.165, contact + 0.115)
@@ -126,9 +131,12 @@ class Block:
         self.shapes["psdm"] += p_implant - n_implant
         self.shapes["diff"] += self.ndiff + self.pdiff
         self.shapes["tap"] += self.ntap + self.ptap
-        self.shapes["hvntm"] += bridge(self.ndiff.sized(0.185 / self.layout.dbu), 0.7)
+        # thin-oxide devices lie in boxes kept in self.thin, out of hvi and hvntm
+        thick_ndiff = self.ndiff.not_interacting(self.thin)
+        self.shapes["hvntm"] += bridge(thick_ndiff.sized(0.185 / self.layout.dbu), 0.7)
         everything = self.shapes["nwell"].dup() + self.shapes["diff"] + self.shapes["tap"]
-        self.shapes["hvi"] += bridge(everything.sized(0.185 / self.layout.dbu), 0.7)
+        thick = everything.not_interacting(self.thin)
+        self.shapes["hvi"] += bridge(thick.sized(0.185 / self.layout.dbu), 0.7)
         self.shapes["npc"] = bridge(self.shapes["npc"], 0.27)
         for key, region in self.shapes.items():
             self.cell.shapes(self.layout.layer(*LAYERS[key])).insert(region.merged())
@@ -370,12 +378,174 @@ def switch1(folder):
     block.write(folder)
 
 
+# switch_driver devices as columns of (nmos on vss, pmos above it), each device (strips, gates,
+# finger width, length); a name starts a new pmos segment on that supply, and "thin" the
+# thin-oxide input inverter of the level shifter in both rows
+DRIVER_COLUMNS = [
+    "vdd",
+    ((["sw2_on_lv", "vss"], ["g2a"], 0.42, 0.5), (["sw2_on_lv", "vdd"], ["g2a"], 1.0, 0.5)),
+    ((["g1n_b", "vss"], ["g1n"], 0.42, 0.5), (["g1n_b", "vdd"], ["g1n"], 1.0, 0.5)),
+    "vbat",
+    ((["close2_b", "stack1"], ["g1n_b"], 1.0, 0.5), (["close2_b", "vbat"], ["g1n_b"], 0.42, 4.0)),
+    ((["stack1", "stack2"], ["g1p"], 2.0, 0.5), (["close2_b", "vbat"], ["g1p"], 1.0, 0.5)),
+    ((["stack2", "vss"], ["want"], 0.42, 1.5), (["close2_b", "vbat"], ["want"], 3.0, 0.5)),
+    ((["close2", "vss"], ["close2_b"], 1.0, 1.0), (["close2", "vbat"], ["close2_b"], 2.0, 0.5)),
+    ((["g2a", "vss", "g2a"], ["close2", "close2"], 2.0, 1.0),
+     (["g2a", "vbat", "g2a"], ["close2", "close2"], 2.0, 0.5)),
+    ((["g2b", "vss", "g2b"], ["close2", "close2"], 2.0, 1.0),
+     (["g2b", "vbat", "g2b"], ["close2", "close2"], 2.0, 0.5)),
+    ((["sw2_on", "vss"], ["g2a"], 0.84, 1.0), (["sw2_on", "vbat"], ["g2a"], 1.5, 0.5)),
+    ((["g1n", "vss", "g1n", "vss", "g1n"], ["close1_b"] * 4, 2.5, 1.0),
+     (["g1n", "vbat", "g1n", "vbat", "g1n"], ["close1_b"] * 4, 2.0, 0.5)),
+    ((["close1_b", "vss"], ["close1"], 1.0, 1.0), (["close1_b", "vbat"], ["close1"], 3.0, 0.5)),
+    ((["close1", "vss"], ["open1"], 1.0, 1.0), (["close1", "vbat"], ["open1"], 1.0, 0.5)),
+    ((["g1p", "vss"], ["open1_b"], 3.0, 1.0), (["g1p", "vbat", "g1p"], ["open1_b", "open1_b"], 3.0, 0.5)),
+    ((["open1_b", "vss"], ["open1"], 1.0, 1.0), (["open1_b", "vbat"], ["open1"], 1.0, 0.5)),
+    ((["open1", "open1a", "open1b", "vss"], ["go", "g2a", "g2b"], 1.5, 1.0),
+     (["open1", "vbat"], ["go"], 1.0, 0.5)),
+    (None, (["open1", "vbat", "open1"], ["g2a", "g2b"], 0.42, 0.5)),
+    ((["want", "vss"], ["go"], 0.42, 1.0), (["want", "vbat"], ["go"], 1.0, 0.5)),
+    ((["go", "go1", "go2", "vss"], ["request", "timeout_b", "vdd_ok"], 1.5, 1.0),
+     (["go", "vbat", "go", "vbat"], ["request", "timeout_b", "vdd_ok"], 0.42, 0.5)),
+    ((["timeout_b", "vss"], ["timeout"], 0.42, 1.0), (["timeout_b", "vbat"], ["timeout"], 0.42, 0.5)),
+    ((["request_b", "vss", "request_b"], ["charge", "charge"], 3.0, 1.0),
+     (["request_b", "vbat"], ["request"], 0.42, 1.0)),
+    ((["request", "vss", "request"], ["inb", "inb"], 3.0, 1.0), (["request", "vbat"], ["request_b"], 0.42, 1.0)),
+    "thin",
+    ((["inb", "vss"], ["charge"], 0.42, 0.15), (["inb", "vdd"], ["charge"], 0.84, 0.15)),
+]
+# channel tracks from the lower row up, nets with disjoint spans sharing one; each fast net of
+# the closing edge lies between supplies or nets that are still at that time
+DRIVER_TRACKS = [
+    ["vss"], ["stack1", "stack2", "sw2_on", "close1", "go"], ["g1n", "timeout_b"], ["want", "timeout"],
+    ["g1n_b", "close1_b", "open1", "vdd_ok"], ["vdd"], ["close2_b", "open1_b", "request_b"],
+    ["sw2_on_lv", "g2b", "inb"], ["vbat"], ["close2", "request"], ["g1p", "charge"], ["g2a"],
+]
+DRIVER_PORTS = ["charge", "timeout", "vdd_ok", "g1n", "g1p", "g2a", "g2b", "sw2_on", "sw2_on_lv",
+                "vdd", "vbat", "vss"]
+
+
+def switch_driver(folder):
+    # same scheme as the detector: nmos row on vss, met2 channel, pmos row on vdd and vbat;
+    # the mim capacitor sits at the left end
+    block = Block("switch_driver")
+    devices = [device for column in DRIVER_COLUMNS if not isinstance(column, str)
+               for device in column if device]
+    count = {}
+    for strips, gates, *_ in devices:
+        for net in strips + gates:
+            count[net] = count.get(net, 0) + 1
+    missing = [net for net in count if count[net] > 1 and not any(net in group for group in DRIVER_TRACKS)]
+    assert not missing, missing
+    y_n = 0.74
+    lower_width = max(column[0][2] for column in DRIVER_COLUMNS if not isinstance(column, str) and column[0])
+    first = y_n + lower_width + 0.465 + 0.45
+    track = {net: first + 0.5 * index for index, group in enumerate(DRIVER_TRACKS) for net in group}
+    y_up = max(track.values()) + 0.9
+    y_rail = y_up + max(w for _, _, w, _ in devices) + 0.45
+
+    # columns; hv n-wells on different supplies lie 2 um apart
+    rows = {True: [["vss", False, 0, 0]], False: []}
+    pins = []
+    x = 0
+    for column in DRIVER_COLUMNS:
+        if isinstance(column, str):
+            thin = column == "thin"
+            if rows[False]:
+                x = max(segment[3] for row in rows.values() for segment in row) + (4.0 if thin else 3.6)
+            rows[False].append(["vdd" if thin else column, thin, x, x])
+            if thin:
+                rows[True].append(["vss", True, x, x])
+            continue
+        ends = []
+        for lower, device in zip((True, False), column):
+            if device is None:
+                continue
+            strips, gates, w, l = device
+            y, spacing, side = (y_n, 0.415, "top") if lower else (y_up, 0.65, "bottom")
+            gap = max(0.1, spacing - 0.085 - l / 2)
+            found, right = block.mos("n" if lower else "p", x, y, w, l, strips, gates,
+                                     [side] * len(gates), gap)
+            contact = y + w + 0.32 if lower else y - 0.32
+            segment = rows[lower][-1]
+            pins += [(net, px, where == "strip", w, contact, segment[0], lower, len(rows[lower]))
+                     for net, px, where in found]
+            segment[3] = right
+            ends.append(right)
+        x = max(ends) + 0.4
+
+    # rails, wells, thin-oxide zones
+    for lower, row in rows.items():
+        for net, thin, left, right in row:
+            rail_y = 0 if lower else y_rail
+            rail(block, "p" if lower else "n", left - 0.4, rail_y, right + 0.4, rail_y + 0.29)
+            if not lower:
+                block.box("nwell", left - 0.73, y_up - 0.33, right + 0.73, y_rail + 0.62)
+            if thin:
+                block.thin.insert(db.Box(round((left - 1.5) * 1000), -1000,
+                                         round((right + 1.5) * 1000), round((y_rail + 1.5) * 1000)))
+
+    # pins to the rails and tracks; each segment's first rail strip also reaches its track
+    spans = {net: [] for net in track}
+    tied = set()
+    for net, x, strip, w, contact, rail_net, lower, segment in pins:
+        if strip and net == rail_net:
+            if lower:
+                block.box("m1", x - 0.13, 0.15, x + 0.13, y_n + 0.1)
+            else:
+                block.box("m1", x - 0.13, y_up + w - 0.1, x + 0.13, y_rail + 0.15)
+            if (lower, segment) in tied:
+                continue
+            tied.add((lower, segment))
+        if net not in track:
+            continue
+        if lower:
+            bottom = y_n + w / 2 if strip else contact
+            block.box("m1", x - 0.13, bottom, x + 0.13, track[net] + 0.16)
+            block.via(x, track[net])
+        else:
+            start = y_up + w / 2 if strip else contact
+            block.via(x, start, upper=2)
+            block.box("m3", x - 0.165, track[net] - 0.165, x + 0.165, start + 0.165)
+            block.via2(x, track[net])
+        spans[net].append(x)
+
+    # mim capacitor, bottom plate on vss, top plate reached through met4 and an island
+    left, bottom = -8.0, track["vss"] - 0.6
+    block.box("m3", left, bottom, left + 4.44, bottom + 3.78)
+    block.box("capm", left + 0.8, bottom + 0.14, left + 4.3, bottom + 3.64)
+    block.cuts("via3", left + 0.94, bottom + 0.28, left + 4.16, bottom + 3.5)
+    island = left + 6.34
+    block.box("m4", left + 0.8, bottom + 0.14, left + 4.3, bottom + 3.64)
+    block.box("m4", left + 4.3, bottom + 0.14, island + 0.3, bottom + 1.14)
+    block.box("m4", island - 0.3, bottom + 0.14, island + 0.3, track["close2_b"] + 0.3)
+    block.box("m3", island - 0.3, track["close2_b"] - 0.3, island + 0.3, track["close2_b"] + 0.3)
+    block.box("via3", island - 0.1, track["close2_b"] - 0.1, island + 0.1, track["close2_b"] + 0.1)
+    block.via2(island, track["close2_b"])
+    spans["close2_b"].append(island)
+    block.via2(left + 0.35, track["vss"])
+    spans["vss"].append(left + 0.35)
+
+    # channel; the supply tracks run the full length between the fast nets
+    ends = [min(min(xs) for xs in spans.values()), max(max(xs) for xs in spans.values())]
+    spans["vdd"] += ends
+    spans["vbat"] += ends
+    for group in DRIVER_TRACKS:
+        ranges = sorted((min(spans[net]), max(spans[net])) for net in group)
+        assert all(after[0] - before[1] > 0.6 for before, after in zip(ranges, ranges[1:])), group
+    for net, xs in spans.items():
+        block.box("m2", min(xs) - 0.2, track[net] - 0.16, max(xs) + 0.2, track[net] + 0.16)
+        if net in DRIVER_PORTS:
+            block.label("m2", net, max(xs), track[net])
+    block.write(folder)
+
+
 def plot(folder, path):
     # the drawn blocks side by side, in the kit's layer colours
     layout = db.Layout()
     top = layout.create_cell("rigtank_core")
     x = 0
-    for name in ("switch2", "vbat_detector", "switch1"):
+    for name in ("switch2", "vbat_detector", "switch1", "switch_driver"):
         part = db.Layout()
         part.read(os.path.join(folder, name + ".gds"))
         cell = layout.create_cell(name)
@@ -399,5 +569,6 @@ if __name__ == "__main__":
     switch2(folder)
     vbat_detector(folder)
     switch1(folder)
+    switch_driver(folder)
     if len(sys.argv) > 2:
         plot(folder, sys.argv[2])

@@ -74,16 +74,4 @@ xon sw2_on g2a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.504 as=0.504
 xlp sw2_on_lv g2a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xln sw2_on_lv g2a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
-* estimated wire loads
-cw_request request vss 2f
-cw_go go vss 2f
-cw_open1 open1 vss 3f
-cw_close1 close1 vss 3f
-cw_close2_b close2_b vss 3f
-cw_close2 close2 vss 3f
-cw_g1n g1n vss 10f
-cw_g1p g1p vss 10f
-cw_g2a g2a vss 10f
-cw_g2b g2b vss 10f
-
 .ends switch_driver

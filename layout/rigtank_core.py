@@ -439,7 +439,7 @@ def switch_driver(folder):
     assert not missing, missing
     y_n = 0.74
     lower_width = max(column[0][2] for column in DRIVER_COLUMNS if not isinstance(column, str) and column[0])
-    first = y_n + lower_width + 0.465 + 0.45
+    first = y_n + lower_width + 0.8
     track = {net: first + 0.5 * index for index, group in enumerate(DRIVER_TRACKS) for net in group}
     y_up = max(track.values()) + 0.9
     y_rail = y_up + max(w for _, _, w, _ in devices) + 0.45
@@ -462,13 +462,19 @@ def switch_driver(folder):
             if device is None:
                 continue
             strips, gates, w, l = device
-            y, spacing, side = (y_n, 0.415, "top") if lower else (y_up, 0.65, "bottom")
+            # nmos hang from a common top edge, so that every gate contact sits under the channel
+            y, spacing, side = (y_n + lower_width - w, 0.415, "top") if lower else (y_up, 0.65, "bottom")
             gap = max(0.1, spacing - 0.085 - l / 2)
             found, right = block.mos("n" if lower else "p", x, y, w, l, strips, gates,
                                      [side] * len(gates), gap)
             contact = y + w + 0.32 if lower else y - 0.32
             segment = rows[lower][-1]
-            pins += [(net, px, where == "strip", w, contact, segment[0], lower, len(rows[lower]))
+            # fingers of one gate net with only the rail between them share one bar and one pin
+            if len(set(gates)) == 1 and len(gates) > 1 and set(strips[1:-1]) == {segment[0]}:
+                xs = [px for _, px, where in found if where == side]
+                block.box("m1", xs[0] - 0.145, contact - 0.145, xs[-1] + 0.145, contact + 0.145)
+                found = [pin for pin in found if pin[2] == "strip" or pin[1] == xs[0]]
+            pins += [(net, px, where == "strip", y, w, contact, segment[0], lower, len(rows[lower]))
                      for net, px, where in found]
             segment[3] = right
             ends.append(right)
@@ -488,10 +494,10 @@ def switch_driver(folder):
     # pins to the rails and tracks; each segment's first rail strip also reaches its track
     spans = {net: [] for net in track}
     tied = set()
-    for net, x, strip, w, contact, rail_net, lower, segment in pins:
+    for net, x, strip, y, w, contact, rail_net, lower, segment in pins:
         if strip and net == rail_net:
             if lower:
-                block.box("m1", x - 0.13, 0.15, x + 0.13, y_n + 0.1)
+                block.box("m1", x - 0.13, 0.15, x + 0.13, y + 0.1)
             else:
                 block.box("m1", x - 0.13, y_up + w - 0.1, x + 0.13, y_rail + 0.15)
             if (lower, segment) in tied:
@@ -500,11 +506,11 @@ def switch_driver(folder):
         if net not in track:
             continue
         if lower:
-            bottom = y_n + w / 2 if strip else contact
+            bottom = y + w / 2 if strip else contact
             block.box("m1", x - 0.13, bottom, x + 0.13, track[net] + 0.16)
             block.via(x, track[net])
         else:
-            start = y_up + w / 2 if strip else contact
+            start = y_up + 0.2 if strip else contact
             block.via(x, start, upper=2)
             block.box("m3", x - 0.165, track[net] - 0.165, x + 0.165, start + 0.165)
             block.via2(x, track[net])
@@ -534,7 +540,7 @@ def switch_driver(folder):
         ranges = sorted((min(spans[net]), max(spans[net])) for net in group)
         assert all(after[0] - before[1] > 0.6 for before, after in zip(ranges, ranges[1:])), group
     for net, xs in spans.items():
-        block.box("m2", min(xs) - 0.2, track[net] - 0.16, max(xs) + 0.2, track[net] + 0.16)
+        block.box("m2", min(xs) - 0.2, track[net] - 0.1, max(xs) + 0.2, track[net] + 0.1)
         if net in DRIVER_PORTS:
             block.label("m2", net, max(xs), track[net])
     block.write(folder)

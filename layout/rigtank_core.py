@@ -417,7 +417,7 @@ DRIVER_COLUMNS = [
 # channel tracks from the lower row up, nets with disjoint spans sharing one; each fast net of
 # the closing edge lies between supplies or nets that are still at that time
 DRIVER_TRACKS = [
-    ["vss"], ["stack1", "stack2", "sw2_on", "close1", "go"], ["g1n", "timeout_b"], ["want", "timeout"],
+    ["stack1", "stack2", "sw2_on", "close1", "go"], ["g1n", "timeout_b"], ["want", "timeout"],
     ["g1n_b", "close1_b", "open1", "vdd_ok"], ["vdd"], ["close2_b", "open1_b", "request_b"],
     ["sw2_on_lv", "g2b", "inb"], ["vbat"], ["close2", "request"], ["g1p", "charge"], ["g2a"],
 ]
@@ -435,7 +435,8 @@ def switch_driver(folder):
     for strips, gates, *_ in devices:
         for net in strips + gates:
             count[net] = count.get(net, 0) + 1
-    missing = [net for net in count if count[net] > 1 and not any(net in group for group in DRIVER_TRACKS)]
+    missing = [net for net in count if count[net] > 1 and net != "vss"
+               and not any(net in group for group in DRIVER_TRACKS)]
     assert not missing, missing
     y_n = 0.74
     lower_width = max(column[0][2] for column in DRIVER_COLUMNS if not isinstance(column, str) and column[0])
@@ -444,7 +445,8 @@ def switch_driver(folder):
     y_up = max(track.values()) + 0.9
     y_rail = y_up + max(w for _, _, w, _ in devices) + 0.45
 
-    # columns; hv n-wells on different supplies lie 2 um apart
+    # columns; hv n-wells on different supplies lie 2 um apart, and the gap before vbat
+    # holds the mim capacitor
     rows = {True: [["vss", False, 0, 0]], False: []}
     pins = []
     x = 0
@@ -452,7 +454,10 @@ def switch_driver(folder):
         if isinstance(column, str):
             thin = column == "thin"
             if rows[False]:
-                x = max(segment[3] for row in rows.values() for segment in row) + (4.0 if thin else 3.6)
+                last = max(segment[3] for row in rows.values() for segment in row)
+                x = last + (4.0 if thin else 4.6)
+                if column == "vbat":
+                    mim_x = last + 0.08
             rows[False].append(["vdd" if thin else column, thin, x, x])
             if thin:
                 rows[True].append(["vss", True, x, x])
@@ -487,6 +492,8 @@ def switch_driver(folder):
             rail(block, "p" if lower else "n", left - 0.4, rail_y, right + 0.4, rail_y + 0.29)
             if not lower:
                 block.box("nwell", left - 0.73, y_up - 0.33, right + 0.73, y_rail + 0.62)
+            if thin and lower:
+                block.box("m1", row[0][3], 0.05, left, 0.24)
             if thin:
                 block.thin.insert(db.Box(round((left - 1.5) * 1000), -1000,
                                          round((right + 1.5) * 1000), round((y_rail + 1.5) * 1000)))
@@ -516,21 +523,21 @@ def switch_driver(folder):
             block.via2(x, track[net])
         spans[net].append(x)
 
-    # mim capacitor, bottom plate on vss, top plate reached through met4 and an island
-    left, bottom = -8.0, track["vss"] - 0.6
-    block.box("m3", left, bottom, left + 4.44, bottom + 3.78)
-    block.box("capm", left + 0.8, bottom + 0.14, left + 4.3, bottom + 3.64)
-    block.cuts("via3", left + 0.94, bottom + 0.28, left + 4.16, bottom + 3.5)
-    island = left + 6.34
-    block.box("m4", left + 0.8, bottom + 0.14, left + 4.3, bottom + 3.64)
-    block.box("m4", left + 4.3, bottom + 0.14, island + 0.3, bottom + 1.14)
-    block.box("m4", island - 0.3, bottom + 0.14, island + 0.3, track["close2_b"] + 0.3)
+    # mim capacitor in the gap of the nmos row, its bottom plate over the vss rail and tied
+    # to it; the top plate rises on met4 to the close2_b track. The plate stays 1.2 um below
+    # the lowest met3 (capm.2b).
+    top = min(track.values()) - 1.42
+    block.box("m3", mim_x, top - 3.78, mim_x + 4.44, top)
+    block.box("capm", mim_x + 0.8, top - 3.64, mim_x + 4.3, top - 0.14)
+    block.box("m4", mim_x + 0.8, top - 3.64, mim_x + 4.3, top - 0.14)
+    block.cuts("via3", mim_x + 0.94, top - 3.5, mim_x + 4.16, top - 0.28)
+    block.via(mim_x + 0.35, 0.145, upper=2)
+    island = mim_x + 3.8
+    block.box("m4", island - 0.3, top - 1.0, island + 0.3, track["close2_b"] + 0.3)
     block.box("m3", island - 0.3, track["close2_b"] - 0.3, island + 0.3, track["close2_b"] + 0.3)
     block.box("via3", island - 0.1, track["close2_b"] - 0.1, island + 0.1, track["close2_b"] + 0.1)
     block.via2(island, track["close2_b"])
     spans["close2_b"].append(island)
-    block.via2(left + 0.35, track["vss"])
-    spans["vss"].append(left + 0.35)
 
     # channel; the supply tracks run the full length between the fast nets
     ends = [min(min(xs) for xs in spans.values()), max(max(xs) for xs in spans.values())]
@@ -543,6 +550,7 @@ def switch_driver(folder):
         block.box("m2", min(xs) - 0.2, track[net] - 0.1, max(xs) + 0.2, track[net] + 0.1)
         if net in DRIVER_PORTS:
             block.label("m2", net, max(xs), track[net])
+    block.label("m1", "vss", 0, 0.145)
     block.write(folder)
 
 

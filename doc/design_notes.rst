@@ -346,6 +346,67 @@ drawn switch 1 lacks the schematic's ``dsub`` and fails LVS on that device alone
 matches a copy of the schematic without ``dsub``. The drawn deep n-well is 311 um2 with an 82 um
 perimeter, against the 900 um2 and 130 um that ``dsub`` assumes.
 
+**Switch driver layout rules.** The first drawing of the switch driver failed Magic's DRC in two
+places. The 0.15 um gates of the level shifter's thin-oxide inverter had poly contacts wider
+than the gate (licon.1 and licon.8), and now get a poly pad at the contact. The thick PMOS on
+vdd (``xsp``, ``xlp``) and those on vbat sat in n-wells 1.54 um apart, below the 2.0 um that
+Magic requires between high-voltage n-wells (nwell.8). The gap is now 4.6 um, and the delay
+capacitor sits in the NMOS row under it. The thick-oxide and hvntm layers are drawn only around
+the thick devices, so the thin-oxide inverter lies outside them.
+
+**Close delay of the drawn driver.** The first drawn switch driver gave a close delay of 12.5 ns
+at ss, 0 C, 1.62 V (extracted, switch_driver_timing bench), against 7.5 ns from the schematic
+without its estimated wire loads. Magic put 21 fF on ``close2_b``, 20 fF on ``close2`` and 11 fF
+on ``g1n_b``, where 3, 3 and 0 fF had been estimated. Each net had its own channel track in
+order of first use, the fast nets of the closing edge lay next to their own inputs (5.1 fF
+between ``close2`` and ``g2a``), and the PMOS row reached the channel on met3 drops up to 15 um
+long. In the extracted netlist with every wiring capacitor removed the delay was 7.47 ns, and
+removing only those of ``g1n_b`` or of ``close2_b`` saved about 0.14 ns per femtofarad. The
+following changes were extracted and simulated at ss in turn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - ``close2_b``
+     - ``close2``
+     - ``g1n_b``
+     - close delay at ss
+   * - one track a net, in order of first use
+     - 20.9 fF
+     - 20.2 fF
+     - 10.6 fF
+     - 12.5 ns
+   * - nets with disjoint spans share a track, fast nets between supplies or static nets
+     - 15.9 fF
+     - 15.9 fF
+     - 9.9 fF
+     - 11.5 ns
+   * - each NMOS directly under its PMOS
+     - 13.1 fF
+     - 12.8 fF
+     - 7.1 fF
+     - 10.5 ns
+   * - one gate bar a device, tracks 0.2 um wide
+     - 12.4 fF
+     - 10.5 fF
+     - 6.8 fF
+     - 10.3 ns
+   * - NMOS hung from a common top edge, under the channel
+     - 11.6 fF
+     - 9.8 fF
+     - 5.9 fF
+     - 10.0 ns
+   * - MIM capacitor in the NMOS row beside its stack, vss joined on the rail
+     - 10.0 fF
+     - 9.4 fF
+     - 5.7 fF
+     - 9.80 ns
+
+The last layout gives 6.19, 9.80 and 4.43 ns at tt, ss and ff, and a return gap of 3.26, 4.12 and
+2.54 ns, with 163 fF of wiring capacitance in all. The close delay holds at ss with only 0.2 ns
+to spare, and every further femtofarad on ``g1n_b`` or ``close2_b`` costs about 0.14 ns there.
+
 charge_timer
 ------------
 

@@ -345,6 +345,10 @@ junction to the substrate (it extracts ``diode_ps2dn`` only under the photodiode
 drawn switch 1 lacks the schematic's ``dsub`` and fails LVS on that device alone. The same layout
 matches a copy of the schematic without ``dsub``. The drawn deep n-well is 311 um2 with an 82 um
 perimeter, against the 900 um2 and 130 um that ``dsub`` assumes.
+The junction now stands in the core with the drawn area and perimeter. Written there as a diode
+element, it stopped the power-up bench at tt with "could not find a valid modelname", on the
+schematic and on the extracted netlists alike, because the kit gives this diode only as a
+subcircuit. It is now instantiated as that subcircuit (``xsub_switch1``).
 
 **Switch driver layout rules.** The first drawing of the switch driver failed Magic's DRC in two
 places. The 0.15 um gates of the level shifter's thin-oxide inverter had poly contacts wider

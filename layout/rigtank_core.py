@@ -410,7 +410,8 @@ DRIVER_COLUMNS = [
     ((["timeout_b", "vss"], ["timeout"], 0.42, 1.0), (["timeout_b", "vbat"], ["timeout"], 0.42, 0.5)),
     ((["request_b", "vss", "request_b"], ["charge", "charge"], 3.0, 1.0),
      (["request_b", "vbat"], ["request"], 0.42, 1.0)),
-    ((["request", "vss", "request"], ["inb", "inb"], 3.0, 1.0), (["request", "vbat"], ["request_b"], 0.42, 1.0)),
+    ((["request", "vss", "request"], ["inb", "inb"], 3.0, 1.0),
+     (["request", "vbat"], ["request_b"], 0.42, 1.0)),
     "thin",
     ((["inb", "vss"], ["charge"], 0.42, 0.15), (["inb", "vdd"], ["charge"], 0.84, 0.15)),
 ]
@@ -426,8 +427,7 @@ DRIVER_PORTS = ["charge", "timeout", "vdd_ok", "g1n", "g1p", "g2a", "g2b", "sw2_
 
 
 def switch_driver(folder):
-    # same scheme as the detector: nmos row on vss, met2 channel, pmos row on vdd and vbat;
-    # the mim capacitor sits at the left end
+    # same scheme as the detector: nmos row on vss, met2 channel, pmos row on vdd and vbat
     block = Block("switch_driver")
     devices = [device for column in DRIVER_COLUMNS if not isinstance(column, str)
                for device in column if device]
@@ -439,7 +439,8 @@ def switch_driver(folder):
                and not any(net in group for group in DRIVER_TRACKS)]
     assert not missing, missing
     y_n = 0.74
-    lower_width = max(column[0][2] for column in DRIVER_COLUMNS if not isinstance(column, str) and column[0])
+    lower_width = max(column[0][2] for column in DRIVER_COLUMNS
+                      if not isinstance(column, str) and column[0])
     first = y_n + lower_width + 0.8
     track = {net: first + 0.5 * index for index, group in enumerate(DRIVER_TRACKS) for net in group}
     y_up = max(track.values()) + 0.9
@@ -468,7 +469,10 @@ def switch_driver(folder):
                 continue
             strips, gates, w, l = device
             # nmos hang from a common top edge, so that every gate contact sits under the channel
-            y, spacing, side = (y_n + lower_width - w, 0.415, "top") if lower else (y_up, 0.65, "bottom")
+            if lower:
+                y, spacing, side = y_n + lower_width - w, 0.415, "top"
+            else:
+                y, spacing, side = y_up, 0.65, "bottom"
             gap = max(0.1, spacing - 0.085 - l / 2)
             found, right = block.mos("n" if lower else "p", x, y, w, l, strips, gates,
                                      [side] * len(gates), gap)

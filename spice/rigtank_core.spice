@@ -24,7 +24,8 @@ cjunction_vc vc vbat 150f
 
 * switch 1's deep n-well to substrate, as drawn
 * Magic extracts no device for this junction, so it stands here and not in the cell.
-dsub_switch1 vss vbat sky130_fd_pr__model__parasitic__diode_ps2dn area=311 perim=82
+* The kit gives this diode as a subcircuit, which takes area and perim.
+xsub_switch1 vss vbat sky130_fd_pr__model__parasitic__diode_ps2dn area=311 perim=82
 
 * estimated wire loads until the core is drawn
 cwire_g1n g1n vss 20f

@@ -411,6 +411,13 @@ The last layout gives 6.19, 9.80 and 4.43 ns at tt, ss and ff, and a return gap 
 2.54 ns, with 163 fF of wiring capacitance in all. The close delay holds at ss with only 0.2 ns
 to spare, and every further femtofarad on ``g1n_b`` or ``close2_b`` costs about 0.14 ns there.
 
+In the switch drive bench at tt, with the extracted driver and switches, switch 2 closes 6.21 ns
+after switch 1 opens and switch 1 closes 3.36 ns after switch 2 opens, against 5.0 and 2.7 ns from
+the schematic with its estimated wire loads. The gate energy is 6.17 pJ an event (6.00 pJ from
+vbat). The power-up bench at tt draws 31.4 pC in its vdd-loss case with the extracted driver and
+28.9 pC with the driver's schematic, so the drawn driver adds 2.5 pC there. Both figures are well
+above the 4.1 pC noted above from the schematic, and that rise is not yet explained.
+
 charge_timer
 ------------
 

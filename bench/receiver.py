@@ -100,7 +100,7 @@ def field_amplitude(data, start, stop):
 
 
 def calibrate(folder, settings, target, vdd, report):
-    """Bring P_IN over the window within 1% of target.
+    """Bring P_IN over the window within 1.5% of target.
 
     The field's level control starts at about the first switch and holds the energy received
     since then to the target. A pass that still misses starts the next one from the mean level
@@ -122,7 +122,7 @@ def calibrate(folder, settings, target, vdd, report):
         miss = abs(power / target - 1)
         if best is None or miss < best[0]:
             best = (miss, data, emf)
-        if miss <= 0.01:
+        if miss <= 0.015:
             break
         emf = level * math.sqrt(target / power)
     # the pass closest to target stands, and the caller fails it beyond 2%

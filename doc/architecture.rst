@@ -177,6 +177,20 @@ Budgets
      - 1.5-2.3 us
      -  
 
+Testbench
+---------
+
+The whole-receiver decks drive the coil from an EMF in series with it and hold P_IN, the source's
+average power into the coil over the ten events from the first switch into charging to the
+eleventh, to its target. The P_IN of a fixed field is rough in its amplitude, because the coil
+current left by each event moves the next build-up by several percent. The field's level therefore
+follows the energy received since about the first switch against the target, with a 100 us time
+constant and a +/-20% range. A pass that misses the target by more than 1.5% is run again from the
+mean level reached, at most three passes, and a window that misses by more than 2% fails. Net
+energy adds the sequencer's energy, estimated from the kit's Liberty, to the 1.8 V supply's. Each
+deck prints ``energy_balance_pj``, the loss inside the core over the window, which must be positive
+in a simulation that conserves energy.
+
 Changes from the first plan
 ---------------------------
 
@@ -205,3 +219,5 @@ Changes from the first plan
      - a period of lateness leaves V_BAT T / L in the coil, 35 uA at 10 MHz, against +/-30 uA allowed at opening
    * - the simulations watch charges of 1e-16 C (``chgtol``)
      - latches of a few fF flipped inside long steps, and ``done`` rose falsely
+   * - the field's level held on the energy received, not searched by secant passes
+     - with the detector clock's sawtooth in the left coil current, P_IN moved by 0.4 to 0.6% for a 1.3 to 3.3% step in amplitude, and three passes did not converge

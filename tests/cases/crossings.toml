@@ -144,6 +144,7 @@ figure = "zero_cross.falls_170mv"
 max = 0
 about = "zc falls counted on a 0.17 V sine with arm_deep high (none allowed)"
 
+# missed at ss_0C_1v62_vbat3v0, ff_res_high and ss_res_low
 [[spec]]
 name = "charge_timer_window"
 figure = "charge_timer.timeout_us"
@@ -238,6 +239,7 @@ max = 920
 unit = "ns"
 about = "sw2_on to the first det_clk edge at delay code 7, within 25% of its typical 734 ns"
 
+# missed at every crossing, and no figure with a 3.0 V battery
 [[spec]]
 name = "detector_early_done"
 figure = "vbat_detector.false_done"

@@ -506,6 +506,22 @@ marked in the table and stays as a row of the crossing configuration.
      - -0.191
      - 0.099
      - -0.064
+   * - ring_start (``ring_start.start_ns``)
+     - <= 100 ns
+     - 10.9
+     - 5.74
+     - 8.11
+     - 4.80
+     - 5.16
+     - 11.0
+   * - start_delay_code7 (``ring_start.delay_ns_code7``)
+     - >= 550 and <= 920 ns
+     - 743
+     - 741
+     - 645
+     - 645
+     - 975 (miss)
+     - 557
    * - charge_timer_window (``charge_timer.timeout_us``)
      - >= 1.5 and <= 2.3 us
      - 2.07
@@ -515,7 +531,7 @@ marked in the table and stays as a row of the crossing configuration.
      - 3.12 (miss)
      - 1.19 (miss)
 
-The ring_start and powerup benches were not run at the crossings.
+The powerup bench was not run at the crossings.
 
 **Charge timer window.** The trip point at vbat less a pfet threshold offsets the RC corner only
 while the transistors and the passives move together. Fast transistors with high passives both
@@ -535,3 +551,7 @@ crossing. Note that ss_0C_1v62_vbat2v25 has the settings of the ss sign-off corn
 its battery charge over power-up, battery attach and vdd loss is in the table for comparison with
 the power-up bench. Its drain from vbat is 0.011 to 0.13 nA except at ff_70C_1v62_vbat3v0
 (1.8 nA).
+
+**Start delay with the passives against the transistors.** The delay at code 7 is 557 to 743 ns
+at five crossings and 975 ns at ff_res_high, where high passives lengthen the delay units and the
+fast transistors do not make up for it. This case misses start_delay_code7 (550 to 920 ns).

@@ -231,6 +231,7 @@ max = 1
 unit = "nA"
 about = "Ring current from vbat with en low"
 
+# missed at ff_res_high
 [[spec]]
 name = "start_delay_code7"
 figure = "ring_start.delay_ns_code7"

@@ -530,8 +530,22 @@ marked in the table and stays as a row of the crossing configuration.
      - 1.76
      - 3.12 (miss)
      - 1.19 (miss)
-
-The powerup bench was not run at the crossings.
+   * - powerup_battery_charge (``powerup.battery_charge_pc``)
+     - <= 100 pC
+     - 130 (miss)
+     - 26.7
+     - 20.7
+     - 39.1
+     - 55.5
+     - 119 (miss)
+   * - powerup_no_fallback (``powerup.op_fallbacks``)
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
 **Charge timer window.** The trip point at vbat less a pfet threshold offsets the RC corner only
 while the transistors and the passives move together. Fast transistors with high passives both
@@ -553,5 +567,12 @@ the power-up bench. Its drain from vbat is 0.011 to 0.13 nA except at ff_70C_1v6
 (1.8 nA).
 
 **Start delay with the passives against the transistors.** The delay at code 7 is 557 to 743 ns
-at five crossings and 975 ns at ff_res_high, where high passives lengthen the delay units and the
-fast transistors do not make up for it. This case misses start_delay_code7 (550 to 920 ns).
+at five crossings and 975 ns at ff_res_high, the only crossing that combines high MIM capacitance
+with the 1.98 V supply. This case misses start_delay_code7 (550 to 920 ns).
+
+**Battery charge at power-up.** Nearly all of the charge is drawn in the vdd-loss case, 130 pC at
+ss_0C_1v62_vbat2v25 and 119 pC at ss_res_low against 21 to 56 pC at the other crossings, so
+powerup_battery_charge is missed at both slow corners with a 2.25 V battery. Power-up alone draws
+0.5 to 2.8 pC and battery attach 2.2 to 3.0 pC. Because the first of these corners has the ss
+sign-off settings, the same miss is expected in the ss sign-off run of this commit, which was not
+run here.

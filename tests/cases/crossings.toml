@@ -115,6 +115,7 @@ deck = "bench/powerup.spice"
 post = "python3 bench/op_fallbacks.py"
 
 # specification rows on these benches
+# missed at ss_0C_1v62_vbat2v25 and ss_res_low
 [[spec]]
 name = "powerup_battery_charge"
 figure = "powerup.battery_charge_pc"

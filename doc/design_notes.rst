@@ -319,11 +319,11 @@ Corner crossings
 ----------------
 
 The sign-off corners pair slow transistors with the low supply, the low battery, cold and high
-passives, and fast transistors with the opposite. Every block bench except ``switch1_buildup`` was
-also run once at the crossings of the specification's ranges (vdd 1.62 to 1.98 V, V_BAT 2.25 to
-3.0 V, 0 to 70 C). These are schematic runs outside CI, configured in
+passives, and fast transistors with the opposite. Nine block benches were also run once at the
+crossings of the specification's ranges (vdd 1.62 to 1.98 V, V_BAT 2.25 to 3.0 V, 0 to 70 C). These are schematic runs outside CI, configured in
 ``tests/cases/crossings.toml``, which CI never reads. The whole-receiver benches (charge_4u,
-charge_2u, charge_1u and idle) were not run at these corners.
+charge_2u, charge_1u and idle), the mismatch benches (zcd_offset and vdet_offset) and
+switch1_buildup were not run at these corners.
 
 .. list-table::
    :header-rows: 1

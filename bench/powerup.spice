@@ -43,7 +43,8 @@ rbattery3 battery3 vbat3 10
 vcharge3 charge3_source 0 pwl(0 0 300n 0 301n {vdd} 600n {vdd} 1600n 0)
 rcharge3 charge3_source charge3 3k
 xcore3 lx3 vc3 vbat3 vdd3 0 iref3 zc3 arm3 charge3 done3 timeout3 on3 vdd3 0 0 0 0 vdd3 0 0 0 0 0 rigtank_core
-ireference3 iref3 0 10n
+* the reference is drawn from vdd and falls with it
+ireference3 iref3 0 pwl(0 10n 600n 10n 1600n 0)
 rreference3 iref3 0 1g
 rarm3 arm3 0 3k
 lcoil3 coil3 lx3 7.2m

@@ -71,6 +71,12 @@ the sign-off configuration. The first window pass at 4 uW, typical, then took 9 
 69,000 time points, 40,000 of them inside the charging windows while the ring ran. The ring's
 start delay cuts those.
 
+**Step-size check.** Once, outside CI, charge_4u at typical ran one window at a fixed field of
+65.6 mV with the usual 50 ns step limit and with 10 ns (``--emf 0.0656 --max-step 50e-9`` and
+``10e-9``, the drawn switch 1, switch 2 and detector extracted, the rest schematic). Efficiency
+read 58.026% and 58.032%, net energy 1405.3 and 1405.8 pJ, and the energy balance 720.3 and 720.2
+pJ, so the figures do not move with the step.
+
 **Calibration on a short pass.** A first pass of four events at the first-guess EMF came 3.5%
 below 4 uW at typical, and the window pass corrected from it came 4.2% below, so the short pass
 gave no better start than the first guess. Every calibration pass now runs the whole window, at

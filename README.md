@@ -27,7 +27,7 @@ December 2016.
              zcd_code[3:0], iref          +----------+ det_clk  +---------------+
                                           | ring_osc |--------->| vbat_detector |<-- lx, vbat
                                           +----------+          +---------------+
-                                           osc_code[3:0]
+                                           osc_code[3:0], delay_code[2:0], iref
 ```
 
 The architecture, the ports and the budgets are in [doc/architecture.rst](doc/architecture.rst),
@@ -36,42 +36,63 @@ failure met so far in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), printed by `signoff run
-signoff/rigtank.toml` on this commit. The charge benches set N = 3 at 4 and 2 uW (zero-crossing
-code 4 and 8) and N = 4 at 1 uW (code 2), with ring code 2.
+The figures below come from `signoff sim signoff/rigtank.toml BENCH --corner CORNER` runs made
+while the present design was assembled, not from one sign-off run. In the charge and idle runs
+switch 1, switch 2 and the V_BAT detector were simulated from their extracted layouts and every
+other block from its schematic. The drawn switch driver and the ring's rest devices came after
+those runs, and the switch driver's figures are from its own extracted runs. The charge benches
+set N = 3, zero-crossing code 4 at 4 uW and 8 at 2 uW, ring code 8 and detector start delay code 2;
+at 1 uW N = 4, zero-crossing code 2 and delay code 1. The whole sign-off, `signoff run`, prints the
+same rows for the commit it runs on, and its last line is the verdict.
 
 | row | limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 70 C 1.98 V |
 |---|---|---|---|---|
-| battery energy, 10 events at 4 uW (charge_4u) | > 0 pJ | 1448 pJ | no figure (P_IN 8.1% off) | 870 pJ |
-| efficiency at 4 uW (charge_4u) | >= 30% | 53.9% | no figure (P_IN 8.1% off) | 24.3% (missed) |
-| 1.8 V supply current at 4 uW (charge_4u) | <= 300 nA | 148 nA | | |
-| net energy, 10 events at 2 uW, V_BAT 2.5 V (charge_2u) | > 0 pJ | 395 pJ | 522 pJ | 153 pJ |
-| abs(V_C) at the switch, 2 uW (charge_2u) | <= 80 mV | 38 mV | no figure (P_IN 4.0% off) | no figure (P_IN 2.1% off) |
-| battery drain with no field, 70 C, 3.0 V (idle) | <= 10 nA | 1.5 nA | 1.0 nA | 3.3 nA |
-| V_BAT detector offset, mean +/- 3 sigma, 30 samples (vdet_offset) | +/-10 mV | -7.3 to +8.4 mV | | |
-| battery charge at power-up, attach and vdd loss (powerup) | <= 100 pC | 5.3 pC | 4.5 pC | 10.3 pC |
-| ring start to the first full clock edge (ring_start) | <= 100 ns | 14.5 ns | 62.7 ns | 4.2 ns |
-| sequencer bench (sequencer_bench) | 0 failures, >= 100 checks | 0 of 299 | | |
+| efficiency at 4 uW (charge_4u) | >= 30% | 57.3% | 63.0% | 44.0% |
+| battery energy, 10 events at 4 uW (charge_4u) | > 0 pJ | 1558 pJ | 1661 pJ | 1323 pJ |
+| 1.8 V supply current at 4 uW (charge_4u) | <= 300 nA | 159 nA | | |
+| net energy, 10 events at 2 uW, V_BAT 2.5 V (charge_2u) | > 0 pJ | 478 pJ | 524 pJ | 331 pJ |
+| abs(V_C) at the switch, 2 uW (charge_2u) | <= 80 mV | 52 mV | 55 mV | 45 mV |
+| battery drain with no field, 70 C, 3.0 V (idle) | <= 10 nA | | | 1.3 nA |
+| V_BAT detector offset, mean +/- 3 sigma, 30 samples, extracted (vdet_offset) | +/-10 mV | -7.8 to +9.8 mV | | |
+| battery charge at power-up, attach and vdd loss (powerup) | <= 100 pC | | 27.6 pC | |
+| net energy at 1 uW, stretch (charge_1u) | > 0 pJ | 97 pJ | | |
+| efficiency at 4 uW, stretch | >= 50% | 57.3% | | |
 
-"No figure" means that the P_IN calibration did not bring the ten-event input power within 2% of
-its target in four passes, so that run fails. Each row that is not met is listed, with its reason,
-in `signoff/pending`, together with every part that is not built yet: the model, the sequencer's
-reset test and flow, the layout and the datasheet.
+The charge runs also print the energy balance (the loss inside the core, 466 to 1000 pJ over the
+window, positive at every corner), the coil current left when switch 2 opens (-5.8 to -23.3 uA
+against +/-30 uA), no `done` without a detector clock edge, and the number of calibration passes
+(one at every corner but tt at 4 uW, where a 1% target took three). One rerun of charge_4u at tt
+with a five times smaller step limit moved efficiency by 0.006 points. The idle run with the 4 uW
+settings at ff drew 1.3 nA. The cells that are drawn, each with its own configuration in
+`signoff/`, pass DRC and LVS and their rows on the extracted netlist: switch 2 (357, 405 and 312
+ohm at tt, ss and ff), the V_BAT detector (offset above), switch 1 (17.6, 18.8 and 16.6 ohm) and the
+switch driver with its level shifter (close delay 6.2, 9.8 and 4.4 ns against 10 ns).
+
+Each row that is not met, and every part not built yet, is listed with its reason in
+`signoff/pending`, which CI prints first: the model and its row, the sequencer's reset test and
+flow, the datasheet, the detector's decision just before its clock edge, the stall gate stress of
+switch 1, the detector's energy a cycle, and the cases at the range crossings that miss.
 
 ## Commands
+
+The drawn blocks' layouts, written to `build/layout` by `layout/rigtank_core.py`:
+
+    make layout
 
 The whole receiver at 4 uW, typical corner, printing its figures:
 
     make receiver
 
-The tests, as CI runs them (build, unit tests of the measurement code, then the whole sign-off):
+The tests, as CI runs them (build, unit tests of the measurement code, the layouts, then every
+sign-off configuration):
 
     bash .ci/run
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with
-NumPy and pytest, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool.
+The project needs ngspice 45 with d_cosim and KLU, Icarus Verilog, Yosys with read_slang, Magic,
+Netgen, KLayout's Python module under `PYTHON_EXE`, Python 3 with NumPy and pytest, the SKY130 kit
+under `PDK_ROOT`, and `signoff`, the project's sign-off tool.
 `signoff run signoff/rigtank.toml` runs every bench of the project at the typical, slow and fast
 corners and holds each figure to the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in
@@ -86,5 +107,6 @@ corners and holds each figure to the specification. Its last line is the verdict
 | `tb/` | the sequencer's self-checking bench |
 | `bench/` | ngspice decks, the whole-receiver runner and its measurements |
 | `tools/` | the Liberty estimate of the sequencer's energy |
-| `tests/` | unit tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the klayout.db script that draws switch 1, switch 2, the switch driver and the V_BAT detector |
+| `tests/` | unit tests of the measurement code, test inputs in `tests/cases/` (with the range-crossing configuration, run by hand), planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations of the whole receiver and of each drawn block, the locked limits and the pending list |

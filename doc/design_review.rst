@@ -105,28 +105,28 @@ by the charge, idle and block benches.
    * - D1
      - the deep window 150 to 250 mV fails both ways: the held V_C adds to the idle swing (183 mV), and the trough before the N-th edge is 222 mV at 2 uW, N 2
      - serious
-     - open. The deep level and the allowed N per power are not yet derived from a worst-case residual
-     - open, listed in signoff/pending
+     - the coil current left at opening is now held to +/-30 uA at every corner, a swing of at most 68 mV, so with the held V_C (at most 80 mV at the switch) the idle tank stays below the 150 mV minimum of the deep level. The 10 mV detector offset case is listed
+     - rows on the coil current at opening; ``idle`` at ff shows no event after the field stops with the 2 uW settings (1.3 nA), and a run with the 4 uW settings gave the same
    * - D2
      - at 5 MHz a full det_clk period late gives 129 uA reversed and a 293 mV idle swing
      - serious
-     - open. The ring runs 7 to 16 MHz at typical; the lowest code and slow corner are not yet bounded
-     - ``coil_current_at_open_ua``; open, listed in signoff/pending
+     - the ring runs from the reference at about 20 MHz at code 8, within 14.4 to 26.8 MHz at every corner
+     - row ring_frequency, rows on the coil current at opening
    * - D3
      - the reverse current's energy is in no budget, 24% efficiency at 75 uA
      - serious
-     - open. The charge benches measure it; the loss budget line is not yet revised
-     - ``efficiency_pct``, ``coil_current_at_open_ua``
+     - the left current is -5.8 to -23.3 uA in the charge runs, at most 1.9 pJ an event by 1/2 L I^2
+     - ``efficiency_pct``, rows on the coil current at opening
    * - D4
      - switch 1's NMOS opens above V_C of +0.7 V at 1.62 V vdd, and its PMOS never conducts
      - serious
-     - open. The operating points stay below 0.55 V; a stall and large N are not covered
-     - open, listed in signoff/pending
+     - switch 1's NMOS gate driven at V_BAT level (S5)
+     - ``switch1_swing`` rows
    * - D5
      - timer minimum 1.5 us cuts N 9 to 12 at 4 uW
      - minor
-     - open. The datasheet's N stays at or below 6
-     - open, listed in signoff/pending
+     - open. By hand, a window after N = 6 at 4 uW and 2.25 V lasts about 1.56 us, so N must stay at or below 5 at 4 uW until the model's sweep sets the table
+     - listed in signoff/pending (timer_large_n)
    * - D6
      - switch 2 closes 10 ns after switch 1 opens while ``lx`` takes 6 to 38 ns
      - minor
@@ -213,7 +213,7 @@ arithmetic and a few small ngspice runs of single devices and of a three-stage t
      - a window shorter than the start delay (the first event after the field stops, 115 uA peak at 3.0 V, a 276 ns window against a 420 ns delay) ends at the first clock edge with 81 to 133 uA reversed, and the tank then triggers itself from the battery, about 220 nA
      - serious
      - the delay code is 2 (about 250 ns) at every power, below the 374 ns at which the reverse current's swing reaches the deep arm level at ff (78 uA to arm, 78 uA to rearm)
-     - ``idle`` at every corner with the delay code of 2 uW (row battery_drain_idle); the same run with the 4 uW settings at ff is listed until it has a row
+     - ``idle`` at every corner with the delay code of 2 uW (row battery_drain_idle); the same run with the 4 uW settings at ff, once outside CI, drew 1.3 nA with no event after the field stopped
    * - E2
      - a full det_clk period of lateness plus the 75 ns path and a 10 mV detector offset at 300 ohm give 85 uA reversed at 3.0 V, 26 pJ an event and a 193 mV swing
      - serious

@@ -223,17 +223,20 @@ with 193 uA still in the coil. Rest devices now hold every stage while ``en`` is
 then draws 0.26 nA from vbat at typical and 3.4 nA at ff, 70 C, 3.0 V.
 
 **Battery drain through a floating ring after vdd loss.** With the reference-biased ring, the
-power-up deck's vdd-loss case drew 370 pC from the battery at ss, 0 C (row limit 100 pC, the
+power-up deck's vdd-loss case draws 370 pC from the battery at ss, 0 C (row limit 100 pC, the
 drawn driver extracted, ``signoff sim ... powerup --corner ss_0C_1v62``), and 130 pC in the
-schematic crossing run at the same settings. A 19 uA current kept flowing long after switch 2
-had opened. With vdd gone the ring's bias collapses, the second and third ramps, held low only by
-their starved sources while the ring is stopped, floated, and their restoring inverters drew
-crowbar current. The second and third stages now rest on ``en_n`` like the first does on ``go_n``,
-and the same run gives 27.6 pC. Resting them on ``go_n`` instead cured the drain too, but in
-ring_start's first event the reference bias then settled 140 mV lower (0.54 V against 0.68 V) and
-the start delay at code 1 never ended. That was not explained, and ``en_n`` was kept. The power-up
-deck's reference now also falls with vdd, as the reference is drawn from the 1.8 V supply. With
-the old ring and that change alone, the case still drew 370 pC.
+schematic crossing run at the same settings. A 19 uA current keeps flowing long after switch 2 has
+opened. With vdd gone the ring's bias collapses, the second and third ramps, held low only by
+their starved sources while the ring is stopped, float, and their restoring inverters draw
+crowbar current. Three cures were tried, each cutting the case to 27.6 pC: both stages resting on
+``go_n`` like the first, both resting on ``en_n``, and a separate hold-down NMOS on each ramp
+gated by ``en_n``. Each of them broke the ring elsewhere. With ``go_n`` the reference bias settled
+140 mV lower (0.54 V against 0.68 V) in ring_start's first event and the start delay at code 1
+never ended. With ``en_n`` the ring did not run at ff. With the hold-down devices the ring ran at
+9.5 MHz at ss instead of 18.6 MHz, its third ramp falling at half the speed of the second. None of
+this was explained in the time available, so the ring stays as it was and the power-up row is
+listed as missed at ss. The power-up deck's reference now falls with vdd, as the reference is
+drawn from the 1.8 V supply. With the ring as it is, that change alone leaves the case at 370 pC.
 
 **Spread and slow start of the resistor-biased ring.** The ring took its current from a
 res_xhigh_po resistor on vbat, switched on by ``sw2_on``. In the whole receiver it ran at 9.5 to 52

@@ -54,7 +54,7 @@ same rows for the commit it runs on, and its last line is the verdict.
 | abs(V_C) at the switch, 2 uW (charge_2u) | <= 80 mV | 52 mV | 55 mV | 45 mV |
 | battery drain with no field, 70 C, 3.0 V (idle) | <= 10 nA | | | 1.3 nA |
 | V_BAT detector offset, mean +/- 3 sigma, 30 samples, extracted (vdet_offset) | +/-10 mV | -7.8 to +9.8 mV | | |
-| battery charge at power-up, attach and vdd loss (powerup) | <= 100 pC | | 27.6 pC | |
+| battery charge at power-up, attach and vdd loss (powerup) | <= 100 pC | 31.4 pC | 370 pC (missed) | 62.5 pC |
 | net energy at 1 uW, stretch (charge_1u) | > 0 pJ | 97 pJ | | |
 | efficiency at 4 uW, stretch | >= 50% | 57.3% | | |
 
@@ -70,8 +70,9 @@ switch driver with its level shifter (close delay 6.2, 9.8 and 4.4 ns against 10
 
 Each row that is not met, and every part not built yet, is listed with its reason in
 `signoff/pending`, which CI prints first: the model and its row, the sequencer's reset test and
-flow, the datasheet, the detector's decision just before its clock edge, the stall gate stress of
-switch 1, the detector's energy a cycle, and the cases at the range crossings that miss.
+flow, the datasheet, the battery drain through the ring when vdd is lost at ss, the detector's
+decision just before its clock edge, the stall gate stress of switch 1, the detector's energy a
+cycle, and the cases at the range crossings that miss.
 
 ## Commands
 

@@ -71,7 +71,7 @@ the sign-off configuration. The first window pass at 4 uW, typical, then took 9 
 69,000 time points, 40,000 of them inside the charging windows while the ring ran. The ring's
 start delay cuts those.
 
-**Step-size check.** Once, outside CI, charge_4u at typical ran one window at a fixed field of
+**Step-size check.** Once, outside CI and with the KLU solver, charge_4u at typical ran one window at a fixed field of
 65.6 mV with the usual 50 ns step limit and with 10 ns (``--emf 0.0656 --max-step 50e-9`` and
 ``10e-9``, the drawn switch 1, switch 2 and detector extracted, the rest schematic). Efficiency
 read 58.026% and 58.032%, net energy 1405.3 and 1405.8 pJ, and the energy balance 720.3 and 720.2
@@ -223,20 +223,23 @@ with 193 uA still in the coil. Rest devices now hold every stage while ``en`` is
 then draws 0.26 nA from vbat at typical and 3.4 nA at ff, 70 C, 3.0 V.
 
 **Battery drain through a floating ring after vdd loss.** With the reference-biased ring, the
-power-up deck's vdd-loss case draws 370 pC from the battery at ss, 0 C (row limit 100 pC, the
+power-up deck's vdd-loss case drew 370 pC from the battery at ss, 0 C (row limit 100 pC, the
 drawn driver extracted, ``signoff sim ... powerup --corner ss_0C_1v62``), and 130 pC in the
-schematic crossing run at the same settings. A 19 uA current keeps flowing long after switch 2 has
+schematic crossing run at the same settings. A 19 uA current kept flowing long after switch 2 had
 opened. With vdd gone the ring's bias collapses, the second and third ramps, held low only by
-their starved sources while the ring is stopped, float, and their restoring inverters draw
-crowbar current. Three cures were tried, each cutting the case to 27.6 pC: both stages resting on
-``go_n`` like the first, both resting on ``en_n``, and a separate hold-down NMOS on each ramp
-gated by ``en_n``. Each of them broke the ring elsewhere. With ``go_n`` the reference bias settled
-140 mV lower (0.54 V against 0.68 V) in ring_start's first event and the start delay at code 1
-never ended. With ``en_n`` the ring did not run at ff. With the hold-down devices the ring ran at
-9.5 MHz at ss instead of 18.6 MHz, its third ramp falling at half the speed of the second. None of
-this was explained in the time available, so the ring stays as it was and the power-up row is
-listed as missed at ss. The power-up deck's reference now falls with vdd, as the reference is
-drawn from the 1.8 V supply. With the ring as it is, that change alone leaves the case at 370 pC.
+their starved sources while the ring is stopped, floated, and their restoring inverters drew
+crowbar current. The second and third stages now rest on ``en_n``, as the first does on ``go_n``,
+and the case draws 27.7 pC at ss and 60.7 pC at ff. The power-up deck's reference now also falls
+with vdd, as it is drawn from the 1.8 V supply. That change alone left the case at 370 pC.
+
+**Start delay broken by the KLU solver.** The rest devices first seemed to break the ring: at ss
+its start delay at code 1 never ended in ring_start's first event, and at ff the ring bench's ring
+did not run. The runs used ngspice's KLU solver, set for every deck a little earlier to save 15%
+of CPU time. The ring as it was before the rest devices, run the same way, gave a code 1 delay of
+546 ns at ff against 137 ns and no clock at code 3, and with the default sparse solver the ring
+with its rest devices gives 137 and 330 ns at ff and 158 and 356 ns at ss. KLU is no longer used.
+The charge runs quoted in the README were made with KLU, before it was dropped, and its step check
+agreed within 0.006 points.
 
 **Spread and slow start of the resistor-biased ring.** The ring took its current from a
 res_xhigh_po resistor on vbat, switched on by ``sw2_on``. In the whole receiver it ran at 9.5 to 52

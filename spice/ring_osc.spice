@@ -97,12 +97,14 @@ xgo_p go_n go vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.12
 xstop_p go go_n vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ring, three starved stages and one inverter, seven inversions
-* stopped, every ramp is low. On go the three ramps rise in turn, unstarved, and the
+* stopped, every ramp is held low. On go the three ramps rise in turn, unstarved, and the
 * first clk edge follows within a few ns. The loop is closed from a restored edge,
-* because a ramp driving the first stage directly stalled at mid-rail at ff
+* because a ramp driving the first stage directly stalled at mid-rail at ff.
+* The second and third stages rest on en_n. With vdd lost the bias is gone, and a ramp left
+* to its sources floated into the restoring inverters' crowbar, 19 uA from the battery at ss.
 xstage0 loop go_n out0 ramp0 bias code0 code1 code2 code3 vbat vss ring_osc_stage
-xstage1 out0 vss out1 ramp1 bias code0 code1 code2 code3 vbat vss ring_osc_stage
-xstage2 out1 vss out2 ramp2 bias code0 code1 code2 code3 vbat vss ring_osc_stage
+xstage1 out0 en_n out1 ramp1 bias code0 code1 code2 code3 vbat vss ring_osc_stage
+xstage2 out1 en_n out2 ramp2 bias code0 code1 code2 code3 vbat vss ring_osc_stage
 xloop_p loop out2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xloop_n loop out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -40,7 +40,10 @@ The figures below come from `signoff sim signoff/rigtank.toml BENCH --corner COR
 while the present design was assembled, not from one sign-off run. In the charge and idle runs
 switch 1, switch 2 and the V_BAT detector were simulated from their extracted layouts and every
 other block from its schematic. The drawn switch driver and the ring's rest devices came after
-those runs, and the switch driver's figures are from its own extracted runs. The charge benches
+those runs, and the switch driver's figures are from its own extracted runs. The charge and idle
+runs used ngspice's KLU solver, which was dropped afterwards because it broke the ring's start
+delay in one bench. The power-up figures at ss and ff are from the present ring with the default
+solver, and the one at tt from before the ring's rest devices. The charge benches
 set N = 3, zero-crossing code 4 at 4 uW and 8 at 2 uW, ring code 8 and detector start delay code 2;
 at 1 uW N = 4, zero-crossing code 2 and delay code 1. The whole sign-off, `signoff run`, prints the
 same rows for the commit it runs on, and its last line is the verdict.
@@ -54,7 +57,7 @@ same rows for the commit it runs on, and its last line is the verdict.
 | abs(V_C) at the switch, 2 uW (charge_2u) | <= 80 mV | 52 mV | 55 mV | 45 mV |
 | battery drain with no field, 70 C, 3.0 V (idle) | <= 10 nA | | | 1.3 nA |
 | V_BAT detector offset, mean +/- 3 sigma, 30 samples, extracted (vdet_offset) | +/-10 mV | -7.8 to +9.8 mV | | |
-| battery charge at power-up, attach and vdd loss (powerup) | <= 100 pC | 31.4 pC | 370 pC (missed) | 62.5 pC |
+| battery charge at power-up, attach and vdd loss (powerup) | <= 100 pC | 31.4 pC | 27.7 pC | 60.7 pC |
 | net energy at 1 uW, stretch (charge_1u) | > 0 pJ | 97 pJ | | |
 | efficiency at 4 uW, stretch | >= 50% | 57.3% | | |
 
@@ -70,8 +73,7 @@ switch driver with its level shifter (close delay 6.2, 9.8 and 4.4 ns against 10
 
 Each row that is not met, and every part not built yet, is listed with its reason in
 `signoff/pending`, which CI prints first: the model and its row, the sequencer's reset test and
-flow, the datasheet, the battery drain through the ring when vdd is lost at ss, the detector's
-decision just before its clock edge, the stall gate stress of switch 1, the detector's energy a
+flow, the datasheet, the detector's decision just before its clock edge, the stall gate stress of switch 1, the detector's energy a
 cycle, and the cases at the range crossings that miss.
 
 ## Commands
@@ -91,7 +93,7 @@ sign-off configuration):
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and KLU, Icarus Verilog, Yosys with read_slang, Magic,
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, Magic,
 Netgen, KLayout's Python module under `PYTHON_EXE`, Python 3 with NumPy and pytest, the SKY130 kit
 under `PDK_ROOT`, and `signoff`, the project's sign-off tool.
 `signoff run signoff/rigtank.toml` runs every bench of the project at the typical, slow and fast

@@ -152,6 +152,12 @@ gave a correct ``done`` 571 ns after switch 2 closed, at -12 mV. The latch's out
 their wiring estimate, 10 fF each, and the same event then ends at -1.5 mV with the receiver's
 50 ns step limit.
 
+**Planted pair fault not caught once drawn.** The planted fault that shrinks the detector's input
+pair to 2 by 2 um in the schematic was aimed at the offset row. In the clean-clone sign-off of
+commit c88c98d the offset row simulated the drawn detector, whose pair keeps its size, so no item
+went from pass to fail and the run ended SIGNOFF FAIL. The fault now stands in the detector's own
+configuration, where LVS catches the disagreement in size.
+
 **Offset runs with no value.** The offset bench held ``en`` high from t = 0, so the latch started
 wherever the operating point left it. The bench now raises ``en`` at 0.5 us.
 

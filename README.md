@@ -36,45 +36,46 @@ failure met so far in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-The figures below come from `signoff sim signoff/rigtank.toml BENCH --corner CORNER` runs made
-while the present design was assembled, not from one sign-off run. In the charge and idle runs
-switch 1, switch 2 and the V_BAT detector were simulated from their extracted layouts and every
-other block from its schematic. The drawn switch driver and the ring's rest devices came after
-those runs, and the switch driver's figures are from its own extracted runs. The charge and idle
-runs used ngspice's KLU solver, which was dropped afterwards because it broke the ring's start
-delay in one bench. The power-up figures at ss and ff are from the present ring with the default
-solver, and the one at tt from before the ring's rest devices. The charge benches
-set N = 3, zero-crossing code 4 at 4 uW and 8 at 2 uW, ring code 8 and detector start delay code 2;
-at 1 uW N = 4, zero-crossing code 2 and delay code 1. The whole sign-off, `signoff run`, prints the
-same rows for the commit it runs on, and its last line is the verdict.
+Every figure below was printed by `signoff run signoff/rigtank.toml` in a clean clone of commit
+c88c98d, run by `.ci/run` (48 minutes 50 seconds on 8 cores). Switch 1, switch 2, the switch driver
+with its level shifter and the V_BAT detector were simulated from their extracted layouts, and the
+zero-crossing detector, ring, charge timer and supply monitor from their schematics, inside a core
+whose wiring between blocks is still estimated. The charge benches set N = 3, zero-crossing code 4
+at 4 uW and 8 at 2 uW, ring code 8 and detector start delay code 2; at 1 uW N = 4, zero-crossing
+code 2 and delay code 1.
 
 | row | limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 70 C 1.98 V |
 |---|---|---|---|---|
-| efficiency at 4 uW (charge_4u) | >= 30% | 57.3% | 63.0% | 44.0% |
-| battery energy, 10 events at 4 uW (charge_4u) | > 0 pJ | 1558 pJ | 1661 pJ | 1323 pJ |
+| efficiency at 4 uW (charge_4u) | >= 30% | 57.9% | 62.9% | 42.9% |
+| battery energy, 10 events at 4 uW (charge_4u) | > 0 pJ | 1580 pJ | 1656 pJ | 1296 pJ |
 | 1.8 V supply current at 4 uW (charge_4u) | <= 300 nA | 159 nA | | |
-| net energy, 10 events at 2 uW, V_BAT 2.5 V (charge_2u) | > 0 pJ | 478 pJ | 524 pJ | 331 pJ |
+| net energy, 10 events at 2 uW, V_BAT 2.5 V (charge_2u) | > 0 pJ | 474 pJ | 520 pJ | 327 pJ |
 | abs(V_C) at the switch, 2 uW (charge_2u) | <= 80 mV | 52 mV | 55 mV | 45 mV |
-| battery drain with no field, 70 C, 3.0 V (idle) | <= 10 nA | | | 1.3 nA |
+| battery drain with no field, 70 C, 3.0 V (idle) | <= 10 nA | 0.80 nA | 0.71 nA | 1.34 nA |
 | V_BAT detector offset, mean +/- 3 sigma, 30 samples, extracted (vdet_offset) | +/-10 mV | -7.8 to +9.8 mV | | |
 | battery charge at power-up, attach and vdd loss (powerup) | <= 100 pC | 31.4 pC | 27.7 pC | 60.7 pC |
-| net energy at 1 uW, stretch (charge_1u) | > 0 pJ | 97 pJ | | |
-| efficiency at 4 uW, stretch | >= 50% | 57.3% | | |
+| ring start to the first full clock edge (ring_start) | <= 100 ns | 5.7 ns | 8.1 ns | 3.9 ns |
+| det_clk at ring code 8 (ring_osc, the project's row) | 14.4 to 26.8 MHz | 20.5 MHz | 18.6 MHz | 20.5 MHz |
+| net energy at 1 uW, stretch (charge_1u) | > 0 pJ | 93 pJ | | |
+| efficiency at 4 uW, stretch | >= 50% | 57.9% | | |
 
-The charge runs also print the energy balance (the loss inside the core, 466 to 1000 pJ over the
-window, positive at every corner), the coil current left when switch 2 opens (-5.8 to -23.3 uA
-against +/-30 uA), no `done` without a detector clock edge, and the number of calibration passes
-(one at every corner but tt at 4 uW, where a 1% target took three). One rerun of charge_4u at tt
-with a five times smaller step limit moved efficiency by 0.006 points. The idle run with the 4 uW
-settings at ff drew 1.3 nA. The cells that are drawn, each with its own configuration in
-`signoff/`, pass DRC and LVS and their rows on the extracted netlist: switch 2 (357, 405 and 312
-ohm at tt, ss and ff), the V_BAT detector (offset above), switch 1 (17.6, 18.8 and 16.6 ohm) and the
-switch driver with its level shifter (close delay 6.2, 9.8 and 4.4 ns against 10 ns).
+The charge runs also print the energy balance (the loss inside the core over the window, 468 to
+1016 pJ, positive at every corner), the coil current left when switch 2 opens (-6.9 to -24.5 uA
+against +/-30 uA), no `done` without a detector clock edge, and one calibration pass at every
+corner. Once, outside CI, charge_4u at tt ran at a five times smaller step limit, and efficiency
+moved by 0.006 points; that run and an idle run with the 4 uW settings at ff (1.3 nA) used the KLU
+solver, which is no longer used. Each drawn cell also has its own configuration in `signoff/`,
+which passes DRC, LVS and its row on the extracted netlist: switch 2 (on-resistance 357, 405 and
+312 ohm at tt, ss and ff), switch 1 (17.6, 18.8 and 16.6 ohm), the switch driver with its level
+shifter (close delay 6.2, 9.8 and 4.4 ns against 10 ns) and the V_BAT detector (offset above).
 
-Each row that is not met, and every part not built yet, is listed with its reason in
+That clean-clone run ended SIGNOFF FAIL on one planted fault. A schematic-only shrink of the
+detector's input pair no longer moved the offset row once the detector was simulated from its
+layout. The fault now stands in the detector's own configuration, where the layout check catches
+it. Every other row that is not met, and every part not built yet, is listed with its reason in
 `signoff/pending`, which CI prints first: the model and its row, the sequencer's reset test and
-flow, the datasheet, the detector's decision just before its clock edge, the stall gate stress of switch 1, the detector's energy a
-cycle, and the cases at the range crossings that miss.
+flow, the datasheet, the detector's decision just before its clock edge, the stall gate stress of
+switch 1, the detector's energy a cycle, and the cases at the range crossings that miss.
 
 ## Commands
 

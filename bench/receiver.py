@@ -324,6 +324,7 @@ def main():
                         t_max_step=4 * args.max_step)
         data = simulate(folder, "idle", settings)
         figures = idle_figures(data, 0.5e-3)
+        figures["energy_balance_pj"] = 1e12 * energy_balance(data, vbat, vdd, 0.0, float(data["time"][-1]))
         stopped = settings["emf_stop"]
         figures["events_after_field_stopped"] = int(np.count_nonzero(switch_times(data, vdd) > stopped))
     else:

@@ -60,7 +60,8 @@ code 2 and delay code 1.
 | efficiency at 4 uW, stretch | >= 50% | 57.9% | | |
 
 The charge runs also print the energy balance (the loss inside the core over the window, 468 to
-1016 pJ, positive at every corner), the coil current left when switch 2 opens (-6.9 to -24.5 uA
+1016 pJ, positive at every corner; the idle deck prints it over its whole run since this commit,
+and on that clean-clone run's idle data it reads positive at all three corners), the coil current left when switch 2 opens (-6.9 to -24.5 uA
 against +/-30 uA), no `done` without a detector clock edge, and one calibration pass at every
 corner. Once, outside CI, charge_4u at tt ran at a five times smaller step limit, and efficiency
 moved by 0.006 points; that run and an idle run with the 4 uW settings at ff (1.3 nA) used the KLU

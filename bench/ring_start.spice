@@ -14,10 +14,19 @@ vcode2 code2 0 {bit2*vdd}
 vcode3 code3 0 {bit3*vdd}
 vhigh high 0 {vdd}
 
-* switch 2 gate, two events with en low for 10 us between them
-vgate gates 0 pwl(0 {vbat} 200n {vbat} 202n 0 1.2u 0 1.202u {vbat} 11.2u {vbat} 11.202u 0 12.4u 0 12.402u {vbat})
+* switch 2 gate, two events with en low for 10 us between them; each case's event ends a
+* little after its longest start delay, so that the rings run no longer than the figures need
+.param t_on = 200n
+.subckt gate_drive g2a vbat params: width = 1u
+vgate gates 0 pwl(0 {vbat} {t_on} {vbat} {t_on + 2n} 0 {t_on + width} 0 {t_on + width + 2n} {vbat}
++ 11.2u {vbat} 11.202u 0 {11.2u + width} 0 {11.202u + width} {vbat})
 rgate gates g2a 500
 cgate g2a 0 10f
+.ends gate_drive
+xgate0 g2a0 vbat gate_drive width=250n
+xgate1 g2a1 vbat gate_drive width=300n
+xgate3 g2a3 vbat gate_drive width=600n
+xgate7 g2a7 vbat gate_drive width=1u
 
 * lx above vbat, as at the start of charging
 vlx lxs vbat 70m
@@ -36,10 +45,10 @@ xdet lx vbat clk en done vdd 0 vbat_detector
 xtimer en timeout timeout_lv vdd vbat 0 charge_timer
 .ends start_case
 
-xcase0 g2a lx 0 0 0 code0 code1 code2 code3 en0 clk0 vdd vbat start_case
-xcase1 g2a lx high 0 0 code0 code1 code2 code3 en1 clk1 vdd vbat start_case
-xcase3 g2a lx high high 0 code0 code1 code2 code3 en3 clk3 vdd vbat start_case
-xcase7 g2a lx high high high code0 code1 code2 code3 en7 clk7 vdd vbat start_case
+xcase0 g2a0 lx 0 0 0 code0 code1 code2 code3 en0 clk0 vdd vbat start_case
+xcase1 g2a1 lx high 0 0 code0 code1 code2 code3 en1 clk1 vdd vbat start_case
+xcase3 g2a3 lx high high 0 code0 code1 code2 code3 en3 clk3 vdd vbat start_case
+xcase7 g2a7 lx high high high code0 code1 code2 code3 en7 clk7 vdd vbat start_case
 
 .control
 set num_threads=1
@@ -71,7 +80,8 @@ foreach k 1 3 7
   let tclk = -1
   meas tran ten when v(en$k)=$&half rise=1
   meas tran tclk when v(clk$k)=$&half rise=1
-  if ten < 0 or tclk < ten or tclk > 1.2u
+  meas tran tend when v(en$k)=$&half fall=1
+  if ten < 0 or tclk < ten or tclk > tend
     echo "error: no clock edge in the first event at delay code $k"
     quit 1
   end

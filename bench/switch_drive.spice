@@ -63,7 +63,7 @@ cisw2lv isw2_on_lv 0 10f
 
 .control
 set num_threads=1
-tran 0.1n 8u
+tran 0.1n 8u 0 0.5n
 
 let lx_over = v(lx) - v(vbat)
 let vbat_half = v(vbl)[0] / 2

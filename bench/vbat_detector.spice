@@ -46,7 +46,7 @@ xcase3 en lx3 clk3 done3 code0 code1 code2 code3 vdd vbat vbat phase_case start=
 
 .control
 set num_threads=1
-tran 0.2n 6u
+tran 0.2n 6u 0 0.5n
 let half = v(vbat)[0]/2
 let halfvdd = v(vdd)[0]/2
 let vb = v(vbat)[0]

@@ -4,8 +4,9 @@ vbat_detector input offset
 vdd vdd 0 {vdd}
 vbat vbat 0 {vbat}
 
-* lx ramps from 30 mV above vbat to 30 mV below, through switch 2 and the pad
-vramp lxs vbat pwl(0 30m 1u 30m 13u -30m)
+* lx ramps from 15 mV above vbat to 15 mV below (5 sigma of the pair's offset), 5 mV/us,
+* through switch 2 and the pad; an offset beyond +/-15 mV reads +15 mV or finds no done
+vramp lxs vbat pwl(0 15m 1u 15m 7u -15m)
 rsw2 lxs lx 350
 clx lx 0 1p
 
@@ -21,7 +22,8 @@ cdone done 0 10f
 
 .control
 set num_threads=1
-tran 0.1n 13.2u
+* a 0.5 ns step limit reads the 30 samples as a 0.1 ns limit does (3 sigma 9.83 mV against 9.8)
+tran 0.1n 7.2u 0 0.5n
 let half = v(vdd)[0]/2
 let tdone = -1
 meas tran tdone when v(done)=$&half rise=1
@@ -33,7 +35,7 @@ end
 * the deciding edge is the last clock edge before done
 let period = 50n
 let edge = 1u + period*floor((tdone - 1u)/period)
-let ramp_at_edge = 30m - 60m*(edge - 1u)/12u
+let ramp_at_edge = 15m - 30m*(edge - 1u)/6u
 let offset_mv = 1000*ramp_at_edge
 let delay_ns = 1e9*(tdone - edge)
 echo "offset_mv = $&offset_mv"

@@ -728,3 +728,70 @@ powerup_battery_charge is missed at both slow corners with a 2.25 V battery. Pow
 0.5 to 2.8 pC and battery attach 2.2 to 3.0 pC. Because the first of these corners has the ss
 sign-off settings, the same miss is expected in the ss sign-off run of this commit, which was not
 run here.
+
+CI time
+-------
+
+**Sign-off over 30 minutes.** The clean-clone CI run of the corners and layout work took 48 min
+50 s on 8 cores (spec 2418 s). Per-run folder times showed where: the 14 whole-receiver runs
+took 920 to 1250 s each under load, and four block benches took far longer than their figures
+need, because their ``tran`` line set a step limit of 0.1 or 0.2 ns over microseconds of quiet
+time: switch_drive 520 to 530 s, vbat_detector 470 s, and the 30 samples of vdet_offset about
+73 s each (and as many again for the drawn detector's own configuration).
+
+*Cause in the whole receiver.* Of 66 700 time points in charge_4u at tt (window pass of the
+clean-clone run, extracted core), 40 800 fall while ``charge`` is high, and nearly all of those
+after the first det_clk edge: about 310 points (10 to 30 ps steps) for every 50 ns clock cycle,
+10.2 cycles a window at delay code 2. The build-up between events takes about 15 000 points.
+
+*Fix.* The charge decks now set the detector's start delay so that it starts about four
+cycles before the coil current ends, as the delay pin was meant to: code 4 at 4 uW, code 3 at
+2 uW and in the idle deck, code 2 at 1 uW (the shortest windows are at ff with a 3.0 V battery,
+about 480 ns at 2 uW, so code 3, about 330 ns, still leaves three cycles there). The detector's
+energy falls with its cycles, so the efficiency rose too. charge_4u, schematic blocks except the
+drawn four extracted, one window pass, `signoff sim` by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - delay code
+     - det_clk cycles an event
+     - efficiency
+     - wall time (5 to 6 runs at once)
+   * - tt_27C_1v80
+     - 2
+     - 10.2
+     - 57.9%
+     - 917 s
+   * - tt_27C_1v80
+     - 4
+     - 6.0
+     - 62.8%
+     - 685 s
+   * - ss_0C_1v62
+     - 4
+     - 6.6
+     - 66.2%
+     - 711 s
+   * - ff_70C_1v98
+     - 4
+     - 4.2
+     - 54.0%
+     - 613 s
+
+At 2 uW with code 3, ff_70C_1v98 gave 3.0 cycles an event at 3.0 V (net 304.5 pJ, coil current
+at opening -6.3 to -23.6 uA) and 4.6 at 2.5 V (net 396.9 pJ); ss_0C_1v62 at 2.5 V gave 4.1 cycles
+and 577.1 pJ. charge_1u at tt with code 2 gave 4.0 cycles and 155.8 pJ net (93 pJ at code 1).
+Every per-window row (done with no clock, coil current at opening within +/-30 uA) held in these
+runs.
+
+The block benches got step limits that read the same figures as before: switch_drive 0.5 ns
+(close delay at ss 9.855 ns against 9.869 ns at 0.1 ns and 9.768 ns at 2 ns, 140 s against about
+300 s), vbat_detector 0.5 ns (same figures at every corner), and vdet_offset with its drawn twin
+0.5 ns and a ramp of +/-15 mV in place of +/-30 mV at the same slope, so the same 0.25 mV
+resolution (30 samples: -7.77 to +9.83 mV, as before). ring_start now ends each delay case's
+event a little after its own start delay, so the four rings no longer all run for the whole
+microsecond (the figures moved by at most 2.3 ns, at code 1). A ring_osc run with chgtol at
+1e-14, 1e-15 and 1e-16 took 87, 110 and 137 s: the ring's own edges, not the step control, set
+its cost, and chgtol stays at 1e-16 for the reasons in S2.

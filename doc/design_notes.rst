@@ -744,12 +744,9 @@ clean-clone run, extracted core), 40 800 fall while ``charge`` is high, and near
 after the first det_clk edge: about 310 points (10 to 30 ps steps) for every 50 ns clock cycle,
 10.2 cycles a window at delay code 2. The build-up between events takes about 15 000 points.
 
-*Fix.* The charge decks now set the detector's start delay so that it starts about four
-cycles before the coil current ends, as the delay pin was meant to: code 4 at 4 uW, code 3 at
-2 uW and in the idle deck, code 2 at 1 uW (the shortest windows are at ff with a 3.0 V battery,
-about 480 ns at 2 uW, so code 3, about 330 ns, still leaves three cycles there). The detector's
-energy falls with its cycles, so the efficiency rose too. charge_4u, schematic blocks except the
-drawn four extracted, one window pass, `signoff sim` by hand:
+*A longer start delay, tried and withdrawn.* Starting the detector about four cycles before
+the coil current ends cuts those points, and the detector's energy with them. charge_4u,
+schematic blocks except the drawn four extracted, one window pass, `signoff sim` by hand:
 
 .. list-table::
    :header-rows: 1
@@ -780,11 +777,27 @@ drawn four extracted, one window pass, `signoff sim` by hand:
      - 54.0%
      - 613 s
 
-At 2 uW with code 3, ff_70C_1v98 gave 3.0 cycles an event at 3.0 V (net 304.5 pJ, coil current
-at opening -6.3 to -23.6 uA) and 4.6 at 2.5 V (net 396.9 pJ); ss_0C_1v62 at 2.5 V gave 4.1 cycles
-and 577.1 pJ. charge_1u at tt with code 2 gave 4.0 cycles and 155.8 pJ net (93 pJ at code 1).
-Every per-window row (done with no clock, coil current at opening within +/-30 uA) held in these
-runs.
+At 2 uW with code 3, ff_70C_1v98 gave 3.0 cycles an event at 3.0 V (net 304.5 pJ) and 4.6 at
+2.5 V (net 396.9 pJ), and charge_1u at tt with code 2 gave 4.0 cycles and 155.8 pJ net (93 pJ at
+code 1). A clean-clone CI run with codes 4, 3 and 2 took 29 min 9 s.
+
+These delays break the rule of the Operation section of the architecture, which keeps the start
+delay below about 300 ns. After the field stops, an event can fire with the tank just above the
+deep arm level V_arm. Its window lasts L V_arm / (Z V_BAT), with Z = sqrt(L / C) = 2268 ohm, which
+is 186 ns at ff and 3.0 V (V_arm 176 mV). If the delay d (start delay plus about 25 ns of
+decision and driver) is longer, the coil current reverses and leaves a swing of Z V_BAT d / L less
+the trigger amplitude. Over N = 3 cycles the swing falls by exp(-pi N / Q) = 0.83, so the events
+sustain themselves from the battery once 0.454 Z V_BAT d / L exceeds V_arm, that is above
+d = 410 ns at ff and 3.0 V. Code 4 (452 ns there) is past it, and each such event would take about
+40 pJ from the battery every 60 us, some 220 nA. Code 3 (352 ns) holds at the nominal corners but
+not at the range crossing with high passives and fast transistors, where the start delay is 1.37
+times longer. The idle deck stops the field one cycle into a build-up, where the tank is well above
+V_arm, so it would not have shown this. The charge decks therefore keep code 2 at every power (245
+ns at tt), and charge_1u moves from code 1 to code 2 (4 cycles an event, about 445 ns windows).
+
+*Device bypass, tried and withdrawn.* ngspice's ``bypass`` option cut a two-event run of the
+receiver at tt from 103.5 to 80.1 s, but moved the first window's end by 36 ns and the received
+and battery energy by 3 to 4%, so it is not used.
 
 The block benches got step limits that read the same figures as before: switch_drive 0.5 ns
 (close delay at ss 9.855 ns against 9.869 ns at 0.1 ns and 9.768 ns at 2 ns, 140 s against about

@@ -39,6 +39,21 @@ $(SEQ)/tb.vvp: tb/rigtank_sequencer_tb.sv $(RTL)
 sequencer_bench: $(SEQ)/tb.vvp
 	vvp -n $<
 
+# the bench runs the model's sequence beside the RTL
+$(SEQ)/tb.vvp: model/rigtank_sequence.sv
+
+.PHONY: sequencer_reset sequencer_flow
+
+$(SEQ)/reset_tb.vvp: tb/rigtank_sequencer_reset_tb.sv $(RTL)
+	mkdir -p $(SEQ)
+	iverilog -g2012 -o $@ $^
+
+sequencer_reset: $(SEQ)/reset_tb.vvp
+	vvp -n $<
+
+sequencer_flow:
+	flow/run.sh
+
 test: sequencer
 	python3 -m pytest -q tests
 

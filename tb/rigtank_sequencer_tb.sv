@@ -10,11 +10,33 @@ module rigtank_sequencer_tb;
     logic [3:0] n_reso;
     logic       charge;
     logic       arm_deep;
+    logic       model_charge;
+    logic       model_arm_deep;
 
     int checks;
     int failures;
 
     rigtank_sequencer dut (.*);
+
+    rigtank_sequence model (
+        .rst_n, .zc, .done, .timeout, .sw2_on, .n_reso,
+        .charge  (model_charge),
+        .arm_deep(model_arm_deep)
+    );
+
+    // against the model's sequence, half a nanosecond after every input change
+    always @(rst_n, zc, done, timeout, sw2_on, n_reso) begin
+        #0.5;
+        checks += 2;
+        if (charge !== model_charge) begin
+            failures++;
+            $display("FAIL at %0t: charge %b, model %b", $time, charge, model_charge);
+        end
+        if (arm_deep !== model_arm_deep) begin
+            failures++;
+            $display("FAIL at %0t: arm_deep %b, model %b", $time, arm_deep, model_arm_deep);
+        end
+    end
 
     task automatic expect_that(input logic condition, input string what);
         checks++;

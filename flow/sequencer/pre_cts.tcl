@@ -1,0 +1,1 @@
+delete_clock [all_clocks]

@@ -303,7 +303,7 @@ def main():
     parser.add_argument("--delay-code", type=int, required=True, help="detector start delay code")
     parser.add_argument("--idle", action="store_true", help="two events, then no field for the rest of 1 ms")
     parser.add_argument("--emf", type=float, help="EMF amplitude in V, one window pass with no calibration")
-    parser.add_argument("--max-step", type=float, default=50e-9, help="step limit in s")
+    parser.add_argument("--max-step", type=float, default=100e-9, help="step limit in s")
     args = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -321,7 +321,7 @@ def main():
     if args.idle:
         emf = first_guess(args.power, args.cycles)
         settings.update(emf_amplitude=emf, emf_stop=PERIOD * (2 * args.cycles + 1), t_stop=1e-3,
-                        t_max_step=4 * args.max_step)
+                        t_max_step=2 * args.max_step)
         data = simulate(folder, "idle", settings)
         figures = idle_figures(data, 0.5e-3)
         figures["energy_balance_pj"] = 1e12 * energy_balance(data, vbat, vdd, 0.0, float(data["time"][-1]))

@@ -7,7 +7,7 @@ rigtank receiver, coil to battery through the core and the sequencer
 .param osc_code = 8
 .param delay_code = 0
 .param t_stop = 200u
-.param t_max_step = 50n
+.param t_max_step = 100n
 .param coil_inductance = 7.2m
 .param coil_resistance = 44.4
 .param tank_capacitance = 1.4n

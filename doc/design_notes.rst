@@ -795,6 +795,13 @@ times longer. The idle deck stops the field one cycle into a build-up, where the
 V_arm, so it would not have shown this. The charge decks therefore keep code 2 at every power (245
 ns at tt), and charge_1u moves from code 1 to code 2 (4 cycles an event, about 445 ns windows).
 
+*Step limit in resonance.* The charge decks' step limit, which binds only while the tank
+builds up, went from 50 to 100 ns. On the first two events of charge_4u at tt (one run by hand,
+drawn blocks extracted, fixed field), received energy read 552.43, 552.64 and 553.13 pJ at 50,
+100 and 200 ns, battery energy 374.59, 374.68 and 374.78 pJ, and the second switch into charging
+came 1.9 ns later at 100 ns than at 50 ns. The run took 12% fewer time points at 100 ns. The
+idle deck keeps its 200 ns.
+
 *Device bypass, tried and withdrawn.* ngspice's ``bypass`` option cut a two-event run of the
 receiver at tt from 103.5 to 80.1 s, but moved the first window's end by 36 ns and the received
 and battery energy by 3 to 4%, so it is not used.
@@ -808,3 +815,51 @@ event a little after its own start delay, so the four rings no longer all run fo
 microsecond (the figures moved by at most 2.3 ns, at code 1). A ring_osc run with chgtol at
 1e-14, 1e-15 and 1e-16 took 87, 110 and 137 s: the ring's own edges, not the step control, set
 its cost, and chgtol stays at 1e-16 for the reasons in S2.
+
+Sequencer
+---------
+
+**Reset test.** The reset test drives the sequencer in Icarus into every state it can reach, each
+count for N from 1 to 15, with and without ``fire``, with ``finish`` set, with switch 2 closed or
+open, with a stale ``done`` and with ``timeout`` held (3150 cases, 1845 distinct states). It
+asserts reset from each and counts outputs that are unknown or wrong, during reset and over the N
+edges that follow. Reset is released with switch 2 still closed, so a ``finish`` left set would
+stop the following count. An earlier version opened switch 2 first, which cleared ``finish`` and
+hid a ``finish`` with no reset, so the release was changed. Removing one register's clear by hand
+(not committed) gave 38437, 37807 and 1740 unknown or wrong outputs for ``fire``, ``count`` and
+``finish``.
+
+Registers that start at their declared values with no input change at time zero stay unknown in
+Icarus, because the clear is written as an edge. The bench drives the power-up reset from its
+initial block, as RTL simulation models a reset, and checks the outputs 1 ps later.
+
+**Check against the model.** The self-checking bench compares ``charge`` and ``arm_deep`` after
+every input change with ``model/rigtank_sequence.sv``, the model's two modes written as behaviour.
+The planted off-by-one count gives 146 failures of 1001 checks.
+
+**Flow.** ``zc`` and ``done`` get 100 ns clocks only so that their paths are timed. The clocks are
+dropped before clock tree synthesis, which then finds no root, and read again for the timing
+repair. The flow repairs at ss_100C_1v60 and ff_n40C_1v95 with a 0.1 ns hold margin and a 5%
+derate, and OpenSTA then times each corner alone on the routed netlist with the OpenRCX
+extraction, including the clear arcs through ``finish``. The setup target that the flow would
+have taken from the constraint's 100 ns period was read as 100 ps, so it is set to 100000 ps.
+Both corners use the one nominal extraction, as the platform has a single rules file, and the
+fast Liberty is at 1.95 V, not 1.98 V. ``rst_n``, ``timeout`` and ``n_reso`` have no timing
+relation to ``zc`` in the circuit, and the constraint gives them the same 5 to 30 ns window after
+a ``zc`` edge as ``sw2_on``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``sequencer_flow``, one run by hand)
+     - value
+   * - cells after synthesis
+     - 32, of which 6 flip-flops
+   * - route violations
+     - 0
+   * - worst setup slack (ss, ``sw2_on`` to the recovery check of ``count``)
+     - 45.80 ns
+   * - worst hold slack (ff, ``finish`` to the removal check of ``count``)
+     - 0.20 ns
+   * - wall time on two cores
+     - 2 min 28 s

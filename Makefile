@@ -50,3 +50,17 @@ receiver: sequencer
 
 clean:
 	rm -rf build spec
+
+# timed real-number model and its sweep of N
+MODEL_DIR := build/model
+
+.PHONY: model sweep
+
+model: $(MODEL_DIR)/rigtank_model.vvp
+
+$(MODEL_DIR)/rigtank_model.vvp: model/rigtank_model.sv $(RTL)
+	mkdir -p $(MODEL_DIR)
+	iverilog -g2012 -o $@ $^
+
+sweep: model
+	python3 tools/sweep.py --jobs 2

@@ -18,7 +18,7 @@ module rigtank_model;
     string parameter_file;
     real   power_target;
     int    n_reso, zcd_code, osc_code, delay_code, events;
-    real   coarse_step_ns, fine_step_ns;
+    real   coarse_step_ns, fine_step_ns, fixed_emf;
     bit    trace;
 
     // bench and blocks, SI units except times in ns
@@ -176,8 +176,6 @@ module rigtank_model;
     endtask
 
     task automatic read_settings();
-        real value;
-
         if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "no +params=FILE");
         if (!$value$plusargs("power=%f", power_target) || !(power_target > 0.0)) $fatal(1, "no +power=P_IN in W");
         if (!$value$plusargs("n_reso=%d", n_reso) || n_reso < 1 || n_reso > 15) $fatal(1, "+n_reso must be 1 to 15");
@@ -190,13 +188,14 @@ module rigtank_model;
         if (!$value$plusargs("coarse_step_ns=%f", coarse_step_ns)) coarse_step_ns = 20.0;
         if (!$value$plusargs("fine_step_ns=%f", fine_step_ns)) fine_step_ns = 0.5;
         trace = $test$plusargs("trace");
+        if (!$value$plusargs("emf_mv=%f", fixed_emf)) fixed_emf = 0.0;
         if (!(coarse_step_ns >= 0.01) || !(fine_step_ns >= 0.01)) $fatal(1, "steps under 10 ps are not resolved");
 
         // the ring frequency is characterised at code 8 alone
         if (osc_code != 8) $fatal(1, "osc code %0d has no figures (8 only)", osc_code);
     endtask
 
-    // field, mean over a step
+    // field e = E sin(wt), mean over a step
     function automatic real emf_mean(input real from_ns, input real to_ns);
         real omega, t0, t1;
         omega = 2.0 * PI * FIELD_HZ;
@@ -252,7 +251,7 @@ module rigtank_model;
                 coil_loss += h * coil_resistance * current_mid ** 2;
             end
         end else begin
-            // charging: C_lx dv_lx/dt = i - (v_lx - V_BAT) / (R_SW2 + R_BAT)
+            // charging: L di/dt = e - R_L i - v_lx, C_lx dv_lx/dt = i - (v_lx - V_BAT) / (R_SW2 + R_BAT)
             g = 1.0 / (rsw2 + battery_resistance);
             a = h / (2.0 * pad_capacitance);
             current_mid = (emf + 2.0 * inductance * coil_current / h - (lx + a * g * vbat) / (1.0 + a * g))
@@ -387,6 +386,7 @@ module rigtank_model;
         end
 
         // switch 1 closing shares the charge on lx with the tank
+        // v = (C_vc v_C + C_lx v_lx) / (C_vc + C_lx), and 1/2 C_series (v_lx - v_C)^2 is lost in switch 1
         if (switch1_close_at <= now + 0.0005) begin
             switch1_close_at = NEVER;
             if (switch2_closed) $fatal(1, "switch 1 closed with switch 2 on at %0.3f ns", now);
@@ -524,7 +524,8 @@ module rigtank_model;
         // P_IN steps where the detector's deciding clock edge moves by a period, so a plain
         // rescale can hop across the target. Once passes lie on both sides, the next EMF
         // comes from the log-log secant between the closest of them, kept inside the bracket.
-        emf_amplitude = first_guess();
+        // +emf_mv runs one window at that field instead.
+        emf_amplitude = (fixed_emf > 0.0) ? 1e-3 * fixed_emf : first_guess();
         calibrated = 0;
         emf_low = 0.0;
         emf_high = 0.0;
@@ -532,7 +533,7 @@ module rigtank_model;
             run_window();
             p_in = received / (1e-9 * (window_stop_ns - window_start_ns));
             if (trace) $display("calibration pass %0d: emf %0.4f mV, P_IN %0.4f uW", passes, 1e3 * emf_amplitude, 1e6 * p_in);
-            if (magnitude(p_in / power_target - 1.0) <= CALIBRATION_TOLERANCE) begin
+            if (fixed_emf > 0.0 || magnitude(p_in / power_target - 1.0) <= CALIBRATION_TOLERANCE) begin
                 calibrated = 1;
                 break;
             end
@@ -560,6 +561,7 @@ module rigtank_model;
                    1e6 * p_in, 1e6 * power_target, PASS_LIMIT);
 
         // energy over the window
+        // battery = delivered less what the V_BAT domain draws, net = battery - supply - sequencer
         span = 1e-9 * (window_stop_ns - window_start_ns);
         vbat_drawn = window_events * gate_energy_vbat + cycles * (ring_energy + detector_energy)
                    + static_vbat * vbat * span;
@@ -596,7 +598,8 @@ module rigtank_model;
         $display("coil_current_at_open_max_ua = %.6g", 1e6 * open_current_max);
         $display("vc_at_switch_mv = %.6g", 1e3 * vc_at_switch_max);
         $display("window_us = %.6g", 1e6 * span);
-        $display("calibration_passes = %0d", passes);
+        $display("resonance_cycles_per_event = %.4g", span * FIELD_HZ / window_events);
+        $display("calibration_passes = %0d", (fixed_emf > 0.0) ? 0 : passes);
         $finish;
     end
 

@@ -56,6 +56,7 @@ def test_figures_add_up(model):
     assert f["windows_ended_by_done"] == 4 and f["timeouts"] == 0
     # coil current reversed when switch 2 opens, by at least the decision and driver delays
     assert -0.35 * 80 < f["coil_current_at_open_ua"] < -0.35 * (20.74 + 4.71) * 0.9
+    assert abs(f["resonance_cycles_per_event"] - 3) < 0.1
     assert 40 < f["efficiency_pct"] < 80
 
 

@@ -4,7 +4,7 @@ import sweep
 
 
 def point(power, corner, n, efficiency, status="ok", done=10, timeouts=0):
-    if status not in ("ok", "timeouts", "all_timeouts"):
+    if status not in ("ok", "timeouts", "all_timeouts", "not_n_cycles"):
         return {"power_uw": power, "corner": corner, "n_reso": n, "status": status, "efficiency_pct": None}
     return {"power_uw": power, "corner": corner, "n_reso": n, "status": status, "efficiency_pct": efficiency,
             "windows_ended_by_done": done, "timeouts": timeouts}
@@ -35,6 +35,7 @@ def test_unequal_values_in_both_orders():
     point(4, "ss", 2, None, status="error"),
     point(4, "ss", 2, 70.0, status="timeouts", done=9, timeouts=1),
     point(4, "ss", 2, 70.0, status="all_timeouts", done=0, timeouts=10),
+    point(4, "ss", 2, 70.0, status="not_n_cycles"),
 ])
 def test_failed_point_never_chosen(failed):
     points = [point(4, "tt", 2, 70.0), failed, point(4, "tt", 3, 40.0), point(4, "ss", 3, 41.0)]
@@ -85,12 +86,15 @@ def test_garbled_csv_fails(tmp_path):
 
 
 def test_classify_model_output():
-    good = "p_in_uw = 4.0\nefficiency_pct = 62.8\nwindows_ended_by_done = 10\ntimeouts = 0\n"
-    assert sweep.classify(0, good)[0] == "ok"
-    assert sweep.classify(0, good.replace("done = 10", "done = 7").replace("timeouts = 0", "timeouts = 3"))[0] == "timeouts"
-    assert sweep.classify(0, good.replace("done = 10", "done = 0").replace("timeouts = 0", "timeouts = 10"))[0] == "all_timeouts"
-    assert sweep.classify(0, good.replace("efficiency_pct = 62.8\n", ""))[0] == "error"
-    assert sweep.classify(0, good.replace("done = 10", "done = 9"))[0] == "error"
-    assert sweep.classify(1, "FATAL: calibration failed: P_IN 3.9 uW")[0] == "calibration_failed"
-    assert sweep.classify(1, "FATAL: no switch into charging within 23 periods")[0] == "no_event"
-    assert sweep.classify(1, good)[0] == "error"
+    good = ("p_in_uw = 4.0\nefficiency_pct = 62.8\nwindows_ended_by_done = 10\ntimeouts = 0\n"
+            "resonance_cycles_per_event = 3.001\n")
+    assert sweep.classify(0, good, 3)[0] == "ok"
+    assert sweep.classify(0, good.replace("done = 10", "done = 7").replace("timeouts = 0", "timeouts = 3"), 3)[0] == "timeouts"
+    assert sweep.classify(0, good.replace("done = 10", "done = 0").replace("timeouts = 0", "timeouts = 10"), 3)[0] == "all_timeouts"
+    assert sweep.classify(0, good, 2)[0] == "not_n_cycles"
+    assert sweep.classify(0, good, 4)[0] == "not_n_cycles"
+    assert sweep.classify(0, good.replace("efficiency_pct = 62.8\n", ""), 3)[0] == "error"
+    assert sweep.classify(0, good.replace("done = 10", "done = 9"), 3)[0] == "error"
+    assert sweep.classify(1, "FATAL: calibration failed: P_IN 3.9 uW", 3)[0] == "calibration_failed"
+    assert sweep.classify(1, "FATAL: no switch into charging within 23 periods", 3)[0] == "no_event"
+    assert sweep.classify(1, good, 3)[0] == "error"

@@ -53,8 +53,9 @@ def parse_figures(text):
     return figures
 
 
-def classify(returncode, output):
-    """Status of one model run: ok, timeouts, all_timeouts, no_event, calibration_failed or error."""
+def classify(returncode, output, n_reso):
+    """Status of one model run: ok, timeouts, all_timeouts, not_n_cycles, no_event, calibration_failed
+    or error."""
     if returncode != 0:
         if "no switch into charging" in output:
             return "no_event", None
@@ -62,7 +63,7 @@ def classify(returncode, output):
             return "calibration_failed", None
         return "error", None
     figures = parse_figures(output)
-    for name in ("efficiency_pct", "windows_ended_by_done", "timeouts"):
+    for name in ("efficiency_pct", "windows_ended_by_done", "timeouts", "resonance_cycles_per_event"):
         if name not in figures:
             return "error", None
     if figures["windows_ended_by_done"] + figures["timeouts"] != EVENTS:
@@ -71,6 +72,9 @@ def classify(returncode, output):
         return "all_timeouts", figures
     if figures["timeouts"] > 0:
         return "timeouts", figures
+    # an event whose counted edge is not armed in time runs a cycle more than N
+    if abs(figures["resonance_cycles_per_event"] - n_reso) > 0.25:
+        return "not_n_cycles", figures
     return "ok", figures
 
 
@@ -80,7 +84,7 @@ def run_point(model, params, power_uw, n_reso):
                f"+zcd_code={codes['zcd_code']}", f"+osc_code={OSC_CODE}", f"+delay_code={codes['delay_code']}",
                f"+events={EVENTS}"]
     result = subprocess.run(command, capture_output=True, text=True)
-    return classify(result.returncode, result.stdout + result.stderr)
+    return classify(result.returncode, result.stdout + result.stderr, n_reso)
 
 
 def sweep(model, corners, jobs):
@@ -111,7 +115,7 @@ def read_points(path):
         try:
             point = {"power_uw": int(row["power_uw"]), "corner": row["corner"], "n_reso": int(row["n_reso"]),
                      "status": row["status"]}
-            if row["status"] in ("ok", "timeouts", "all_timeouts"):
+            if row["status"] in ("ok", "timeouts", "all_timeouts", "not_n_cycles"):
                 point["efficiency_pct"] = float(row["efficiency_pct"])
                 point["windows_ended_by_done"] = int(row["windows_ended_by_done"])
                 point["timeouts"] = int(row["timeouts"])
@@ -176,7 +180,7 @@ def plot(path, points, header):
     """Efficiency against N, one curve a power and corner, with matplotlib or else ImageMagick."""
     curves = {}
     for p in points:
-        curves.setdefault((p["power_uw"], p["corner"]), []).append((p["n_reso"], p["efficiency_pct"]))
+        curves.setdefault((p["power_uw"], p["corner"]), []).append((p["n_reso"], p["efficiency_pct"], p["status"]))
     try:
         import matplotlib
         matplotlib.use("Agg")
@@ -186,10 +190,13 @@ def plot(path, points, header):
         return
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
     for (power, corner), curve in sorted(curves.items()):
-        good = [(n, e) for n, e in sorted(curve) if e is not None]
-        axes.plot([n for n, _ in good], [e for _, e in good], marker="o", label=f"{power} uW, {corner}")
+        drawn = [(n, e, status) for n, e, status in sorted(curve) if e is not None]
+        line, = axes.plot([n for n, _, _ in drawn], [e for _, e, _ in drawn], label=f"{power} uW, {corner}")
+        for n, e, status in drawn:
+            axes.plot(n, e, marker="o" if status == "ok" else "x", color=line.get_color())
     axes.set_xlabel("N, resonance cycles an event")
     axes.set_ylabel("efficiency, model (%)")
+    axes.set_title("o: every window ended by done, x: timeouts or more cycles than N", fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.text(0.01, 0.005, "\n".join(header), fontsize=6)
@@ -204,7 +211,7 @@ def plot_magick(path, curves, header):
     width, height = 760, 520
     left, right, top, bottom = 70, 190, 30, 110
     n_low, n_high = min(N_RANGE), max(N_RANGE)
-    values = [e for curve in curves.values() for _, e in curve if e is not None]
+    values = [e for curve in curves.values() for _, e, _ in curve if e is not None]
     low = 10 * int(min(min(values, default=0), 0) // 10)
     high = 10 * (int(max(values, default=50) // 10) + 1)
 
@@ -227,7 +234,9 @@ def plot_magick(path, curves, header):
     for e in range(low, high + 1, 10):
         text += ["-annotate", f"+{left - 30}+{y_of(e) + 4:.0f}", str(e)]
     text += ["-annotate", f"+{(width - right) / 2 - 40:.0f}+{height - bottom + 36}", "N, resonance cycles an event"]
-    text += ["-annotate", f"+{left}+{top - 10}", "efficiency, model (%)"]
+    # magick reads % in a caption as an escape
+    text += ["-annotate", f"+{left}+{top - 10}", "efficiency, model (%%)"]
+    text += ["-annotate", f"+8+{height - 58}", "o  every window ended by done      x  timeouts, or more cycles than N"]
     colours = {1: "tab:blue", 2: "tab:orange", 4: "tab:green"}
     palette = {"tab:blue": "#1f77b4", "tab:orange": "#ff7f0e", "tab:green": "#2ca02c"}
     dashes = ["", "6,3", "2,3", "8,3,2,3"]
@@ -240,11 +249,17 @@ def plot_magick(path, curves, header):
         style = ["-fill", "none", "-stroke", colour, "-strokewidth", "2"]
         if dash:
             style += ["-stroke-dasharray", dash.replace(",", " ")]
-        good = [(n, e) for n, e in sorted(curve) if e is not None]
-        if len(good) > 1:
-            lines += style + ["-draw", "polyline " + " ".join(f"{x_of(n):.1f},{y_of(e):.1f}" for n, e in good)]
-        for n, e in good:
-            lines += ["-fill", colour, "-stroke", colour, "-draw", f"circle {x_of(n):.1f},{y_of(e):.1f} {x_of(n) + 3:.1f},{y_of(e):.1f}"]
+        drawn = [(n, e, status) for n, e, status in sorted(curve) if e is not None]
+        if len(drawn) > 1:
+            lines += style + ["-draw", "polyline " + " ".join(f"{x_of(n):.1f},{y_of(e):.1f}" for n, e, _ in drawn)]
+        for n, e, status in drawn:
+            x, y = x_of(n), y_of(e)
+            if status == "ok":
+                lines += ["-fill", colour, "-stroke", colour, "-draw", f"circle {x:.1f},{y:.1f} {x + 3:.1f},{y:.1f}"]
+            else:
+                lines += ["-fill", "none", "-stroke", colour, "-strokewidth", "2",
+                          "-draw", f"line {x - 4:.1f},{y - 4:.1f} {x + 4:.1f},{y + 4:.1f}",
+                          "-draw", f"line {x - 4:.1f},{y + 4:.1f} {x + 4:.1f},{y - 4:.1f}"]
         lines += style + ["-draw", f"line {width - right + 12},{legend_y} {width - right + 42},{legend_y}"]
         lines += ["-stroke", "none", "-fill", "black", "-font", font, "-pointsize", "11",
                   "-annotate", f"+{width - right + 48}+{legend_y + 4}", f"{power} uW, {corner}"]

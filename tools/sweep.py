@@ -153,6 +153,11 @@ def choose(points):
     return choices
 
 
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def provenance(corners):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -161,7 +166,9 @@ def provenance(corners):
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise SweepError(f"cannot read the commit: {error}") from error
-    files = ", ".join(f"{corner} {path.relative_to(ROOT)}" for corner, path in sorted(corners.items()))
+    files = ", ".join(f"{corner} {shown(path)}"
+                      + (" (the example typed by hand, no block-run file for tt yet)" if path.stem.startswith("example_") else "")
+                      for corner, path in sorted(corners.items()))
     state = " with uncommitted changes to model, rtl or tools" if dirty else ""
     return [f"generator: tools/sweep.py on commit {commit}{state}, model build/model/rigtank_model.vvp",
             f"parameters: {files}"]

@@ -176,6 +176,54 @@ vbat_detector bench). ``done`` follows the deciding edge by 12 to 15 ns, and ``l
 not at the edge. The row
 ``detector_early_done`` fails for this. It is not mended, and the comparator is unchanged.
 
+**Early decisions, four attempts.** Each attempt changed the detector's schematic only and ran
+the vbat_detector bench (clocked by the ring, lx falling at the receiver's slope) at the three
+sign-off corners with ``signoff sim ... --schematic``. The figures are the largest lx - vbat at
+the deciding edge (tt, ss, ff) and the count of early decisions among the four phase cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - lx - vbat at the deciding edge
+     - early decisions
+     - clock to done
+     - energy a cycle
+   * - as drawn (tail 0.42/6)
+     - 1.56, 1.43, 2.22 mV
+     - 1, 1, 2
+     - 21 to 24 ns
+     - 2.0, 1.2, 4.5 pJ
+   * - tail 0.42/3
+     - 1.23, 1.18, 1.77 mV
+     - 1, 1, 2
+     - 7 to 8 ns
+     - 1.3, 0.9, 2.7 pJ
+   * - tail 0.42/1.5
+     - 2.58, 1.07, 4.22 mV
+     - 2, 1, 3
+     - 5 to 6 ns
+     - 1.3, 0.9, 2.3 pJ
+   * - tail 0.42/1.5, vbat-side input 15.5 um
+     - 2.57, 1.07, 4.22 mV
+     - 2, 1, 3
+     - 6 ns
+     - 1.3, 0.9, 2.3 pJ
+   * - tail 0.42/6, lx-side input 15 um
+     - 2.96, 1.38, 2.21 mV
+     - 2, 1, 2
+     - 11 to 14 ns
+     - 1.4, 0.8, 3.3 pJ
+
+A shorter tail decides sooner after the edge but with less preamplifier gain, so the lx input's
+kickback through its 350 ohm source (switch 2 and the pad) counts for more, and the early amounts
+did not fall below 1 mV. A narrower lx-side input moved the decision the wrong way, so the
+deliberate skew that would cure it is a wider lx side, about -2.5 mV in all. That skew would move
+the mean of the offset row by as much, and with a 3 sigma of 8.8 mV the row (+/-10 mV) would fail
+on its negative side. The cure needs offset margin first, a larger input pair, which costs
+detector energy that is already over budget. The row stays open with the drawn detector's
+figures, and the detector is unchanged.
+
 **Offset of the first layout.** The first drawn detector, its channel tracks in order of first
 use, gave -7.0 to +12.6 mV (mean and 3 sigma of 30 samples at typical, extracted netlist) against
 -7.3 to +8.4 mV from the schematic. The extraction put about 12 fF on ``dl`` and ``db`` and 17 fF on
@@ -863,3 +911,36 @@ a ``zc`` edge as ``sw2_on``.
      - 0.20 ns
    * - wall time on two cores
      - 2 min 28 s
+
+Model
+-----
+
+**Parameters looked up with a string case.** A ``case`` on the parameter name compiled in Icarus
+but stopped at run time with "%cmp/u operand width mismatch". Names are now compared with ``==``
+against a list.
+
+**Calibration hopping across the target.** With ``det_offset_mv`` at 1.56 mV, rescaling the EMF
+by sqrt(target / P_IN) spent eight passes between 3.92 and 4.08 uW at 4 uW, typical, and never
+came within 1%. P_IN steps when the deciding det_clk edge moves by a period, because the coil
+current left at opening moves the next build-up. Once passes lie on both sides of the target, the
+next EMF is the log-log secant between the closest of them, kept inside the bracket, and the same
+case settles in three passes.
+
+**N = 1 running two cycles.** The first sweep chose N = 1 at 2 uW, 0.001 points above N = 2. With
+N = 1 the deep arm level applies to every trough, and the first trough after an event stays above
+it, so each event ran two cycles like N = 2 (likewise N = 1 at 4 uW and N = 1 and 2 at 1 uW). The
+model prints ``resonance_cycles_per_event``, and the sweep marks such a point ``not_n_cycles`` and
+never chooses it.
+
+**Model above the transistors at 4 uW, typical.** With typed-in block figures the model gave
+65.3% against 62.8% (delay code 4). In the receiver's run the battery supplies 29.1 pJ an event
+besides the switch 2 current with six det_clk cycles and 32.0 pJ with seven, that is 2.9 pJ a
+cycle, as the ring and detector figures give, and 11.5 pJ an event that does not scale with the
+clock, against 6.0 pJ of gate energy. The charge timer takes 1.38 pJ of it. The rest falls at the
+switching edges, where ``sw2_on`` starts and stops the ring, detector and timer and the core's gate
+wiring is charged. With 11.5 pJ the model gives 63.2%. The detector also decides some nanoseconds
+after its clock edge, so the transistors open with about 6 uA less reverse coil current and need
+a 2% lower field for the same P_IN.
+
+**Step check.** Halving both of the model's steps (10 ns in build-up, 0.25 ns while switching and
+charging) moved efficiency by at most 0.009 points at 4 uW (N = 3 and 12), 2 uW and 1 uW.

@@ -20,8 +20,8 @@ OSC_CODE = 8
 
 # the charge decks' codes at each power
 CODES = {1: {"zcd_code": 2, "delay_code": 2},
-         2: {"zcd_code": 8, "delay_code": 3},
-         4: {"zcd_code": 4, "delay_code": 4}}
+         2: {"zcd_code": 8, "delay_code": 2},
+         4: {"zcd_code": 4, "delay_code": 2}}
 
 FIELDS = ["power_uw", "corner", "n_reso", "efficiency_pct", "windows_ended_by_done", "timeouts", "status"]
 CHOICE_FIELDS = ["power_uw", "n_reso", "worst_efficiency_pct", "worst_corner", "zcd_code", "osc_code",

@@ -294,6 +294,64 @@ def idle_figures(data, drain_span):
             "events_after_field_stopped": 0}
 
 
+def corner_conditions():
+    """Run folder, corner name and supplies that signoff sets for a command bench."""
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VBAT"]))
+
+
+def notes_writer(folder):
+    notes = open(folder / "receiver_notes.txt", "w")
+
+    def report(line):
+        notes.write(line + "\n")
+        notes.flush()
+
+    return report
+
+
+def base_settings(cycles, zcd_code, osc_code, delay_code, max_step):
+    return {"n_reso": cycles, "zcd_code": zcd_code, "osc_code": osc_code,
+            "delay_code": delay_code, "emf_stop": 1.0, "t_max_step": max_step, **BENCH}
+
+
+def idle_run(folder, vdd, vbat, power, cycles, zcd_code, osc_code, delay_code, max_step=50e-9):
+    """Two events, then no field for the rest of 1 ms."""
+    settings = base_settings(cycles, zcd_code, osc_code, delay_code, max_step)
+    emf = first_guess(power, cycles)
+    settings.update(emf_amplitude=emf, emf_stop=PERIOD * (2 * cycles + 1), t_stop=1e-3,
+                    t_max_step=4 * max_step)
+    data = simulate(folder, "idle", settings)
+    figures = idle_figures(data, 0.5e-3)
+    figures["energy_balance_pj"] = 1e12 * energy_balance(data, vbat, vdd, 0.0, float(data["time"][-1]))
+    stopped = settings["emf_stop"]
+    figures["events_after_field_stopped"] = int(np.count_nonzero(switch_times(data, vdd) > stopped))
+    return figures
+
+
+def charge_run(folder, corner, vdd, vbat, power, cycles, zcd_code, osc_code, delay_code, report,
+               emf=None, max_step=50e-9):
+    """Ten charging events at P_IN, calibrated unless a fixed EMF amplitude is given."""
+    settings = base_settings(cycles, zcd_code, osc_code, delay_code, max_step)
+    if emf:
+        passes = 0
+        settings.update(emf_amplitude=emf, t_stop=window_stop(cycles, WINDOW_LAST))
+        data = simulate(folder, "fixed", settings)
+    else:
+        data, emf, passes = calibrate(folder, settings, power, vdd, report)
+    transition_energy, leakage_power = sequencer_energy(corner)
+    figures = charge_figures(data, vdd, vbat, transition_energy, leakage_power)
+    figures["calibration_passes"] = passes
+    figures["emf_mv"] = emf * 1e3
+    figures["p_in_error_pct"] = 100 * (figures["p_in_uw"] * 1e-6 / power - 1)
+    return figures
+
+
+def check_power(figures):
+    if abs(figures.get("p_in_error_pct", 0)) > 2:
+        raise wf.MeasureError(f"the window's P_IN misses its target by {figures['p_in_error_pct']:+.2f}%")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--power", type=float, required=True, help="P_IN in W")
@@ -306,44 +364,19 @@ def main():
     parser.add_argument("--max-step", type=float, default=50e-9, help="step limit in s")
     args = parser.parse_args()
 
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vbat = float(os.environ["SIGNOFF_VBAT"])
-    notes = open(folder / "receiver_notes.txt", "w")
-
-    def report(line):
-        notes.write(line + "\n")
-        notes.flush()
-
-    settings = {"n_reso": args.cycles, "zcd_code": args.zcd_code, "osc_code": args.osc_code,
-                "delay_code": args.delay_code, "emf_stop": 1.0, "t_max_step": args.max_step, **BENCH}
+    folder, corner, vdd, vbat = corner_conditions()
+    report = notes_writer(folder)
+    codes = (args.cycles, args.zcd_code, args.osc_code, args.delay_code)
     if args.idle:
-        emf = first_guess(args.power, args.cycles)
-        settings.update(emf_amplitude=emf, emf_stop=PERIOD * (2 * args.cycles + 1), t_stop=1e-3,
-                        t_max_step=4 * args.max_step)
-        data = simulate(folder, "idle", settings)
-        figures = idle_figures(data, 0.5e-3)
-        figures["energy_balance_pj"] = 1e12 * energy_balance(data, vbat, vdd, 0.0, float(data["time"][-1]))
-        stopped = settings["emf_stop"]
-        figures["events_after_field_stopped"] = int(np.count_nonzero(switch_times(data, vdd) > stopped))
+        figures = idle_run(folder, vdd, vbat, args.power, *codes, max_step=args.max_step)
     else:
-        if args.emf:
-            emf, passes = args.emf, 0
-            settings.update(emf_amplitude=emf, t_stop=window_stop(args.cycles, WINDOW_LAST))
-            data = simulate(folder, "fixed", settings)
-        else:
-            data, emf, passes = calibrate(folder, settings, args.power, vdd, report)
-        transition_energy, leakage_power = sequencer_energy(corner)
-        figures = charge_figures(data, vdd, vbat, transition_energy, leakage_power)
-        figures["calibration_passes"] = passes
-        figures["emf_mv"] = emf * 1e3
-        figures["p_in_error_pct"] = 100 * (figures["p_in_uw"] * 1e-6 / args.power - 1)
+        figures = charge_run(folder, corner, vdd, vbat, args.power, *codes, report,
+                             emf=args.emf, max_step=args.max_step)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if not args.emf and abs(figures.get("p_in_error_pct", 0)) > 2:
-        raise wf.MeasureError(f"the window's P_IN misses its target by {figures['p_in_error_pct']:+.2f}%")
+    if not args.emf:
+        check_power(figures)
 
 
 if __name__ == "__main__":

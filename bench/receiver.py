@@ -315,12 +315,12 @@ def base_settings(cycles, zcd_code, osc_code, delay_code, max_step):
             "delay_code": delay_code, "emf_stop": 1.0, "t_max_step": max_step, **BENCH}
 
 
-def idle_run(folder, vdd, vbat, power, cycles, zcd_code, osc_code, delay_code, max_step=50e-9):
+def idle_run(folder, vdd, vbat, power, cycles, zcd_code, osc_code, delay_code, max_step=100e-9):
     """Two events, then no field for the rest of 1 ms."""
     settings = base_settings(cycles, zcd_code, osc_code, delay_code, max_step)
     emf = first_guess(power, cycles)
     settings.update(emf_amplitude=emf, emf_stop=PERIOD * (2 * cycles + 1), t_stop=1e-3,
-                    t_max_step=4 * max_step)
+                    t_max_step=2 * max_step)
     data = simulate(folder, "idle", settings)
     figures = idle_figures(data, 0.5e-3)
     figures["energy_balance_pj"] = 1e12 * energy_balance(data, vbat, vdd, 0.0, float(data["time"][-1]))
@@ -330,7 +330,7 @@ def idle_run(folder, vdd, vbat, power, cycles, zcd_code, osc_code, delay_code, m
 
 
 def charge_run(folder, corner, vdd, vbat, power, cycles, zcd_code, osc_code, delay_code, report,
-               emf=None, max_step=50e-9):
+               emf=None, max_step=100e-9):
     """Ten charging events at P_IN, calibrated unless a fixed EMF amplitude is given."""
     settings = base_settings(cycles, zcd_code, osc_code, delay_code, max_step)
     if emf:
@@ -361,7 +361,7 @@ def main():
     parser.add_argument("--delay-code", type=int, required=True, help="detector start delay code")
     parser.add_argument("--idle", action="store_true", help="two events, then no field for the rest of 1 ms")
     parser.add_argument("--emf", type=float, help="EMF amplitude in V, one window pass with no calibration")
-    parser.add_argument("--max-step", type=float, default=50e-9, help="step limit in s")
+    parser.add_argument("--max-step", type=float, default=100e-9, help="step limit in s")
     args = parser.parse_args()
 
     folder, corner, vdd, vbat = corner_conditions()

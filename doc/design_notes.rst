@@ -176,6 +176,54 @@ vbat_detector bench). ``done`` follows the deciding edge by 12 to 15 ns, and ``l
 not at the edge. The row
 ``detector_early_done`` fails for this. It is not mended, and the comparator is unchanged.
 
+**Early decisions, four attempts.** Each attempt changed the detector's schematic only and ran
+the vbat_detector bench (clocked by the ring, lx falling at the receiver's slope) at the three
+sign-off corners with ``signoff sim ... --schematic``. The figures are the largest lx - vbat at
+the deciding edge (tt, ss, ff) and the count of early decisions among the four phase cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - lx - vbat at the deciding edge
+     - early decisions
+     - clock to done
+     - energy a cycle
+   * - as drawn (tail 0.42/6)
+     - 1.56, 1.43, 2.22 mV
+     - 1, 1, 2
+     - 21 to 24 ns
+     - 2.0, 1.2, 4.5 pJ
+   * - tail 0.42/3
+     - 1.23, 1.18, 1.77 mV
+     - 1, 1, 2
+     - 7 to 8 ns
+     - 1.3, 0.9, 2.7 pJ
+   * - tail 0.42/1.5
+     - 2.58, 1.07, 4.22 mV
+     - 2, 1, 3
+     - 5 to 6 ns
+     - 1.3, 0.9, 2.3 pJ
+   * - tail 0.42/1.5, vbat-side input 15.5 um
+     - 2.57, 1.07, 4.22 mV
+     - 2, 1, 3
+     - 6 ns
+     - 1.3, 0.9, 2.3 pJ
+   * - tail 0.42/6, lx-side input 15 um
+     - 2.96, 1.38, 2.21 mV
+     - 2, 1, 2
+     - 11 to 14 ns
+     - 1.4, 0.8, 3.3 pJ
+
+A shorter tail decides sooner after the edge but with less preamplifier gain, so the lx input's
+kickback through its 350 ohm source (switch 2 and the pad) counts for more, and the early amounts
+did not fall below 1 mV. A narrower lx-side input moved the decision the wrong way, so the
+deliberate skew that would cure it is a wider lx side, about -2.5 mV in all. That skew would move
+the mean of the offset row by as much, and with a 3 sigma of 8.8 mV the row (+/-10 mV) would fail
+on its negative side. The cure needs offset margin first, a larger input pair, which costs
+detector energy that is already over budget. The row stays open with the drawn detector's
+figures, and the detector is unchanged.
+
 **Offset of the first layout.** The first drawn detector, its channel tracks in order of first
 use, gave -7.0 to +12.6 mV (mean and 3 sigma of 30 samples at typical, extracted netlist) against
 -7.3 to +8.4 mV from the schematic. The extraction put about 12 fF on ``dl`` and ``db`` and 17 fF on
@@ -744,12 +792,9 @@ clean-clone run, extracted core), 40 800 fall while ``charge`` is high, and near
 after the first det_clk edge: about 310 points (10 to 30 ps steps) for every 50 ns clock cycle,
 10.2 cycles a window at delay code 2. The build-up between events takes about 15 000 points.
 
-*Fix.* The charge decks now set the detector's start delay so that it starts about four
-cycles before the coil current ends, as the delay pin was meant to: code 4 at 4 uW, code 3 at
-2 uW and in the idle deck, code 2 at 1 uW (the shortest windows are at ff with a 3.0 V battery,
-about 480 ns at 2 uW, so code 3, about 330 ns, still leaves three cycles there). The detector's
-energy falls with its cycles, so the efficiency rose too. charge_4u, schematic blocks except the
-drawn four extracted, one window pass, `signoff sim` by hand:
+*A longer start delay, tried and withdrawn.* Starting the detector about four cycles before
+the coil current ends cuts those points, and the detector's energy with them. charge_4u,
+schematic blocks except the drawn four extracted, one window pass, `signoff sim` by hand:
 
 .. list-table::
    :header-rows: 1
@@ -780,11 +825,34 @@ drawn four extracted, one window pass, `signoff sim` by hand:
      - 54.0%
      - 613 s
 
-At 2 uW with code 3, ff_70C_1v98 gave 3.0 cycles an event at 3.0 V (net 304.5 pJ, coil current
-at opening -6.3 to -23.6 uA) and 4.6 at 2.5 V (net 396.9 pJ); ss_0C_1v62 at 2.5 V gave 4.1 cycles
-and 577.1 pJ. charge_1u at tt with code 2 gave 4.0 cycles and 155.8 pJ net (93 pJ at code 1).
-Every per-window row (done with no clock, coil current at opening within +/-30 uA) held in these
-runs.
+At 2 uW with code 3, ff_70C_1v98 gave 3.0 cycles an event at 3.0 V (net 304.5 pJ) and 4.6 at
+2.5 V (net 396.9 pJ), and charge_1u at tt with code 2 gave 4.0 cycles and 155.8 pJ net (93 pJ at
+code 1). A clean-clone CI run with codes 4, 3 and 2 took 29 min 9 s.
+
+These delays break the rule of the Operation section of the architecture, which keeps the start
+delay below about 300 ns. After the field stops, an event can fire with the tank just above the
+deep arm level V_arm. Its window lasts L V_arm / (Z V_BAT), with Z = sqrt(L / C) = 2268 ohm, which
+is 186 ns at ff and 3.0 V (V_arm 176 mV). If the delay d (start delay plus about 25 ns of
+decision and driver) is longer, the coil current reverses and leaves a swing of Z V_BAT d / L less
+the trigger amplitude. Over N = 3 cycles the swing falls by exp(-pi N / Q) = 0.83, so the events
+sustain themselves from the battery once 0.454 Z V_BAT d / L exceeds V_arm, that is above
+d = 410 ns at ff and 3.0 V. Code 4 (452 ns there) is past it, and each such event would take about
+40 pJ from the battery every 60 us, some 220 nA. Code 3 (352 ns) holds at the nominal corners but
+not at the range crossing with high passives and fast transistors, where the start delay is 1.37
+times longer. The idle deck stops the field one cycle into a build-up, where the tank is well above
+V_arm, so it would not have shown this. The charge decks therefore keep code 2 at every power (245
+ns at tt), and charge_1u moves from code 1 to code 2 (4 cycles an event, about 445 ns windows).
+
+*Step limit in resonance.* The charge decks' step limit, which binds only while the tank
+builds up, went from 50 to 100 ns. On the first two events of charge_4u at tt (one run by hand,
+drawn blocks extracted, fixed field), received energy read 552.43, 552.64 and 553.13 pJ at 50,
+100 and 200 ns, battery energy 374.59, 374.68 and 374.78 pJ, and the second switch into charging
+came 1.9 ns later at 100 ns than at 50 ns. The run took 12% fewer time points at 100 ns. The
+idle deck keeps its 200 ns.
+
+*Device bypass, tried and withdrawn.* ngspice's ``bypass`` option cut a two-event run of the
+receiver at tt from 103.5 to 80.1 s, but moved the first window's end by 36 ns and the received
+and battery energy by 3 to 4%, so it is not used.
 
 The block benches got step limits that read the same figures as before: switch_drive 0.5 ns
 (close delay at ss 9.855 ns against 9.869 ns at 0.1 ns and 9.768 ns at 2 ns, 140 s against about
@@ -795,3 +863,84 @@ event a little after its own start delay, so the four rings no longer all run fo
 microsecond (the figures moved by at most 2.3 ns, at code 1). A ring_osc run with chgtol at
 1e-14, 1e-15 and 1e-16 took 87, 110 and 137 s: the ring's own edges, not the step control, set
 its cost, and chgtol stays at 1e-16 for the reasons in S2.
+
+Sequencer
+---------
+
+**Reset test.** The reset test drives the sequencer in Icarus into every state it can reach, each
+count for N from 1 to 15, with and without ``fire``, with ``finish`` set, with switch 2 closed or
+open, with a stale ``done`` and with ``timeout`` held (3150 cases, 1845 distinct states). It
+asserts reset from each and counts outputs that are unknown or wrong, during reset and over the N
+edges that follow. Reset is released with switch 2 still closed, so a ``finish`` left set would
+stop the following count. An earlier version opened switch 2 first, which cleared ``finish`` and
+hid a ``finish`` with no reset, so the release was changed. Removing one register's clear by hand
+(not committed) gave 38437, 37807 and 1740 unknown or wrong outputs for ``fire``, ``count`` and
+``finish``.
+
+Registers that start at their declared values with no input change at time zero stay unknown in
+Icarus, because the clear is written as an edge. The bench drives the power-up reset from its
+initial block, as RTL simulation models a reset, and checks the outputs 1 ps later.
+
+**Check against the model.** The self-checking bench compares ``charge`` and ``arm_deep`` after
+every input change with ``model/rigtank_sequence.sv``, the model's two modes written as behaviour.
+The planted off-by-one count gives 146 failures of 1001 checks.
+
+**Flow.** ``zc`` and ``done`` get 100 ns clocks only so that their paths are timed. The clocks are
+dropped before clock tree synthesis, which then finds no root, and read again for the timing
+repair. The flow repairs at ss_100C_1v60 and ff_n40C_1v95 with a 0.1 ns hold margin and a 5%
+derate, and OpenSTA then times each corner alone on the routed netlist with the OpenRCX
+extraction, including the clear arcs through ``finish``. The setup target that the flow would
+have taken from the constraint's 100 ns period was read as 100 ps, so it is set to 100000 ps.
+Both corners use the one nominal extraction, as the platform has a single rules file, and the
+fast Liberty is at 1.95 V, not 1.98 V. ``rst_n``, ``timeout`` and ``n_reso`` have no timing
+relation to ``zc`` in the circuit, and the constraint gives them the same 5 to 30 ns window after
+a ``zc`` edge as ``sw2_on``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``sequencer_flow``, one run by hand)
+     - value
+   * - cells after synthesis
+     - 32, of which 6 flip-flops
+   * - route violations
+     - 0
+   * - worst setup slack (ss, ``sw2_on`` to the recovery check of ``count``)
+     - 45.80 ns
+   * - worst hold slack (ff, ``finish`` to the removal check of ``count``)
+     - 0.20 ns
+   * - wall time on two cores
+     - 2 min 28 s
+
+Model
+-----
+
+**Parameters looked up with a string case.** A ``case`` on the parameter name compiled in Icarus
+but stopped at run time with "%cmp/u operand width mismatch". Names are now compared with ``==``
+against a list.
+
+**Calibration hopping across the target.** With ``det_offset_mv`` at 1.56 mV, rescaling the EMF
+by sqrt(target / P_IN) spent eight passes between 3.92 and 4.08 uW at 4 uW, typical, and never
+came within 1%. P_IN steps when the deciding det_clk edge moves by a period, because the coil
+current left at opening moves the next build-up. Once passes lie on both sides of the target, the
+next EMF is the log-log secant between the closest of them, kept inside the bracket, and the same
+case settles in three passes.
+
+**N = 1 running two cycles.** The first sweep chose N = 1 at 2 uW, 0.001 points above N = 2. With
+N = 1 the deep arm level applies to every trough, and the first trough after an event stays above
+it, so each event ran two cycles like N = 2 (likewise N = 1 at 4 uW and N = 1 and 2 at 1 uW). The
+model prints ``resonance_cycles_per_event``, and the sweep marks such a point ``not_n_cycles`` and
+never chooses it.
+
+**Model above the transistors at 4 uW, typical.** With typed-in block figures the model gave
+65.3% against 62.8% (delay code 4). In the receiver's run the battery supplies 29.1 pJ an event
+besides the switch 2 current with six det_clk cycles and 32.0 pJ with seven, that is 2.9 pJ a
+cycle, as the ring and detector figures give, and 11.5 pJ an event that does not scale with the
+clock, against 6.0 pJ of gate energy. The charge timer takes 1.38 pJ of it. The rest falls at the
+switching edges, where ``sw2_on`` starts and stops the ring, detector and timer and the core's gate
+wiring is charged. With 11.5 pJ the model gives 63.2%. The detector also decides some nanoseconds
+after its clock edge, so the transistors open with about 6 uA less reverse coil current and need
+a 2% lower field for the same P_IN.
+
+**Step check.** Halving both of the model's steps (10 ns in build-up, 0.25 ns while switching and
+charging) moved efficiency by at most 0.009 points at 4 uW (N = 3 and 12), 2 uW and 1 uW.

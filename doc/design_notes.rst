@@ -944,3 +944,63 @@ a 2% lower field for the same P_IN.
 
 **Step check.** Halving both of the model's steps (10 ns in build-up, 0.25 ns while switching and
 charging) moved efficiency by at most 0.009 points at 4 uW (N = 3 and 12), 2 uW and 1 uW.
+
+Model bench
+-----------
+
+The ``model`` bench runs three small decks at its corner (``bench/model/``: one charging event of
+the core without the zero-crossing detector, the zero-crossing detector at codes 2, 4 and 8, and
+its arm levels), writes the model's parameter file, runs the model and then the transistor
+receiver at the same settings. The block runs take 87 to 107 s and the model 8 to 14 s.
+
+**Idle currents read after the event.** The first charging-event deck read each supply's idle
+current over 1 us, starting 1.2 us after switch 1 closed again. At typical the driver's V_BAT
+supply then read 8.1 nA and the battery 5.8 nA, against 0.08 and 0.05 nA before the event. The
+coil current left at opening rings in the tank, and V_C moving at about 25 mV/us drives switch
+1's gate capacitance through the driver and its junctions from the battery. The deck now takes
+idle currents from 50 to 190 ns, while the start current source still holds V_C.
+
+**Edge counts that ended on a failed measure.** Counting det_clk edges with ``meas ... rise=N``
+until none was found left an "Error: measure ... failed" line, which the bench treats as a failed
+run. The deciding edge is now found with ``rise=last`` up to ``done``, and the window's edges are
+counted on the sampled clock.
+
+**Remainder of the clocked blocks.** The ring and detector energy of one window, less its cycles
+times the steady energy a cycle, read 1.92 pJ with 14 cycles in the window and 0.83 pJ with 12
+(typical, delay code 4). This remainder and the charge timer's 1.0 to 2.2 pJ an event have no term
+of their own and are counted with the gate energy.
+
+**Close delay in the core's wiring.** With the core's wire loads, the ring, detector and timer on
+``sw2_on``, and switch 2 taken as on once both gates have fallen, the close delay is 10.04 ns at
+ss (6.38 ns at tt, 4.54 ns at ff). The drawn driver's own bench gives 9.80 to 9.86 ns at ss, and
+the close_delay row (10 ns) is read on switch_drive, so the row holds while the core misses it by
+0.04 ns. It is listed and not mended.
+
+**Step check.** At typical, delay code 4, halving every block deck's step limit moved the switch
+timings, resistances and start delay by under 0.2%, the ring energy a cycle by 0.8% and the
+zero-crossing delays by up to 9 ns (1.1%, code 2).
+
+**Agreement.** One run by hand a corner, delay code 2 (``signoff sim signoff/rigtank.toml model``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model
+     - transistors (extracted drawn blocks)
+     - model less transistors
+   * - tt_27C_1v80
+     - 58.63%
+     - 57.93%
+     - +0.70 pp
+   * - ss_0C_1v62
+     - 63.90%
+     - 62.86%
+     - +1.03 pp
+   * - ff_70C_1v98
+     - 43.95%
+     - 42.93%
+     - +1.03 pp
+
+Each side calibrates P_IN on its own (model 3.98 to 4.01 uW, transistors 4.01 to 4.05 uW), so part
+of each difference comes from comparing at slightly different P_IN.

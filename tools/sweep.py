@@ -254,11 +254,11 @@ def plot_magick(path, curves, header):
         colour = palette[colours.get(power, "tab:blue")]
         dash = dashes[corner_names.index(corner) % len(dashes)]
         style = ["-fill", "none", "-stroke", colour, "-strokewidth", "2"]
-        if dash:
-            style += ["-stroke-dasharray", dash.replace(",", " ")]
+        # the dash pattern is a drawing primitive, so it goes in front of each line it applies to
+        pattern = f"stroke-dasharray {dash.replace(',', ' ')} " if dash else ""
         drawn = [(n, e, status) for n, e, status in sorted(curve) if e is not None]
         if len(drawn) > 1:
-            lines += style + ["-draw", "polyline " + " ".join(f"{x_of(n):.1f},{y_of(e):.1f}" for n, e, _ in drawn)]
+            lines += style + ["-draw", pattern + "polyline " + " ".join(f"{x_of(n):.1f},{y_of(e):.1f}" for n, e, _ in drawn)]
         for n, e, status in drawn:
             x, y = x_of(n), y_of(e)
             if status == "ok":
@@ -267,7 +267,7 @@ def plot_magick(path, curves, header):
                 lines += ["-fill", "none", "-stroke", colour, "-strokewidth", "2",
                           "-draw", f"line {x - 4:.1f},{y - 4:.1f} {x + 4:.1f},{y + 4:.1f}",
                           "-draw", f"line {x - 4:.1f},{y + 4:.1f} {x + 4:.1f},{y - 4:.1f}"]
-        lines += style + ["-draw", f"line {width - right + 12},{legend_y} {width - right + 42},{legend_y}"]
+        lines += style + ["-draw", pattern + f"line {width - right + 12},{legend_y} {width - right + 42},{legend_y}"]
         lines += ["-stroke", "none", "-fill", "black", "-font", font, "-pointsize", "11",
                   "-annotate", f"+{width - right + 48}+{legend_y + 4}", f"{power} uW, {corner}"]
         legend_y += 18

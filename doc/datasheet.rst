@@ -85,3 +85,386 @@ The charge timer ends a window whose ``done`` is missing after 1.5 to 2.3 us. Wi
 about 1.2 V the supply monitor holds switch 2 open.
 
 ``zc`` and ``done`` are events, never clocks. The sequencer has no clock.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - min
+     - typical
+     - max
+   * - core supply ``vdd``
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - battery ``vbat``
+     - 2.25 V
+     - 2.5 V
+     - 3.0 V
+   * - temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - received power P_IN (the source's average power into the coil)
+     - 1 uW
+     -
+     - 4 uW
+   * - coil
+     -
+     - 7.2 mH, 44.4 ohm (Q 51 at 50 kHz)
+     -
+   * - tank capacitor, from ``vc`` to ``vss``
+     -
+     - 1.4 nF
+     -
+   * - bias reference into ``iref``
+     -
+     - 10 nA
+     -
+
+The detector start delay must stay below about 300 ns at every corner, which ``delay_code`` 2
+gives (245 ns at typical). After the field stops, an event can still fire with the tank just
+above the deep arm level, and its window is then shorter than a longer delay. The coil current
+then reverses from the battery and, above about 410 ns at 3.0 V and fast corners, leaves a swing
+that fires the next event, so the events sustain themselves from the battery.
+
+Settings against received power
+-------------------------------
+
+N is chosen by the model's sweep (``make sweep``) as the N with the highest efficiency at the
+worst corner, among those whose every window ends by ``done`` and whose events run exactly N
+cycles. The sweep uses the block parameters that the model bench wrote at each corner in the
+clean-clone sign-off of 96aafaa (``model/params``), ten events, and the codes below. Efficiencies
+are the model's, tt / ss / ff (``doc/sweep/choice.csv`` and ``efficiency_vs_n.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - P_IN
+     - N
+     - ``zcd_code``
+     - ``osc_code``
+     - ``delay_code``
+     - efficiency, model
+   * - 1 uW
+     - 9
+     - 2
+     - 8
+     - 2
+     - 21.0 / 27.7 / 5.2%
+   * - 2 uW
+     - 5
+     - 8
+     - 8
+     - 2
+     - 40.1 / 47.3 / 24.1%
+   * - 4 uW
+     - 4
+     - 4
+     - 8
+     - 2
+     - 56.5 / 60.9 / 45.2%
+
+Near the best N the curves are flat, and the choice trades the typical corner against the fast
+one. The sign-off rows still run at N = 4 at 1 uW and N = 3 at 2 and 4 uW, the settings in force
+before the sweep existed, so every characteristic below is at those settings. The transistors were
+run once by hand at the table's N (``signoff sim`` with the charge benches, extracted drawn
+blocks), against the sign-off run at the rows' N:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - table's N, transistors
+     - rows' N, transistors (sign-off of 96aafaa)
+     - model, table's N against rows' N
+   * - 4 uW, tt
+     - N = 4: 55.8%
+     - N = 3: 57.9%
+     - 56.5% against 58.6%
+   * - 4 uW, ff
+     - N = 4: 43.8%
+     - N = 3: 42.9%
+     - 45.2% against 44.0%
+   * - 2 uW, tt
+     - N = 5: 38.0%
+     - N = 3: 39.3%
+     - 40.1% against 41.0%
+   * - 2 uW, ff, 3.0 V
+     - N = 5: 19.4%
+     - N = 3: 14.6%
+     - 24.1% against 17.5%
+   * - 2 uW, ff, 2.5 V
+     - N = 5: 27.7%
+     - N = 3: 27.4%
+     -
+   * - 1 uW, tt
+     - N = 9: not finished (see below)
+     - N = 4: 19.4%
+     - 21.0% against 24.1%
+
+The transistors agree with the model on the direction at every point run: the table's N raises
+the fast corner and lowers the typical one. At the table's N the model reads 0.7 to 4.7 points
+above the transistors, the most at 2 uW and ff, against 0.7 to 1.0 points at N = 3 and 4 uW. The
+transistor run at 1 uW and N = 9 did not finish before this datasheet was written.
+
+Electrical characteristics
+--------------------------
+
+Figures are from the clean-clone sign-off of commit 96aafaa (``.ci/run``), at the corners
+tt_27C_1v80 (V_BAT 2.5 V), ss_0C_1v62 (2.25 V) and ff_70C_1v98 (3.0 V). Min and max are the
+extremes over the three corners and typical is tt. Whole-receiver figures come from transistors,
+with switch 1, switch 2, the switch driver with its level shifter and the V_BAT detector simulated
+from their extracted layouts and the other blocks from their schematics. N = 3 and codes 4, 8 and
+2 at 4 uW, N = 3 and codes 8, 8 and 2 at 2 uW, N = 4 and codes 2, 8 and 2 at 1 uW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - characteristic
+     - conditions
+     - min
+     - typical
+     - max
+     - source
+   * - efficiency
+     - P_IN 4 uW, ten events
+     - 42.9%
+     - 57.9%
+     - 62.9%
+     - charge_4u, extracted
+   * - battery energy, ten events
+     - P_IN 4 uW
+     - 1296 pJ
+     - 1580 pJ
+     - 1657 pJ
+     - charge_4u, extracted
+   * - 1.8 V supply current
+     - P_IN 4 uW
+     - 150 nA
+     - 159 nA
+     - 218 nA
+     - charge_4u, extracted
+   * - efficiency
+     - P_IN 2 uW, corner's V_BAT
+     - 14.6%
+     - 39.3%
+     - 48.3%
+     - charge_2u, extracted
+   * - net energy, ten events
+     - P_IN 2 uW, V_BAT 2.5 V
+     - 327 pJ
+     - 474 pJ
+     - 520 pJ
+     - charge_2u, extracted
+   * - abs(V_C) at the switch into charging
+     - P_IN 2 uW
+     - 45 mV
+     - 52 mV
+     - 55 mV
+     - charge_2u, extracted
+   * - net energy, ten events
+     - P_IN 1 uW, typical only
+     -
+     - 156 pJ (19.4%)
+     -
+     - charge_1u, extracted
+   * - battery drain, no field
+     - 70 C, V_BAT 3.0 V
+     - 0.71 nA
+     - 0.80 nA
+     - 1.34 nA
+     - idle, extracted
+   * - battery charge over power-up, battery attach and vdd loss
+     -
+     - 27.7 pC
+     - 31.4 pC
+     - 60.7 pC
+     - powerup, extracted
+   * - V_BAT detector offset, mean +/- 3 sigma
+     - 30 samples, typical
+     - -7.8 mV
+     -
+     - +9.8 mV
+     - vdet_offset, extracted
+   * - zero-crossing comparator offset, mean +/- 3 sigma
+     - 30 samples, typical
+     - -11.7 mV
+     -
+     - +5.7 mV
+     - zcd_offset, schematic
+   * - switch 1 on-resistance
+     - 200 uA near V_C = 0
+     - 16.6 ohm
+     - 17.6 ohm
+     - 18.8 ohm
+     - switch1 configuration, extracted
+   * - switch 1 resistance out to abs(V_C) = 1 V
+     -
+     - 23.9 ohm
+     - 34.1 ohm
+     - 57.3 ohm
+     - switch1_swing, extracted
+   * - switch 2 on-resistance
+     - 200 uA, both devices
+     - 312 ohm
+     - 357 ohm
+     - 405 ohm
+     - switch2 configuration, extracted
+   * - switch 1 off to switch 2 on
+     -
+     - 4.4 ns
+     - 6.2 ns
+     - 9.9 ns
+     - switch_drive, extracted
+   * - switch 2 off to switch 1 on
+     -
+     - 2.7 ns
+     - 3.4 ns
+     - 4.2 ns
+     - switch_drive, extracted
+   * - deep arm level of the zero-crossing detector
+     -
+     - 176 mV
+     - 202 mV
+     - 227 mV
+     - zero_cross, schematic
+   * - ring frequency
+     - ``osc_code`` 8
+     - 18.6 MHz
+     - 20.5 MHz
+     - 20.5 MHz
+     - ring_osc, schematic
+   * - ring start to the first full clock edge
+     - ``delay_code`` 0
+     - 3.9 ns
+     - 5.8 ns
+     - 8.0 ns
+     - ring_start, schematic
+   * - detector start delay
+     - ``delay_code`` 7
+     - 714 ns
+     - 732 ns
+     - 740 ns
+     - ring_start, schematic
+   * - V_BAT detector energy a clock cycle
+     -
+     - 1.2 pJ
+     - 2.0 pJ
+     - 4.5 pJ
+     - model bench block runs, extracted
+   * - charge timer
+     -
+     - 1.76 us
+     - 1.87 us
+     - 2.07 us
+     - charge_timer, schematic
+   * - model less transistors, efficiency
+     - P_IN 4 uW
+     - +0.70 pp
+     - +0.70 pp
+     - +1.03 pp
+     - model bench, model and extracted
+
+The sequencer is 32 standard cells of sky130_fd_sc_hd (6 flip-flops). Through the kit's stock
+OpenROAD flow it routes with no violation, and its worst setup and hold slack over the slow and
+fast corners with a 5% derate are 45.80 ns and 0.20 ns (``sequencer_flow``, same run). Its reset
+test in Icarus found no unknown output after reset from 1845 reachable states.
+
+Loss budget at 4 uW
+-------------------
+
+The model splits the energy lost inside the IP into the three terms of the budget, per event:
+conduction in both switches, switching (gate charges times their supply) and control (ring and
+detector cycles, the sequencer, the zero-crossing detector and other static currents). The
+transistor receiver gives the total alone, as its energy balance (the energy from the field and
+the 1.8 V supply less the battery's gain, the coil and battery resistances and the change in
+stored energy). The sequencer, simulated as logic, is outside that balance, so it is taken out
+of the model's control term for the comparison. Both are from the model bench of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pJ an event
+     - tt
+     - ss
+     - ff
+   * - conduction, model
+     - 18.2
+     - 19.0
+     - 18.7
+   * - switching, model
+     - 10.8
+     - 8.5
+     - 16.0
+   * - control less the sequencer, model
+     - 43.7
+     - 32.9
+     - 67.4
+   * - total, model
+     - 72.7
+     - 60.4
+     - 102.1
+   * - total, transistors (energy balance over ten events, divided by ten)
+     - 72.5
+     - 61.4
+     - 101.6
+   * - sequencer (Liberty estimate, in both)
+     - 4.6
+     - 3.4
+     - 11.0
+
+The coil's own resistance takes a further 27 pJ an event at every corner. The detector's clock
+cycles dominate the control term at ff, where the detector takes 4.5 pJ a cycle against 0.35 pJ
+in the plan's budget.
+
+Curves
+------
+
+.. figure:: sweep/efficiency_vs_n.png
+
+   Efficiency against N at 1, 2 and 4 uW at each corner, from the model with the block parameters
+   of the clean-clone sign-off of 96aafaa (``make sweep``, ``doc/sweep/efficiency_vs_n.csv``).
+   A cross marks a point whose events ran more cycles than N, or that the charge timer ended.
+
+.. figure:: datasheet/efficiency_vs_power.png
+
+   Efficiency against P_IN at each corner. Dots and squares are transistors from the same sign-off
+   run (extracted drawn blocks), at the corner's V_BAT and at 2.5 V; lines are the model at the
+   N of the settings table (``tools/efficiency_vs_power.py``,
+   ``doc/datasheet/efficiency_vs_power.csv``).
+
+Layout
+------
+
+.. figure:: rigtank_core_layout.png
+
+   Switch 1, switch 2, the switch driver with its level shifters and the V_BAT detector, drawn by
+   ``layout/rigtank_core.py``. Each passes DRC and LVS in its own sign-off configuration. The
+   zero-crossing detector, ring, charge timer and supply monitor are not drawn yet, and the
+   wiring between blocks is estimated.
+
+Unmet and open items
+--------------------
+
+Every limit of the specification is met in the sign-off run quoted above, at every corner, with
+one project row open. The V_BAT detector decides with ``lx`` 1.4 to 2.2 mV above ``vbat`` at its
+deciding clock edge in one or two of four clock phases (detector_early_done, none allowed), which
+leaves 2 to 6 uA flowing into the battery when switch 2 opens. Four variants of its tail and
+input pair did not cure it.
+
+These items are open and listed in ``signoff/pending``, which CI prints:
+
+* the sign-off rows run at the settings in force before the sweep, not at the table's N;
+* in the core's wiring switch 2 closes 10.04 ns after switch 1 opens at ss, against 10 ns;
+* the V_BAT detector takes 1.2 to 4.5 pJ a clock cycle against 0.35 pJ in the plan's budget;
+* with the sequencer stalled in resonance and the field present, the tank rings to about
+  +/-2.4 V at 4 uW and switch 1's NMOS gate would see about 5.4 V, and no guard is built;
+* at the range crossings of process, supply, temperature and passives, the charge timer leaves
+  1.5 to 2.3 us, the start delay at code 7 leaves 550 to 920 ns, and the power-up charge run
+  before the ring's rest fix was not repeated;
+* N must stay at or below 5 at 4 uW, where a longer window would meet the charge timer's
+  minimum.

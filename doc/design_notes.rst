@@ -1004,3 +1004,23 @@ zero-crossing delays by up to 9 ns (1.1%, code 2).
 
 Each side calibrates P_IN on its own (model 3.98 to 4.01 uW, transistors 4.01 to 4.05 uW), so part
 of each difference comes from comparing at slightly different P_IN.
+
+Detector offset cases
+---------------------
+
+The review left two cases that need a V_BAT detector 10 mV off. They were run once, outside CI, on
+a copy of the tree whose core feeds the detector's ``lx`` input through a 10 mV source, so that the
+detector decides with lx 10 mV below vbat, that is late, and leaves more reverse coil current at
+every window's end. Delay code 2 is the longest that the datasheet allows.
+
+**Idle.** ``signoff sim signoff/rigtank.toml idle`` at the three corners (2 uW settings, 70 C,
+3.0 V, the field stopping one cycle into the third build-up) gave a battery drain of 0.81, 0.72
+and 1.35 nA at tt, ss and ff and no event after the field stopped (0.80, 0.71 and 1.34 nA in the
+clean-clone sign-off of 96aafaa with no offset).
+
+**Return.** ``signoff sim signoff/rigtank.toml charge_4u`` at the three corners on the same copy
+gave the lowest ``lx`` in the return at +66.1, +67.4 and +49.5 mV at tt, ss and ff (nominal runs
++42 mV or higher), so no junction on ``lx`` forward-biases. The late decision leaves -48.5,
+-43.3 and -55.4 uA in the coil when switch 2 opens, beyond the +/-30 uA that the nominal rows
+hold, and needed three calibration passes at every corner. Efficiency read 57.8, 62.0 and 41.7%
+(57.9, 62.9 and 42.9% with no offset). The coil current with the offset is listed.

@@ -120,7 +120,7 @@ def draw(path, transistors, model, header):
                     "-stroke", "none", "-fill", "black"] + font + ["-pointsize", "11",
                     "-annotate", f"+{width - right + 46}+{legend + 4}", corner]
         legend += 18
-    notes = ["line: model at the chosen N", "dot: transistors, corner's V_BAT", "square: transistors, V_BAT 2.5 V"]
+    notes = ["line: model, N of the table", "dot: transistors, sign-off N,", "      corner's V_BAT", "square: the same at V_BAT 2.5 V"]
     for line in notes:
         command += ["-stroke", "none", "-fill", "black"] + font + ["-pointsize", "10",
                     "-annotate", f"+{width - right + 12}+{legend + 12}", line]

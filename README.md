@@ -37,46 +37,57 @@ failure met so far in [doc/design_notes.rst](doc/design_notes.rst).
 ## Results
 
 Every figure below was printed by `signoff run signoff/rigtank.toml` in a clean clone of commit
-c88c98d, run by `.ci/run` (48 minutes 50 seconds on 8 cores). Switch 1, switch 2, the switch driver
+96aafaa, run by `.ci/run` with an empty HOME (29 minutes 50 seconds on 8 cores, exit 0, verdict
+SIGNOFF OPEN with only the row on the pending list failing). Switch 1, switch 2, the switch driver
 with its level shifter and the V_BAT detector were simulated from their extracted layouts, and the
 zero-crossing detector, ring, charge timer and supply monitor from their schematics, inside a core
-whose wiring between blocks is still estimated. The charge benches set N = 3, zero-crossing code 4
-at 4 uW and 8 at 2 uW, ring code 8 and detector start delay code 2; at 1 uW N = 4, zero-crossing
-code 2 and delay code 1.
+whose wiring between blocks is estimated. The charge benches set N = 3, zero-crossing code 4 at
+4 uW and 8 at 2 uW, ring code 8 and detector start delay code 2; at 1 uW N = 4, zero-crossing code
+2 and delay code 2. The model row compares the timed real-number model, fed from block runs at the
+same corner, with the transistors.
 
 | row | limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 70 C 1.98 V |
 |---|---|---|---|---|
 | efficiency at 4 uW (charge_4u) | >= 30% | 57.9% | 62.9% | 42.9% |
-| battery energy, 10 events at 4 uW (charge_4u) | > 0 pJ | 1580 pJ | 1656 pJ | 1296 pJ |
+| battery energy, 10 events at 4 uW (charge_4u) | > 0 pJ | 1580 pJ | 1657 pJ | 1296 pJ |
 | 1.8 V supply current at 4 uW (charge_4u) | <= 300 nA | 159 nA | | |
 | net energy, 10 events at 2 uW, V_BAT 2.5 V (charge_2u) | > 0 pJ | 474 pJ | 520 pJ | 327 pJ |
 | abs(V_C) at the switch, 2 uW (charge_2u) | <= 80 mV | 52 mV | 55 mV | 45 mV |
 | battery drain with no field, 70 C, 3.0 V (idle) | <= 10 nA | 0.80 nA | 0.71 nA | 1.34 nA |
 | V_BAT detector offset, mean +/- 3 sigma, 30 samples, extracted (vdet_offset) | +/-10 mV | -7.8 to +9.8 mV | | |
 | battery charge at power-up, attach and vdd loss (powerup) | <= 100 pC | 31.4 pC | 27.7 pC | 60.7 pC |
-| ring start to the first full clock edge (ring_start) | <= 100 ns | 5.7 ns | 8.1 ns | 3.9 ns |
-| det_clk at ring code 8 (ring_osc, the project's row) | 14.4 to 26.8 MHz | 20.5 MHz | 18.6 MHz | 20.5 MHz |
-| net energy at 1 uW, stretch (charge_1u) | > 0 pJ | 93 pJ | | |
+| ring start to the first full clock edge (ring_start) | <= 100 ns | 5.8 ns | 8.0 ns | 3.9 ns |
+| model less transistors, efficiency at 4 uW (model) | +/-5 pp | +0.70 pp | +1.03 pp | +1.03 pp |
+| sequencer bench, failed checks of 1001 (sequencer_bench) | 0 | 0 | | |
+| unknown outputs after reset, Icarus (sequencer_reset) | 0 | 0 | | |
+| route violations, stock OpenROAD flow (sequencer_flow) | 0 | 0 | | |
+| worst setup and hold slack, slow and fast, 5% derate (sequencer_flow) | >= 0 ns | 45.80 ns and 0.20 ns | | |
+| net energy at 1 uW, stretch (charge_1u) | > 0 pJ | 156 pJ | | |
 | efficiency at 4 uW, stretch | >= 50% | 57.9% | | |
 
-The charge runs also print the energy balance (the loss inside the core over the window, 468 to
-1016 pJ, positive at every corner; the idle deck prints it over its whole run since this commit,
-and on that clean-clone run's idle data it reads positive at all three corners), the coil current left when switch 2 opens (-6.9 to -24.5 uA
-against +/-30 uA), no `done` without a detector clock edge, and one calibration pass at every
-corner. Once, outside CI, charge_4u at tt ran at a five times smaller step limit, and efficiency
-moved by 0.006 points; that run and an idle run with the 4 uW settings at ff (1.3 nA) used the KLU
-solver, which is no longer used. Each drawn cell also has its own configuration in `signoff/`,
-which passes DRC, LVS and its row on the extracted netlist: switch 2 (on-resistance 357, 405 and
-312 ohm at tt, ss and ff), switch 1 (17.6, 18.8 and 16.6 ohm), the switch driver with its level
-shifter (close delay 6.2, 9.8 and 4.4 ns against 10 ns) and the V_BAT detector (offset above).
+The project's own rows, from the same run, include the energy balance of each charge run (the
+loss inside the core, 468 to 1016 pJ, positive at every corner), the coil current left when
+switch 2 opens (-6.8 to -24.5 uA against +/-30 uA), no `done` without a detector clock edge, one
+calibration pass at every corner, switch 1 at most 57 ohm out to +/-1 V of V_C, the ring at 18.6
+to 20.5 MHz with its first period within 2% of the steady one, and the zero-crossing comparator's
+offset (-11.7 to +5.7 mV, 3 sigma of 30 samples, against +/-15 mV). Each drawn cell also has its own
+configuration in `signoff/`, which passed DRC, LVS and its row on the extracted netlist in that
+run: switch 1 (16.6 to 18.8 ohm), switch 2 (312 to 405 ohm), the switch driver with its level
+shifter (close delay 4.4 to 9.8 ns against 10 ns) and the V_BAT detector (offset above). Four
+planted faults were caught: a sequencer count off by one, a detector input finger's gate left
+open in the layout, a detector pair shrunk in the schematic alone, and switch 2 drawn with four
+fingers a device (767.9 to 973 ohm), which moves the model's switch 2 resistance.
 
-That clean-clone run ended SIGNOFF FAIL on one planted fault. A schematic-only shrink of the
-detector's input pair no longer moved the offset row once the detector was simulated from its
-layout. The fault now stands in the detector's own configuration, where the layout check catches
-it. Every other row that is not met, and every part not built yet, is listed with its reason in
-`signoff/pending`, which CI prints first: the model and its row, the sequencer's reset test and
-flow, the datasheet, the detector's decision just before its clock edge, the stall gate stress of
-switch 1, the detector's energy a cycle, and the cases at the range crossings that miss.
+One row is not met and stands in `signoff/pending` with its best figure: the V_BAT detector
+decides with lx 1.4 to 2.2 mV above vbat at its deciding clock edge in one or two phase cases of
+four (detector_early_done). Four variants are recorded in the design notes. The list also holds
+the cases found outside CI that are not mended: the close delay in the core's wiring at ss, the
+detector's energy a cycle, the stall gate stress of switch 1, the detector-offset cases of the
+idle and return, and the range crossings that miss.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the settings against received power,
+from the model's sweep of N with the block parameters of the same run, and the characteristics
+over the corners.
 
 ## Commands
 
@@ -88,6 +99,15 @@ The whole receiver at 4 uW, typical corner, printing its figures:
 
     make receiver
 
+The sign-off, every bench at every corner, with its verdict on the last line:
+
+    signoff run signoff/rigtank.toml
+
+The model's efficiency against N from 1 to 12 at 1, 2 and 4 uW, at every corner with a parameter
+file in `model/params` (written to `doc/sweep`):
+
+    make sweep
+
 The tests, as CI runs them (build, unit tests of the measurement code, the layouts, then every
 sign-off configuration):
 
@@ -96,8 +116,9 @@ sign-off configuration):
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, Magic,
-Netgen, KLayout's Python module under `PYTHON_EXE`, Python 3 with NumPy and pytest, the SKY130 kit
-under `PDK_ROOT`, and `signoff`, the project's sign-off tool.
+Netgen, KLayout's Python module under `PYTHON_EXE`, OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME`, ImageMagick for the plots (matplotlib is used where installed), Python 3 with NumPy and
+pytest, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool.
 `signoff run signoff/rigtank.toml` runs every bench of the project at the typical, slow and fast
 corners and holds each figure to the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in
@@ -109,9 +130,11 @@ corners and holds each figure to the specification. Its last line is the verdict
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and `rigtank_core.spice`, which wires them |
 | `rtl/` | the sequencer and its d_cosim wrapper |
-| `tb/` | the sequencer's self-checking bench |
+| `model/` | the timed real-number model, the model's sequence rule and the parameter files of each corner |
+| `flow/` | the OpenROAD flow script, settings and constraints of the sequencer |
+| `tb/` | the sequencer's self-checking bench and its reset test |
 | `bench/` | ngspice decks, the whole-receiver runner and its measurements |
-| `tools/` | the Liberty estimate of the sequencer's energy |
+| `tools/` | the Liberty estimate of the sequencer's energy, the flow's report reader, the sweep and the datasheet's plot |
 | `layout/` | the klayout.db script that draws switch 1, switch 2, the switch driver and the V_BAT detector |
 | `tests/` | unit tests of the measurement code, test inputs in `tests/cases/` (with the range-crossing configuration, run by hand), planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the whole receiver and of each drawn block, the locked limits and the pending list |

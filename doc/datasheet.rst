@@ -202,14 +202,15 @@ blocks), against the sign-off run at the rows' N:
      - N = 3: 27.4%
      -
    * - 1 uW, tt
-     - N = 9: not finished (see below)
+     - N = 9: 16.2%
      - N = 4: 19.4%
      - 21.0% against 24.1%
 
 The transistors agree with the model on the direction at every point run: the table's N raises
 the fast corner and lowers the typical one. At the table's N the model reads 0.7 to 4.7 points
-above the transistors, the most at 2 uW and ff, against 0.7 to 1.0 points at N = 3 and 4 uW. The
-transistor run at 1 uW and N = 9 did not finish before this datasheet was written.
+above the transistors, the most at 1 uW (4.8 points at N = 9) and at 2 uW and ff, against 0.7 to
+1.0 points at N = 3 and 4 uW. The model's error grows with N, so the table's choice at 1 uW rests
+on the model alone at ff, where no transistor run was made.
 
 Electrical characteristics
 --------------------------

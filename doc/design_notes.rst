@@ -1024,3 +1024,13 @@ gave the lowest ``lx`` in the return at +66.1, +67.4 and +49.5 mV at tt, ss and 
 -43.3 and -55.4 uA in the coil when switch 2 opens, beyond the +/-30 uA that the nominal rows
 hold, and needed three calibration passes at every corner. Efficiency read 57.8, 62.0 and 41.7%
 (57.9, 62.9 and 42.9% with no offset). The coil current with the offset is listed.
+
+CI time, measured
+-----------------
+
+The clean-clone ``.ci/run`` of commit 96aafaa, with nothing else on the machine, took 29 min 50 s
+on 8 cores (spec 1764 s). The run of commit 5188c4c, which changed documents, tools and tests but
+no bench or circuit, took 31 min 8 s (spec 1829 s) while one charge run of 1 uW at N = 9 shared
+the machine at the lowest priority. The last jobs to finish are the model bench's three transistor
+receivers, which the sign-off starts after the charge benches, at 850 to 950 s, and which take
+810 to 880 s each.

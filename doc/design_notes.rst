@@ -942,6 +942,16 @@ wiring is charged. With 11.5 pJ the model gives 63.2%. The detector also decides
 after its clock edge, so the transistors open with about 6 uA less reverse coil current and need
 a 2% lower field for the same P_IN.
 
+**Sweep plot stopped by a dashed curve.** The first ``make sweep`` with parameter files for all
+three corners ran every point and wrote its tables, then stopped drawing the plot with "magick:
+unrecognized option -stroke-dasharray", because only the first corner's curves were solid. ImageMagick
+takes the dash pattern as a drawing primitive, so ``tools/sweep.py`` now puts
+``stroke-dasharray`` in front of each dashed line, and the sweep was run again.
+
+**Stale model build.** After a merge, ``make model`` reported nothing to do until the old
+``build/model/rigtank_model.vvp`` was deleted by hand, because that file was newer than the
+sources that the checkout wrote. A clean clone builds it from source, as CI does.
+
 **Step check.** Halving both of the model's steps (10 ns in build-up, 0.25 ns while switching and
 charging) moved efficiency by at most 0.009 points at 4 uW (N = 3 and 12), 2 uW and 1 uW.
 

@@ -102,12 +102,14 @@ def field_amplitude(data, start, stop):
 def calibrate(folder, settings, target, vdd, report):
     """Bring P_IN over the window within 1.5% of target.
 
-    The field's level control starts at about the first switch and holds the energy received
-    since then to the target. A pass that still misses starts the next one from the mean level
-    that the control reached, where the first pass started from the first guess."""
+    The field's level control holds the energy received since the field started to the target.
+    Its integral swings within every build-up, and it must meet the window's two ends at the same
+    phase of that swing: started at the first switch, it was zero there but at the top of its
+    swing at the eleventh, and P_IN read 0.6 to 1.6% high. A pass that still misses starts the
+    next one from the mean level that the control reached, where the first pass started from the
+    first guess."""
     emf = first_guess(target, settings["n_reso"])
-    settings.update(power_target=target, level_gain=1e-12 / (2 * target * LEVEL_TIME),
-                    level_start=(settings["n_reso"] + 0.25) * PERIOD)
+    settings.update(power_target=target, level_gain=1e-12 / (2 * target * LEVEL_TIME), level_start=0)
     history = []
     best = None
     for attempt in range(1, CALIBRATION_PASSES + 1):

@@ -753,6 +753,71 @@ lengthen the window (3.12 us at ff_res_high), and slow transistors with low pass
 it (1.19 us at ss_res_low). A 3.0 V battery at ss lengthens it to 2.43 us, because the trip point
 is a larger fraction of a higher vbat. These three cases miss charge_timer_window.
 
+**Charge timer at the crossings, three attempts.** The kit's passives alone set a spread that the
+window cannot hold. In the present network, with an ideal step and a trip at half of vbat, the
+time runs from 838 ns (res and cap low, 0 C) to 1602 ns (res and cap high, 70 C), a ratio of 1.91
+against the 1.53 of charge_timer_window. The high_po sheet resistance moves from 277 to 370
+ohm/sq (1.34), the MIM capacitance by 1.25 to 1.31 with its area, and the resistor's own
+capacitance to the substrate by 1.47. Poly width follows the transistor corner and adds about 6%
+between ss and ff at 0.35 um, and the high_po temperature coefficient adds 3.6% over 0 to 70 C.
+Each passive corner appears with ss at 0 C and with ff at 70 C, and with both batteries, so only
+another passive can track it. Three designs were run with the charge_timer bench at the three
+sign-off corners and the six crossings (``signoff sim``, schematic). Their netlists are kept in
+``tests/cases/charge_timer``, and the block is unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - ss_0C_1v62
+     - ss_0C_1v62_vbat3v0
+     - ff_res_high
+     - ss_res_low
+     - range over nine corners (us)
+     - energy_normal_pj
+   * - trip at vbat less a pfet threshold (kept)
+     - 2.07
+     - 2.43
+     - 3.12
+     - 1.19
+     - 1.19 to 3.12
+     - 1.1 to 2.2
+   * - a third of vbat from equal high_po resistors, comparator, MIM capacitor
+     - 2.74
+     - 2.70
+     - 2.93
+     - 1.57
+     - 1.57 to 2.93
+     - 3.4 to 7.8
+   * - the same with pfet gate capacitance in inversion
+     - 2.98
+     - 2.99
+     - 3.25
+     - 2.05
+     - 2.05 to 3.25
+     - 2.9 to 6.1
+   * - the same with half of the divider's upper leg in res_iso_pw
+     - fired early
+     - not run
+     - not run
+     - not run
+     - none
+     - none
+
+With the trip fixed by like devices, the MIM design keeps the full spread of the passives. Gate
+capacitance removes the capacitor corner and leaves a ratio of 1.59. In an ideal-threshold run the
+resistor with its own capacitance gave 1.36, poly width and temperature 1.11 and the battery 1.03.
+The comparator and the divider's settling add the rest, and the divider and the comparator tail
+draw as much charge as the ramp (0.55, 0.37 and 0.54 pC at tt). The p-well resistor has a wider
+corner spread (3816 ohm/sq, +/-27%) and a temperature coefficient of 3531 ppm/K, so it lowers the
+trip point where the timing resistor is high or hot. It fired 0.47 us into the normal window at tt
+and 0.37 us at ss, most likely because its junction capacitance to the deep n-well holds the
+reference below the ramp. That cause was not confirmed in the waveforms, its ff run was stopped
+after more than 14 CPU-minutes, and its crossings were not run. The first attempt read an idle
+drain of -0.21 nA at tt, which is not explained. The window can be held only by a passive
+compensation that does not load the reference, by a trim, or by a wider window. The row's limit
+stays, and the three crossing misses stay listed in ``signoff/pending``.
+
 **V_BAT detector.** With a 3.0 V battery (ss_0C_1v62_vbat3v0, ff_70C_1v62_vbat3v0 and
 ff_res_high), done never rose in the first phase case although lx crossed vbat (at 502 ns at ss),
 so the bench stopped with "case 0 has no done or no zero crossing" and gave no figure. The three

@@ -126,7 +126,7 @@ Operating conditions
      -
 
 The detector start delay must stay below about 300 ns at every corner, which ``delay_code`` 2
-gives (245 ns at typical). After the field stops, an event can still fire with the tank just
+gives (244 ns at typical). After the field stops, an event can still fire with the tank just
 above the deep arm level, and its window is then shorter than a longer delay. The coil current
 then reverses from the battery and, above about 410 ns at 3.0 V and fast corners, leaves a swing
 that fires the next event, so the events sustain themselves from the battery.
@@ -347,9 +347,9 @@ from their extracted layouts and the other blocks from their schematics. N = 3 a
      - ring_start, schematic
    * - detector start delay
      - ``delay_code`` 7
-     - 714 ns
-     - 732 ns
-     - 740 ns
+     - 662 ns
+     - 718 ns
+     - 796 ns
      - ring_start, schematic
    * - V_BAT detector energy a clock cycle
      -
@@ -465,7 +465,6 @@ These items are open and listed in ``signoff/pending``, which CI prints:
 * with the sequencer stalled in resonance and the field present, the tank rings to about
   +/-2.4 V at 4 uW and switch 1's NMOS gate would see about 5.4 V, and no guard is built;
 * at the range crossings of process, supply, temperature and passives, the charge timer leaves
-  1.5 to 2.3 us, the start delay at code 7 leaves 550 to 920 ns, and the power-up charge run
-  before the ring's rest fix was not repeated;
+  1.5 to 2.3 us;
 * N must stay at or below 5 at 4 uW, where a longer window would meet the charge timer's
   minimum.

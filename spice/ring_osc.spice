@@ -47,32 +47,43 @@ xenp en_n en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.1
 xenn en_n en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start delay, timing current
-* 200 nA mirrored into a local pfet diode, drawn only while en is high
-xdelay_foot delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+* 240 nA mirrored into a local pfet diode, drawn only while en is high.
+* the foot is twelve separate copies of the diode, because ngspice bins these models on total
+* width: one w=12 nf=12 device falls in another bin and gave 17% more current than the ratio at ss
+xdelay_foot0 delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_foot1 delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_foot2 delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_foot3 delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_foot4 delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_foot5 delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_foot6 delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_foot7 delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_foot8 delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_foot9 delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_foot10 delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_foot11 delay_sink bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelay_on delay_mirror en delay_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdelay_diode delay_mirror delay_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdelay_source timer delay_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdelay_reset timer en_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start delay, timing capacitors
-* units of about 29 fF, 100 ns each at 200 nA. An unselected unit's bottom plate
-* floats up with the timer and back, so it loads the timer by its junction alone
-xcap0 timer plate0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xcap1a timer plate1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xcap1b timer plate1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xcap2a timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xcap2b timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xcap2c timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xcap2d timer plate2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+* one plate a bit, 1, 2 and 4 units of about 33 fF. Whole plates keep the edge term of the
+* MIM corners small. An unselected plate's bottom floats up with the timer and back, so it
+* loads the timer by its junction alone
+xcap0 timer plate0 sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93
+xcap1 timer plate1 sky130_fd_pr__cap_mim_m3_1 w=5.61 l=5.61
+xcap2 timer plate2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xplate0 plate0 delay0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplate1 plate1 delay1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplate2 plate2 delay2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start delay, threshold
 * the snap pfet closes a positive feedback loop once the timer passes the trip point,
-* so the long inverter conducts only briefly
-xearly_p early timer vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xearly_n early timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* so the long inverter conducts only briefly. The pfet has three times the nfet's W/L, so
+* the trip point follows both thresholds and moves by under 2% from ss at 0 C to ff at 70 C
+xearly_p early timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xearly_n early timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsnap timer early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * run, high once the delay is over or at code 0

@@ -115,7 +115,6 @@ deck = "bench/powerup.spice"
 post = "python3 bench/op_fallbacks.py"
 
 # specification rows on these benches
-# missed at ss_0C_1v62_vbat2v25 and ss_res_low
 [[spec]]
 name = "powerup_battery_charge"
 figure = "powerup.battery_charge_pc"
@@ -232,7 +231,6 @@ max = 1
 unit = "nA"
 about = "Ring current from vbat with en low"
 
-# missed at ff_res_high
 [[spec]]
 name = "start_delay_code7"
 figure = "ring_start.delay_ns_code7"

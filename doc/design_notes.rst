@@ -714,14 +714,22 @@ marked in the table and stays as a row of the crossing configuration.
      - 4.80
      - 5.16
      - 11.0
-   * - start_delay_code7 (``ring_start.delay_ns_code7``)
-     - >= 550 and <= 920 ns
+   * - start_delay_code7 (``ring_start.delay_ns_code7``), first run
+     - >= 549 and <= 915 ns
      - 743
      - 741
      - 645
      - 645
      - 975 (miss)
      - 557
+   * - start_delay_code7, after the start-delay change below
+     - >= 549 and <= 915 ns
+     - 795
+     - 795
+     - 574
+     - 574
+     - 870
+     - 614
    * - charge_timer_window (``charge_timer.timeout_us``)
      - >= 1.5 and <= 2.3 us
      - 2.07
@@ -730,7 +738,7 @@ marked in the table and stays as a row of the crossing configuration.
      - 1.76
      - 3.12 (miss)
      - 1.19 (miss)
-   * - powerup_battery_charge (``powerup.battery_charge_pc``)
+   * - powerup_battery_charge (``powerup.battery_charge_pc``), first run
      - <= 100 pC
      - 130 (miss)
      - 26.7
@@ -738,6 +746,14 @@ marked in the table and stays as a row of the crossing configuration.
      - 39.1
      - 55.5
      - 119 (miss)
+   * - powerup_battery_charge, ring's stopped stages held and start-delay change
+     - <= 100 pC
+     - 22.2
+     - 27.0
+     - 20.1
+     - 41.1
+     - 57.6
+     - 20.6
    * - powerup_no_fallback (``powerup.op_fallbacks``)
      - <= 0
      - 0
@@ -746,6 +762,71 @@ marked in the table and stays as a row of the crossing configuration.
      - 0
      - 0
      - 0
+
+**Start delay over the range crossings.** The delay at code 7 was 557 to 743 ns at five crossings
+and 975 ns at ff_res_high (ff, 70 C, 1.98 V, high passives), over the row's 915 ns. Three terms
+add there. The MIM corners take a 3.8 um unit from 26.5 fF (low) to 36.5 fF (high), a ratio of
+1.38, of which the edge term is about a quarter. The trip point of the threshold inverter was 0.37
+vdd (0.617 V at ss, 0.728 V at ff and 1.98 V). The timer current, read through 0 V sources in a
+one-ring deck, was 235 nA at ss, 214 nA at tt, 202 nA at ff and 190 nA at ff and 1.62 V, against
+200 nA designed. The foot was one w=10 nf=10 device and its diode w=1, and ngspice bins these
+models on total width, so the mirror ratio came to 11.7 at ss and 10.0 at ff. The sign-off corners
+pair ss with high MIM and ff with low MIM, so the excess current at ss hid the high capacitance
+there. At ff_res_high nothing offsets the high capacitance and the 1.98 V trip point.
+
+The attempts, in a one-ring deck with ring_start's ``sw2_on`` inverter and 10 nA reference (its
+code 7 delays agree with ring_start within 4 ns), in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - code 2 at tt, ss, ff
+     - code 7 at ss_res_low, ff_70C_1v62, ff_res_high
+   * - as it was
+     - 245.6, 259.6, 234.0
+     - 553, 644, 972
+   * - foot as ten separate w=1 devices
+     - 245.6, 297.4 (+15%), 207.8 (-11%)
+     - 638, 573, 863
+   * - and one MIM plate a bit (1, 2 and 4 units)
+     - 246.3, 294.6 (+13%), 209.6 (-10%)
+     - 649, 582, 849
+   * - and an nfet_01v8 cascode (w=8 l=0.5, gate on the bias) under the foot
+     - 238.5, 261.0, 232.5
+     - 629, 653, 1005 (miss)
+   * - plates, separate foot, threshold pfet_01v8 w=1.26 l=1
+     - 282.2, 321.7, 257.7
+     - 691, 638, 964 (miss)
+   * - the same with twelve foot devices and plates 4.5% larger
+     - 240.3, 275.6 (+6%), 215.2 (-8%)
+     - 598, 550, 828
+   * - twelve foot devices, plates 6.5% larger, threshold pfet w=0.42 l=1 and nfet w=0.42 l=3
+     - 243.6 (-1%), 279.3 (+8%), 221.2 (-5%)
+     - 614, 574, 870
+
+With separate foot devices the current follows the foot's drain voltage, about 14% a volt. That
+voltage is vdd less the pfet diode, 0.58 V at ss and 1.09 V at ff and 1.98 V, so the current is
+202 nA at ss and 228 nA at ff. This alone holds code 7 at every crossing but moves code 2 by +15%
+at ss and -11% at ff. A cascode under the foot brought code 2 back within 3% and took ff_res_high
+to 1005 ns again. Wider cascodes (w=16 and 40) shortened code 2 by 28% and 91%, because their
+source node's charge reached the timer when the ring was enabled. The design that stands makes the
+trip point follow both thresholds: the threshold pfet has three times the nfet's W/L, and the trip
+point is 0.658 V at ss and 0.647 V at ff and 1.62 V, 0.737 V at tt and 0.839 V at ff and 1.98 V.
+Whole plates cut the MIM ratio for code 7 from 1.38 to 1.33. The margins left are 24 ns at
+ff_70C_1v62 and 45 ns at ff_res_high. ring_start at the sign-off corners gives code 7 at 717.6,
+795.6 and 662.4 ns (tt, ss, ff), and ring_osc 20.54, 18.60 and 20.53 MHz. The ring's vdd charge
+in a 1 us event at code 2 rose from 629, 615 and 694 fC to 731, 653 and 870 fC at tt, ss and ff
+(timer current and the threshold inverter's crowbar current). Its current with the ring stopped
+is unchanged. The same binning on total width applies to the ring's own starved sources and its
+bleed device, which were left as they are.
+
+**Battery charge at power-up, rerun.** With the ring's stopped stages held, the schematic crossing
+run drew 22.2, 26.4, 20.4, 41.9, 59.0 and 20.8 pC (vdd-loss case, the largest) at
+ss_0C_1v62_vbat2v25, ss_0C_1v62_vbat3v0, ff_70C_1v62_vbat2v25, ff_70C_1v62_vbat3v0, ff_res_high
+and ss_res_low, against 130 and 119 pC before at the first and last. After the start-delay change
+it drew 22.2, 27.0, 20.1, 41.1, 57.6 and 20.6 pC, so powerup_battery_charge holds at every
+crossing.
 
 **Charge timer window.** The trip point at vbat less a pfet threshold offsets the RC corner only
 while the transistors and the passives move together. Fast transistors with high passives both
@@ -831,16 +912,16 @@ its battery charge over power-up, battery attach and vdd loss is in the table fo
 the power-up bench. Its drain from vbat is 0.011 to 0.13 nA except at ff_70C_1v62_vbat3v0
 (1.8 nA).
 
-**Start delay with the passives against the transistors.** The delay at code 7 is 557 to 743 ns
-at five crossings and 975 ns at ff_res_high, the only crossing that combines high MIM capacitance
-with the 1.98 V supply. This case misses start_delay_code7 (550 to 920 ns).
+**Start delay with the passives against the transistors.** In the first run the delay at code 7
+was 557 to 743 ns at five crossings and 975 ns at ff_res_high, the only crossing that combines high
+MIM capacitance with the 1.98 V supply, which missed start_delay_code7. It was mended (start delay
+over the range crossings, above).
 
-**Battery charge at power-up.** Nearly all of the charge is drawn in the vdd-loss case, 130 pC at
-ss_0C_1v62_vbat2v25 and 119 pC at ss_res_low against 21 to 56 pC at the other crossings, so
-powerup_battery_charge is missed at both slow corners with a 2.25 V battery. Power-up alone draws
-0.5 to 2.8 pC and battery attach 2.2 to 3.0 pC. Because the first of these corners has the ss
-sign-off settings, the same miss is expected in the ss sign-off run of this commit, which was not
-run here.
+**Battery charge at power-up.** In the first run nearly all of the charge was drawn in the vdd-loss
+case, 130 pC at ss_0C_1v62_vbat2v25 and 119 pC at ss_res_low against 21 to 56 pC at the other
+crossings, so powerup_battery_charge was missed at both slow corners with a 2.25 V battery. The
+rerun after the ring's stopped stages were held meets it (above). Power-up alone draws
+0.5 to 2.8 pC and battery attach 2.2 to 3.0 pC.
 
 CI time
 -------

@@ -234,10 +234,10 @@ about = "Ring current from vbat with en low"
 [[spec]]
 name = "start_delay_code7"
 figure = "ring_start.delay_ns_code7"
-min = 550
-max = 920
+min = 549
+max = 915
 unit = "ns"
-about = "sw2_on to the first det_clk edge at delay code 7, within 25% of its typical 734 ns"
+about = "sw2_on to the first det_clk edge at delay code 7, 732 ns +/- 25%"
 
 # missed at every crossing, and no figure with a 3.0 V battery
 [[spec]]

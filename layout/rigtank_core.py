@@ -388,7 +388,7 @@ DRIVER_COLUMNS = [
     "vbat",
     ((["close2_b", "stack1"], ["g1n_b"], 1.0, 0.5), (["close2_b", "vbat"], ["g1n_b"], 0.42, 4.0)),
     ((["stack1", "stack2"], ["g1p"], 2.0, 0.5), (["close2_b", "vbat"], ["g1p"], 1.0, 0.5)),
-    ((["stack2", "vss"], ["want"], 0.42, 1.5), (["close2_b", "vbat"], ["want"], 3.0, 0.5)),
+    ((["stack2", "vss"], ["want"], 0.42, 0.5), (["close2_b", "vbat"], ["want"], 3.0, 0.5)),
     ((["close2", "vss"], ["close2_b"], 1.0, 1.0), (["close2", "vbat"], ["close2_b"], 2.0, 0.5)),
     ((["g2a", "vss", "g2a"], ["close2", "close2"], 2.0, 1.0),
      (["g2a", "vbat", "g2a"], ["close2", "close2"], 2.0, 0.5)),
@@ -401,9 +401,9 @@ DRIVER_COLUMNS = [
     ((["close1", "vss"], ["open1"], 1.0, 1.0), (["close1", "vbat"], ["open1"], 1.0, 0.5)),
     ((["g1p", "vss"], ["open1_b"], 3.0, 1.0), (["g1p", "vbat", "g1p"], ["open1_b", "open1_b"], 3.0, 0.5)),
     ((["open1_b", "vss"], ["open1"], 1.0, 1.0), (["open1_b", "vbat"], ["open1"], 1.0, 0.5)),
-    ((["open1", "open1a", "open1b", "vss"], ["go", "g2a", "g2b"], 1.5, 1.0),
+    ((["open1", "open1a", "open1b", "open1c", "vss"], ["go", "g2a", "g2b", "vdd_ok"], 1.5, 1.0),
      (["open1", "vbat"], ["go"], 1.0, 0.5)),
-    (None, (["open1", "vbat", "open1"], ["g2a", "g2b"], 0.42, 0.5)),
+    (None, (["open1", "vbat", "open1", "vbat"], ["g2a", "g2b", "vdd_ok"], 0.42, 0.5)),
     ((["want", "vss"], ["go"], 0.42, 1.0), (["want", "vbat"], ["go"], 1.0, 0.5)),
     ((["go", "go1", "go2", "vss"], ["request", "timeout_b", "vdd_ok"], 1.5, 1.0),
      (["go", "vbat", "go", "vbat"], ["request", "timeout_b", "vdd_ok"], 0.42, 0.5)),
@@ -419,7 +419,7 @@ DRIVER_COLUMNS = [
 # the closing edge lies between supplies or nets that are still at that time
 DRIVER_TRACKS = [
     ["stack1", "stack2", "sw2_on", "close1", "go"], ["g1n", "timeout_b"], ["want", "timeout"],
-    ["g1n_b", "close1_b", "open1", "vdd_ok"], ["vdd"], ["close2_b", "open1_b", "request_b"],
+    ["g1n_b", "close1_b", "open1"], ["vdd"], ["close2_b", "open1_b", "vdd_ok", "request_b"],
     ["sw2_on_lv", "g2b", "inb"], ["vbat"], ["close2", "request"], ["g1p", "charge"], ["g2a"],
 ]
 DRIVER_PORTS = ["charge", "timeout", "vdd_ok", "g1n", "g1p", "g2a", "g2b", "sw2_on", "sw2_on_lv",
@@ -532,9 +532,9 @@ def switch_driver(folder):
     # the lowest met3 (capm.2b).
     top = min(track.values()) - 1.42
     block.box("m3", mim_x, top - 3.78, mim_x + 4.44, top)
-    block.box("capm", mim_x + 0.8, top - 3.64, mim_x + 4.3, top - 0.14)
-    block.box("m4", mim_x + 0.8, top - 3.64, mim_x + 4.3, top - 0.14)
-    block.cuts("via3", mim_x + 0.94, top - 3.5, mim_x + 4.16, top - 0.28)
+    block.box("capm", mim_x + 1.3, top - 3.14, mim_x + 4.3, top - 0.14)
+    block.box("m4", mim_x + 1.3, top - 3.14, mim_x + 4.3, top - 0.14)
+    block.cuts("via3", mim_x + 1.44, top - 3.0, mim_x + 4.16, top - 0.28)
     block.via(mim_x + 0.35, 0.145, upper=2)
     island = mim_x + 3.8
     block.box("m4", island - 0.3, top - 1.0, island + 0.3, track["close2_b"] + 0.3)

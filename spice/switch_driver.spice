@@ -17,12 +17,16 @@ xwp want go vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.
 xwn want go vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * switch 1 off request, released only once both gates of switch 2 are high
+* vdd_ok holds switch 1 open while vdd is absent. A closed switch 1 with no sequencer lets the
+* field ring the tank up to about +/-2.4 V, which puts 5.4 V on the gate at vbat 3.0 V.
 xqp1 open1 go vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  ; first edge of each event
 xqp2 open1 g2a vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 xqp3 open1 g2b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
-xqn1 open1 go open1a vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of three
-xqn2 open1a g2a open1b vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of three
-xqn3 open1b g2b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of three
+xqp4 open1 vdd_ok vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+xqn1 open1 go open1a vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of four
+xqn2 open1a g2a open1b vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of four
+xqn3 open1b g2b open1c vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of four
+xqn4 open1c vdd_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2  ; series of four
 
 * switch 1 pmos gate
 xbp open1_b open1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
@@ -51,11 +55,11 @@ xrp1 close2_b want vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.
 xrp2 close2_b g1p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xrn1 close2_b g1n_b stack1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  ; gate at vdd level, loses to xrw below about 0.7 V
 xrn2 stack1 g1p stack2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2  ; not the limiting device
-* Closing is held back so that switch 2 closes about 5 ns after switch 1 opens and lx
-* first climbs toward vbat on the coil current. The long device and the capacitor set
-* that delay, and opening stays fast.
-xrn3 stack2 want vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.252 as=0.252 pd=2.04 ps=2.04  ; sets the closing delay
-xrc close2_b vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* Closing is held back a few ns so that lx has started to climb toward vbat on the coil
+* current when switch 2 closes. The narrow device and the capacitor set that delay, and
+* opening stays fast.
+xrn3 stack2 want vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04  ; sets the closing delay
+xrc close2_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * Switch 2 can be held on only while g1n_b is driven from vdd. This long pmos
 * releases it within tens of ns if vdd collapses, and costs under 0.5 pJ an event.
 xrw close2_b g1n_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.252 as=0.252 pd=2.04 ps=2.04  ; weak, about 1 uA with vdd gone

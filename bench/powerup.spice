@@ -83,10 +83,20 @@ let battery_charge_pc = max(battery_charge_powerup_pc, max(battery_charge_attach
 * coil current left after each case
 let coil_current_end_ua = 1e6 * max(abs(i(lcoil1)[length(time) - 1]), max(abs(i(lcoil2)[length(time) - 1]), abs(i(lcoil3)[length(time) - 1])))
 
+* lx after vdd loss, which switch 1 no longer ties to vc
+let lx_below_vc = vecmax(v(vc3) - v(lx3))
+let lx_lowest = vecmin(v(lx3))
+let lx_below_vc_vdd_loss_mv = lx_below_vc * 1000
+let lx_lowest_vdd_loss_mv = lx_lowest * 1000
+let sw2_gate_to_lx_vdd_loss_v = vecmax(v(xcore3.g2b) - v(lx3))
+
 echo "battery_charge_powerup_pc = $&battery_charge_powerup_pc"
 echo "battery_charge_attach_pc = $&battery_charge_attach_pc"
 echo "battery_charge_vdd_loss_pc = $&battery_charge_vdd_loss_pc"
 echo "battery_charge_pc = $&battery_charge_pc"
+echo "lx_below_vc_vdd_loss_mv = $&lx_below_vc_vdd_loss_mv"
+echo "lx_lowest_vdd_loss_mv = $&lx_lowest_vdd_loss_mv"
+echo "sw2_gate_to_lx_vdd_loss_v = $&sw2_gate_to_lx_vdd_loss_v"
 echo "coil_current_end_ua = $&coil_current_end_ua"
 .endc
 .end

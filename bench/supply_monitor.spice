@@ -117,6 +117,13 @@ let ok_attach_max = 0
 meas tran ok_attach_max max v(ok2)
 let vdd_ok_at_attach_v = ok_attach_max
 
+* lx after vdd loss, which switch 1 no longer ties to vc
+let lx_below_vc = vecmax(v(vc3) - v(lx3))
+let lx_lowest = vecmin(v(lx3))
+let lx_below_vc_vdd_loss_mv = lx_below_vc * 1000
+let lx_lowest_vdd_loss_mv = lx_lowest * 1000
+let sw2_gate_to_lx_vdd_loss_v = vecmax(v(g2b3) - v(lx3))
+
 * monitor drain with vdd present
 let i_monitor = 0
 meas tran i_monitor avg i(vlogic4) from=15u to=20u
@@ -126,6 +133,9 @@ echo "battery_charge_powerup_pc = $&battery_charge_powerup_pc"
 echo "battery_charge_attach_pc = $&battery_charge_attach_pc"
 echo "battery_charge_vdd_loss_pc = $&battery_charge_vdd_loss_pc"
 echo "battery_charge_pc = $&battery_charge_pc"
+echo "lx_below_vc_vdd_loss_mv = $&lx_below_vc_vdd_loss_mv"
+echo "lx_lowest_vdd_loss_mv = $&lx_lowest_vdd_loss_mv"
+echo "sw2_gate_to_lx_vdd_loss_v = $&sw2_gate_to_lx_vdd_loss_v"
 echo "vdd_ok_rise_v = $&vdd_ok_rise_v"
 echo "vdd_shift_reset_v = $&vdd_shift_reset_v"
 echo "vdd_ok_fall_v = $&vdd_ok_fall_v"

@@ -120,19 +120,19 @@ let u_sw1_on = u_g1n_on
 let t_timeout_sw2off_to_sw1on_ns = (u_sw1_on - u_sw2_off) * 1e9
 let t_timeout_to_sw2off_ns = (u_sw2_off - 4300.5e-9) * 1e9
 
-* third event, ended by vdd_ok
+* third event, ended by vdd_ok, and switch 1 held open until vdd_ok returns
 let w_g2a_off = -1
 let w_g2b_off = -1
-let w_g1p_on = -1
-let w_g1n_on = -1
 meas tran w_g2a_off when v(g2a)=$&vbat_half rise=1 from=6300n
 meas tran w_g2b_off when v(g2b)=$&vbat_half rise=1 from=6300n
-meas tran w_g1p_on when v(g1p)=$&vbat_half fall=1 from=6300n
-meas tran w_g1n_on when v(g1n)=$&vbat_half rise=1 from=6300n
 let w_sw2_off = max(w_g2a_off, w_g2b_off)
-let w_sw1_on = w_g1n_on
-let t_vddok_sw2off_to_sw1on_ns = (w_sw1_on - w_sw2_off) * 1e9
 let t_vddok_to_sw2off_ns = (w_sw2_off - 6300.5e-9) * 1e9
+let w_g1n_max = -9
+let w_g1p_min = -9
+meas tran w_g1n_max max v(g1n) from=6400n to=7000n
+meas tran w_g1p_min min v(g1p) from=6400n to=7000n
+let g1n_without_vddok_mv = w_g1n_max * 1000
+let g1p_without_vddok_mv = w_g1p_min * 1000
 
 * supply energy of the first event, less leakage
 let q_vdd = 0
@@ -169,7 +169,7 @@ if t_g1p_off < 0 or t_g1n_off < 0 or t_g2a_on < 0 or t_g2b_on < 0 or t_g2a_off <
   echo "error: an edge of the first event was not found"
   quit 1
 end
-if u_g2a_off < 0 or u_g2b_off < 0 or u_g1n_on < 0 or w_g2a_off < 0 or w_g2b_off < 0 or w_g1n_on < 0
+if u_g2a_off < 0 or u_g2b_off < 0 or u_g1n_on < 0 or w_g2a_off < 0 or w_g2b_off < 0 or w_g1n_max < -8 or w_g1p_min < -8
   echo "error: an edge of the timeout or vdd_ok event was not found"
   quit 1
 end
@@ -191,7 +191,8 @@ echo "t_sw2off_to_sw1on_ns = $&t_sw2off_to_sw1on_ns"
 echo "t_timeout_to_sw2off_ns = $&t_timeout_to_sw2off_ns"
 echo "t_timeout_sw2off_to_sw1on_ns = $&t_timeout_sw2off_to_sw1on_ns"
 echo "t_vddok_to_sw2off_ns = $&t_vddok_to_sw2off_ns"
-echo "t_vddok_sw2off_to_sw1on_ns = $&t_vddok_sw2off_to_sw1on_ns"
+echo "g1n_without_vddok_mv = $&g1n_without_vddok_mv"
+echo "g1p_without_vddok_mv = $&g1p_without_vddok_mv"
 echo "lx_min_return_mv = $&lx_min_return_mv"
 echo "gate_energy_vdd_pj = $&gate_energy_vdd_pj"
 echo "gate_energy_vbat_pj = $&gate_energy_vbat_pj"

@@ -2,8 +2,8 @@ core in a stall with the field present: vdd absent, and sequencer held in reset
 
 .include $ROOT/spice/rigtank_core.spice
 
-* field at 4 uW, from the charge_4u calibration
-.param emf_amplitude = 0.0656
+* field at 4 uW, the level that the charge_4u calibration held on average at ff
+.param emf_amplitude = 0.0582
 .param field_start = 10u
 .param coil_inductance = 7.2m
 .param coil_resistance = 44.4

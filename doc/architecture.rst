@@ -15,9 +15,11 @@ Blocks
 
 Every device on ``lx`` or ``vc`` is a g5v0d10v5 device. In operation V_C swings up to about
 +/-1 V, and over that swing no junction forward-biases, no off switch conducts and every
-gate-to-channel voltage stays at or below 5 V. With the sequencer stalled in resonance the tank
-would swing to about +/-2.4 V at 4 uW, where switch 1's NMOS gate would see V_BAT + 2.4 V. That case
-is open.
+gate-to-channel voltage stays at or below 5 V. While vdd is absent, switch 1 is held open by
+``vdd_ok``, so the coil sees only the few pF on ``lx`` and the field cannot ring the tank up. With
+vdd present and the sequencer held in reset, switch 1 stays closed and the tank rings up with the
+field to about +/-2.0 V at 4 uW, where switch 1's NMOS gate sees V_BAT + 2.0 V. The time in reset
+with the field present is therefore an operating condition of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +37,7 @@ is open.
      - 1.8 V to V_BAT, cross-coupled, at most 10 ns
      - vdd, vbat
    * - ``switch_driver``
-     - break-before-make drive from ``charge``, every switch gate at V_BAT level. Switch 2 is forced off by ``timeout``, by ``vdd_ok`` low, or by a collapsing vdd. ``sw2_on`` at V_BAT level and ``sw2_on_lv`` at 1.8 V
+     - break-before-make drive from ``charge``, every switch gate at V_BAT level. Switch 2 is forced off by ``timeout``, by ``vdd_ok`` low, or by a collapsing vdd, and switch 1 is held open while ``vdd_ok`` is low. ``sw2_on`` at V_BAT level and ``sw2_on_lv`` at 1.8 V
      - vdd, vbat
    * - ``supply_monitor``
      - ``vdd_ok`` at V_BAT level, low while vdd is below about 1.2 V; powers up low; at most 1 nA

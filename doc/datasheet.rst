@@ -82,7 +82,8 @@ when switch 2 closes. Once the delay has passed, the ring clocks the V_BAT detec
 ``done`` at the first clock edge with ``lx`` below ``vbat``, when the coil current has reached
 zero. Switch 2 then opens, switch 1 closes within 30 ns, and the tank builds up again from rest.
 The charge timer ends a window whose ``done`` is missing after 1.5 to 2.3 us. With ``vdd`` below
-about 1.2 V the supply monitor holds switch 2 open.
+about 1.2 V the supply monitor holds both switches open, so the field cannot ring the tank up
+while the sequencer is unpowered.
 
 ``zc`` and ``done`` are events, never clocks. The sequencer has no clock.
 
@@ -130,6 +131,11 @@ gives (245 ns at typical). After the field stops, an event can still fire with t
 above the deep arm level, and its window is then shorter than a longer delay. The coil current
 then reverses from the battery and, above about 410 ns at 3.0 V and fast corners, leaves a swing
 that fires the next event, so the events sustain themselves from the battery.
+
+The sequencer must not be held in reset for more than 0.8 ms while the field is present. Switch 1
+then stays closed and the tank rings up with the field, and at 4 uW, 3.0 V and the fast corner the
+gate of switch 1's NMOS passes its 5.0 V rating 0.82 ms after the field starts (``stall`` bench,
+5.03 V at steady state). At typical and slow corners it stays below 4.3 V.
 
 Settings against received power
 -------------------------------

@@ -448,6 +448,39 @@ Magic requires between high-voltage n-wells (nwell.8). The gap is now 4.6 um, an
 capacitor sits in the NMOS row under it. The thick-oxide and hvntm layers are drawn only around
 the thick devices, so the thin-oxide inverter lies outside them.
 
+**Closing delay shortened.** In the core's wiring switch 2 closed 10.04 ns after switch 1 opened
+at ss (9.85 ns on the switch_drive bench with the drawn driver extracted). With xrn3 at l=0.8 the
+bench gave 7.59 ns at ss, at l=0.5 6.53 ns, and at l=0.5 with the MIM capacitor cut from 3.5 to
+3.0 um square 6.01 ns (w=0.6 with the old capacitor gave 5.99 ns). The last is drawn. The delay is
+now 3.93, 6.00 and 2.91 ns on the bench and 4.08, 6.16 and 3.04 ns in the model bench's
+charging-event deck (tt, ss, ff, run by hand). ``lx`` is 2.05, 1.51 and 2.69 V below vbat when
+switch 2 closes, against 1.74, 0.97 and 2.44 V before, which costs 1.4 to 1.5 pJ more an event
+(1/2 C_lx dV^2 with 2.3 pF), about 0.6% of 4 uW.
+
+**Stall with vdd absent.** Switch 1 stayed closed with vdd absent, so the field rang the tank up,
+and switch 1's NMOS gate, driven at vbat, would have seen vbat plus the tank's swing. ``vdd_ok`` is
+now a fourth input of the gate that makes ``open1``, and switch 1 is held open while ``vdd_ok`` is
+low. On the stall bench at 58.2 mV of field (the level that charge_4u's calibration held at ff),
+the largest gate-to-channel voltage on ``lx`` and ``vc`` with vdd absent is 2.56, 2.31 and 3.06 V
+(tt, ss, ff). Those are the gates of the off PMOS devices at vbat, and V_C stays below 0.14 V (a
+steady level from leakage at ss, flat within 3 uV over 100 us). Between 130 and 150 us the V_C
+peaks of the first stall deck moved from +0.9139/-0.9655 V at a 100 ns step limit to
++0.9141/-0.9656 V at 20 ns. The stall deck was first one deck with both cases over 1.21 ms (about
+ten minutes a corner), and is now two: ``stall`` (vdd absent, 0.61 ms, row stall_gate_stress) in
+the sign-off, and ``stall_reset`` in ``tests/cases/stall_reset.toml``, run by hand.
+
+**Stall in reset.** With vdd present and ``charge`` held low, the tank rings up to 1.74, 1.44 and
+2.03 V (combined deck, 1.21 ms). At ff and 3.0 V switch 1's NMOS gate passes 5.0 V 819 us after the
+field starts and settles at 5.03 V. An early run with a 65.6 mV field gave 5.22 V at 439 us. This
+case is an operating condition of the datasheet (at most 0.8 ms in reset with the field present at
+4 uW).
+
+**vdd lost mid-window.** Switch 1 now stays open after switch 2 opens, and the coil current
+reverses through the junction from ``vc`` into ``lx``. ``lx`` falls 0.55 to 0.64 V below ``vc``, the
+same as before (0.54 to 0.65 V). The power-up bench's battery charge is 30.8, 25.3 and 62.2 pC
+(31.4, 27.7 and 60.7 before), and the coil current left 20 us after the loss is 1.6 to 10.8 uA
+where it was up to 157 uA.
+
 **Close delay of the drawn driver.** The first drawn switch driver gave a close delay of 12.5 ns
 at ss, 0 C, 1.62 V (extracted, switch_driver_timing bench), against 7.5 ns from the schematic
 without its estimated wire loads. Magic put 21 fF on ``close2_b``, 20 fF on ``close2`` and 11 fF
@@ -1130,7 +1163,7 @@ of their own and are counted with the gate energy.
 ``sw2_on``, and switch 2 taken as on once both gates have fallen, the close delay is 10.04 ns at
 ss (6.38 ns at tt, 4.54 ns at ff). The drawn driver's own bench gives 9.80 to 9.86 ns at ss, and
 the close_delay row (10 ns) is read on switch_drive, so the row holds while the core misses it by
-0.04 ns. It is listed and not mended.
+0.04 ns. It was mended later (closing delay shortened, in the power path notes).
 
 **Step check.** At typical, delay code 4, halving every block deck's step limit moved the switch
 timings, resistances and start delay by under 0.2%, the ring energy a cycle by 0.8% and the

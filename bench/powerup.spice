@@ -9,7 +9,7 @@ vsupply1 vdd1 0 pwl(0 0 1u 0 11u {vdd})
 vbattery1 battery1 0 {vbat}
 rbattery1 battery1 vbat1 10
 vcharge1 charge1 0 0
-xcore1 lx1 vc1 vbat1 vdd1 0 iref1 zc1 arm1 charge1 done1 timeout1 on1 vdd1 0 0 0 0 vdd1 0 0 0 0 0 rigtank_core
+xcore1 lx1 vc1 vbat1 vdd1 0 iref1 zc1 arm1 charge1 done1 timeout1 on1 vdd1 0 0 0 0 vdd1 0 0 0 0 0 vdd1 rigtank_core
 ireference1 iref1 0 10n
 rreference1 iref1 0 1g
 rarm1 arm1 0 3k
@@ -25,7 +25,7 @@ vsupply2 vdd2 0 0
 vbattery2 battery2 0 pwl(0 0 1u 0 2u {vbat})
 rbattery2 battery2 vbat2 10
 vcharge2 charge2 0 0
-xcore2 lx2 vc2 vbat2 vdd2 0 iref2 zc2 arm2 charge2 done2 timeout2 on2 vdd2 0 0 0 0 vdd2 0 0 0 0 0 rigtank_core
+xcore2 lx2 vc2 vbat2 vdd2 0 iref2 zc2 arm2 charge2 done2 timeout2 on2 vdd2 0 0 0 0 vdd2 0 0 0 0 0 vdd2 rigtank_core
 ireference2 iref2 0 0
 rreference2 iref2 0 1g
 rarm2 arm2 0 3k
@@ -42,7 +42,7 @@ vbattery3 battery3 0 {vbat}
 rbattery3 battery3 vbat3 10
 vcharge3 charge3_source 0 pwl(0 0 300n 0 301n {vdd} 600n {vdd} 1600n 0)
 rcharge3 charge3_source charge3 3k
-xcore3 lx3 vc3 vbat3 vdd3 0 iref3 zc3 arm3 charge3 done3 timeout3 on3 vdd3 0 0 0 0 vdd3 0 0 0 0 0 rigtank_core
+xcore3 lx3 vc3 vbat3 vdd3 0 iref3 zc3 arm3 charge3 done3 timeout3 on3 vdd3 0 0 0 0 vdd3 0 0 0 0 0 vdd3 rigtank_core
 * the reference is drawn from vdd and falls with it
 ireference3 iref3 0 pwl(0 10n 600n 10n 1600n 0)
 rreference3 iref3 0 1g

@@ -72,11 +72,12 @@ vn0 n_reso0 0 {vdd * n_bit0}
 vn1 n_reso1 0 {vdd * n_bit1}
 vn2 n_reso2 0 {vdd * n_bit2}
 vn3 n_reso3 0 {vdd * n_bit3}
-vreset rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
+vreset reset_source 0 pwl(0 0 1u 0 1.01u {vdd})
+rreset reset_source rst_n 3k
 
 xcore lx vc vbat vdd 0 iref zc arm_deep charge done timeout_lv sw2_on_lv
 + zcd_code0 zcd_code1 zcd_code2 zcd_code3 osc_code0 osc_code1 osc_code2 osc_code3
-+ delay_code0 delay_code1 delay_code2 rigtank_core
++ delay_code0 delay_code1 delay_code2 rst_n rigtank_core
 
 * sequencer in Icarus, vector bits most significant first
 * the bridges stand for its input pins and output drivers

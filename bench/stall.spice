@@ -1,4 +1,4 @@
-core in a stall with the field present and vdd absent
+core in a stall with the field present: vdd absent, and the sequencer held in reset
 
 .include $ROOT/spice/rigtank_core.spice
 
@@ -9,6 +9,7 @@ core in a stall with the field present and vdd absent
 .param coil_resistance = 44.4
 .param tank_capacitance = 1.4n
 .param pad_capacitance = 1p
+.param reference_current = 10n
 .param battery_resistance = 10
 
 * field
@@ -25,15 +26,42 @@ ireference_absent iref_absent 0 0
 rreference_absent iref_absent 0 1g
 xcore_absent lx_absent vc_absent vbat_absent vdd_absent 0 iref_absent zc_absent arm_absent
 + charge_absent done_absent timeout_absent on_absent
-+ 0 0 0 0 0 0 0 0 0 0 0 rigtank_core
++ 0 0 0 0 0 0 0 0 0 0 0 0 rigtank_core
 lcoil_absent emf coil_absent {coil_inductance}
 rcoil_absent coil_absent lx_absent {coil_resistance}
 ctank_absent vc_absent 0 {tank_capacitance}
 cpad_lx_absent lx_absent 0 {pad_capacitance}
 cpad_vc_absent vc_absent 0 {pad_capacitance}
 
+* vdd present, the sequencer held in reset with charge low, receiver codes
+vsupply_reset vdd_reset 0 {vdd}
+vbattery_reset battery_reset 0 {vbat}
+rbattery_reset battery_reset vbat_reset {battery_resistance}
+vcharge_reset charge_reset_source 0 0
+rcharge_reset charge_reset_source charge_reset 3k
+rarm_reset arm_reset 0 3k
+vreset_reset reset_source_reset 0 0
+rreset_reset reset_source_reset rst_n_reset 3k
+ireference_reset iref_reset 0 {reference_current}
+xcore_reset lx_reset vc_reset vbat_reset vdd_reset 0 iref_reset zc_reset arm_reset
++ charge_reset done_reset timeout_reset on_reset
++ 0 0 vdd_reset 0 0 0 0 vdd_reset 0 vdd_reset 0 rst_n_reset rigtank_core
+lcoil_reset emf coil_reset {coil_inductance}
+rcoil_reset coil_reset lx_reset {coil_resistance}
+ctank_reset vc_reset 0 {tank_capacitance}
+cpad_lx_reset lx_reset 0 {pad_capacitance}
+cpad_vc_reset vc_reset 0 {pad_capacitance}
+
+* pin capacitance of the sequencer's cells
+cpin_zc_reset zc_reset 0 3f
+cpin_done_reset done_reset 0 2f
+cpin_timeout_reset timeout_reset 0 2f
+cpin_on_reset on_reset 0 2f
+
 .save v(emf) v(lx_absent) v(vc_absent) v(xcore_absent.g1n) v(xcore_absent.g1p)
 + v(xcore_absent.g2b) v(xcore_absent.xswitch2.mid)
++ v(lx_reset) v(vc_reset) v(xcore_reset.g1n) v(xcore_reset.g1p)
++ v(xcore_reset.g2b) v(xcore_reset.xswitch2.mid)
 
 .control
 set num_threads=1
@@ -43,7 +71,7 @@ tran 20n 0.61m 0 100n
 
 define larger(a, b) (a + b + abs(a - b)) / 2
 
-* gate to channel of each device on lx and vc
+* vdd absent, gate to channel of each device on lx and vc
 let sw1_nmos_absent = larger(abs(v(xcore_absent.g1n) - v(vc_absent)), abs(v(xcore_absent.g1n) - v(lx_absent)))
 let sw1_pmos_absent = larger(abs(v(xcore_absent.g1p) - v(vc_absent)), abs(v(xcore_absent.g1p) - v(lx_absent)))
 let sw2_lx_absent = larger(abs(v(xcore_absent.g2b) - v(lx_absent)), abs(v(xcore_absent.g2b) - v(xcore_absent.xswitch2.mid)))
@@ -60,11 +88,36 @@ if absent_gate_stress_v > 5.0
   let absent_over_5v_us = (t_over_absent - 10u) * 1e6
 end
 
+* reset, gate to channel of each device on lx and vc
+let sw1_nmos_reset = larger(abs(v(xcore_reset.g1n) - v(vc_reset)), abs(v(xcore_reset.g1n) - v(lx_reset)))
+let sw1_pmos_reset = larger(abs(v(xcore_reset.g1p) - v(vc_reset)), abs(v(xcore_reset.g1p) - v(lx_reset)))
+let sw2_lx_reset = larger(abs(v(xcore_reset.g2b) - v(lx_reset)), abs(v(xcore_reset.g2b) - v(xcore_reset.xswitch2.mid)))
+let stress_reset = larger(larger(sw1_nmos_reset, sw1_pmos_reset), sw2_lx_reset)
+let reset_sw1_nmos_v = vecmax(sw1_nmos_reset)
+let reset_sw1_pmos_v = vecmax(sw1_pmos_reset)
+let reset_sw2_lx_v = vecmax(sw2_lx_reset)
+let reset_gate_stress_v = vecmax(stress_reset)
+let reset_vc_peak_v = vecmax(abs(v(vc_reset)))
+let reset_over_5v_us = -1
+if reset_gate_stress_v > 5.0
+  meas tran t_over_reset when stress_reset=5.0 rise=1
+  let reset_over_5v_us = (t_over_reset - 10u) * 1e6
+end
+
+let gate_stress_v = larger(absent_gate_stress_v, reset_gate_stress_v)
+
 echo "absent_sw1_nmos_v = $&absent_sw1_nmos_v"
 echo "absent_sw1_pmos_v = $&absent_sw1_pmos_v"
 echo "absent_sw2_lx_v = $&absent_sw2_lx_v"
 echo "absent_gate_stress_v = $&absent_gate_stress_v"
 echo "absent_vc_peak_v = $&absent_vc_peak_v"
 echo "absent_over_5v_us = $&absent_over_5v_us"
+echo "reset_sw1_nmos_v = $&reset_sw1_nmos_v"
+echo "reset_sw1_pmos_v = $&reset_sw1_pmos_v"
+echo "reset_sw2_lx_v = $&reset_sw2_lx_v"
+echo "reset_gate_stress_v = $&reset_gate_stress_v"
+echo "reset_vc_peak_v = $&reset_vc_peak_v"
+echo "reset_over_5v_us = $&reset_over_5v_us"
+echo "gate_stress_v = $&gate_stress_v"
 .endc
 .end

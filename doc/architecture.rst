@@ -15,11 +15,17 @@ Blocks
 
 Every device on ``lx`` or ``vc`` is a g5v0d10v5 device. In operation V_C swings up to about
 +/-1 V, and over that swing no junction forward-biases, no off switch conducts and every
-gate-to-channel voltage stays at or below 5 V. While vdd is absent, switch 1 is held open by
-``vdd_ok``, so the coil sees only the few pF on ``lx`` and the field cannot ring the tank up. With
-vdd present and the sequencer held in reset, switch 1 stays closed and the tank rings up with the
-field to about +/-2.0 V at 4 uW, where switch 1's NMOS gate sees V_BAT + 2.0 V. The time in reset
-with the field present is therefore an operating condition of the datasheet.
+gate-to-channel voltage stays at or below 5 V. While vdd is absent or the sequencer is held in
+reset, switch 1 is held open by ``vdd_ok``, so the coil sees only the few pF on ``lx`` and the
+field cannot ring the tank up. Closed, it would let the tank ring to about +/-2.0 V at 4 uW (2.2 V
+at ff and 0 C), where switch 1's NMOS gate would see V_BAT + 2.2 V. The supply monitor reads
+``rst_n``, which is low whenever vdd is, so ``vdd_ok`` covers both cases.
+
+After a vdd loss inside a charging window both switches stay open. The coil current left then
+flows through switch 2's drain junction toward the battery, or from ``vc`` through switch 1's drain
+junction, and these junctions are the emitters of the wells' vertical bipolar devices, so most of
+that current goes to the substrate (about 94% through switch 2's PNP). This happens once a vdd loss,
+and the drawn switches are ringed by their well and substrate taps.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +46,7 @@ with the field present is therefore an operating condition of the datasheet.
      - break-before-make drive from ``charge``, every switch gate at V_BAT level. Switch 2 is forced off by ``timeout``, by ``vdd_ok`` low, or by a collapsing vdd, and switch 1 is held open while ``vdd_ok`` is low. ``sw2_on`` at V_BAT level and ``sw2_on_lv`` at 1.8 V
      - vdd, vbat
    * - ``supply_monitor``
-     - ``vdd_ok`` at V_BAT level, low while vdd is below about 1.2 V; powers up low; at most 1 nA
+     - ``vdd_ok`` at V_BAT level, low while ``rst_n`` (low whenever vdd is) is below about 1.2 V; powers up low; at most 1 nA
      - vbat
    * - ``zero_cross``
      - PMOS-input one-stage comparator on ``vc`` against vss, tail ``zcd_code`` x 10 nA from a binary-weighted mirror, an arm comparator with a selectable level, a set-dominant latch and a current-limited output buffer
@@ -83,7 +89,7 @@ The sequencer, ``rtl/rigtank_sequencer.sv``, is co-simulated in ngspice through 
      - function
    * - ``rst_n``
      - in
-     - clears the count and returns to resonance
+     - clears the count and returns to resonance; while low, the supply monitor also holds both switches open
    * - ``zc``
      - in
      - rising edge counts one resonance cycle, ignored in charging

@@ -52,7 +52,7 @@ Pins
    * - ``rst_n``
      - input
      - 0 or vdd
-     - clears the sequencer and returns it to resonance
+     - clears the sequencer and returns it to resonance, and holds both switches open while low
    * - ``n_reso[3:0]``
      - input
      - 1 to 15
@@ -82,8 +82,8 @@ when switch 2 closes. Once the delay has passed, the ring clocks the V_BAT detec
 ``done`` at the first clock edge with ``lx`` below ``vbat``, when the coil current has reached
 zero. Switch 2 then opens, switch 1 closes within 30 ns, and the tank builds up again from rest.
 The charge timer ends a window whose ``done`` is missing after 1.5 to 2.3 us. With ``vdd`` below
-about 1.2 V the supply monitor holds both switches open, so the field cannot ring the tank up
-while the sequencer is unpowered.
+about 1.2 V, or with ``rst_n`` low, the supply monitor holds both switches open, so the field
+cannot ring the tank up while the sequencer is unpowered or in reset.
 
 ``zc`` and ``done`` are events, never clocks. The sequencer has no clock.
 
@@ -132,10 +132,16 @@ above the deep arm level, and its window is then shorter than a longer delay. Th
 then reverses from the battery and, above about 410 ns at 3.0 V and fast corners, leaves a swing
 that fires the next event, so the events sustain themselves from the battery.
 
-The sequencer must not be held in reset for more than 0.8 ms while the field is present. Switch 1
-then stays closed and the tank rings up with the field, and at 4 uW, 3.0 V and the fast corner the
-gate of switch 1's NMOS passes its 5.0 V rating 0.82 ms after the field starts (``stall`` bench,
-5.03 V at steady state). At typical and slow corners it stays below 4.3 V.
+While ``rst_n`` is low or ``vdd`` is absent, the supply monitor holds both switches open, so the
+field cannot ring the tank up, and no device on ``lx`` or ``vc`` sees more than V_BAT (``stall``
+bench, row stall_gate_stress). A closed switch 1 in reset would let the tank ring to 2.03 V at ff
+and 3.0 V, where switch 1's NMOS gate passed its 5.0 V rating 0.82 ms after the field started
+(the stall deck before this guard).
+
+At 4 uW, N must stay at or below 5. The charge timer is specified from 1.5 us, and a window after
+N = 6 at 4 uW and 2.25 V lasts about 1.56 us (hand estimate from the model's window length), so
+a timer at its shortest would end it with current still flowing. At 2 uW the same estimate gives
+about 1.3 us at N = 12, so every N up to 12 stays within 1.5 us at 1 and 2 uW.
 
 Settings against received power
 -------------------------------

@@ -466,14 +466,19 @@ the largest gate-to-channel voltage on ``lx`` and ``vc`` with vdd absent is 2.56
 steady level from leakage at ss, flat within 3 uV over 100 us). Between 130 and 150 us the V_C
 peaks of the first stall deck moved from +0.9139/-0.9655 V at a 100 ns step limit to
 +0.9141/-0.9656 V at 20 ns. The stall deck was first one deck with both cases over 1.21 ms (about
-ten minutes a corner), and is now two: ``stall`` (vdd absent, 0.61 ms, row stall_gate_stress) in
-the sign-off, and ``stall_reset`` in ``tests/cases/stall_reset.toml``, run by hand.
+ten minutes a corner, nearly all of it the reset case ringing up).
 
-**Stall in reset.** With vdd present and ``charge`` held low, the tank rings up to 1.74, 1.44 and
-2.03 V (combined deck, 1.21 ms). At ff and 3.0 V switch 1's NMOS gate passes 5.0 V 819 us after the
-field starts and settles at 5.03 V. An early run with a 65.6 mV field gave 5.22 V at 439 us. This
-case is an operating condition of the datasheet (at most 0.8 ms in reset with the field present at
-4 uW).
+**Stall in reset.** With vdd present and ``charge`` held low, switch 1 stayed closed and the tank
+rang up to 1.74, 1.44 and 2.03 V (tt, ss, ff, 1.21 ms). At ff and 3.0 V switch 1's NMOS gate passed
+5.0 V 819 us after the field started and settled at 5.03 V (an early run with a 65.6 mV field gave
+5.22 V at 439 us). A bound on the time in reset was first written into the datasheet, but the
+design review of this change (F2) showed 2.17 V and 5.17 V at ff and 0 C, where the switch is
+faster, so no time bound holds at every corner. The supply monitor now reads ``rst_n`` in place of
+vdd. The chip's reset is low whenever vdd is, so ``vdd_ok`` falls in reset as with vdd absent, and
+both switches stay open. The monitor's input was only ever a gate, so the cell itself is unchanged
+but for its port's name. On the stall bench, which now holds both cases in one 0.61 ms run, the
+reset case reads the same as the vdd-absent case (2.56 and 3.06 V at tt and ff, V_C below 15 mV),
+and the power-up bench reads 25.5 and 62.7 pC at ss and ff as before.
 
 **vdd lost mid-window.** Switch 1 now stays open after switch 2 opens, and the coil current
 reverses through the junction from ``vc`` into ``lx``. ``lx`` falls 0.55 to 0.64 V below ``vc``, the

@@ -218,12 +218,12 @@ arithmetic and a few small ngspice runs of single devices and of a three-stage t
      - a full det_clk period of lateness plus the 75 ns path and a 10 mV detector offset at 300 ohm give 85 uA reversed at 3.0 V, 26 pJ an event and a 193 mV swing
      - serious
      - none in the circuit yet. The nominal lateness is measured, and the offset cases are listed
-     - rows coil_current_at_open and coil_current_reversed at 2 and 4 uW (+/-30 uA, every corner); idle_detector_offset and return_detector_offset in signoff/pending
+     - rows coil_current_at_open and coil_current_reversed at 2 and 4 uW (+/-30 uA, every corner); the idle and return cases with a 10 mV late detector were run by hand (design notes), and the coil current at opening with that offset is listed in signoff/pending
    * - E3
      - in a stall (reset held, power-up or vdd loss with the field present) the tank rings to about +/-2.4 V at 4 uW, and switch 1's NMOS gate at 3.0 V then sees 5.4 V
      - serious
-     - open. A stall guard on V_BAT that opens switch 1 at a V_C peak, or a clamped gate level, is not built
-     - listed in signoff/pending (switch1_stall_gate_stress)
+     - switch 1 is held open while ``vdd_ok`` is low, and the supply monitor reads ``rst_n``, so with vdd absent or in reset the tank cannot ring up (F2 below)
+     - ``stall`` at every corner (row stall_gate_stress), vdd absent and the sequencer in reset
    * - E4
      - a ring with only its pull-downs starved swings its nodes only about 1 V below V_BAT, so a plain inverter gives no ``det_clk`` at ss or ff
      - serious
@@ -234,3 +234,42 @@ arithmetic and a few small ngspice runs of single devices and of a three-stage t
      - minor
      - the plan's text now states the rows (60 ohm for abs(V_C) up to 0.3 V, 500 ohm to +/-1 V). The PMOS stays small (20 um)
      - switch1_swing rows rsw1_near_zero and rsw1_swing
+
+Review of the stall guard and the start-delay change
+----------------------------------------------------
+
+The plan as changed for the stall (switch 1 held open while ``vdd_ok`` is low), the shorter
+closing delay of switch 2 and the reworked start delay was read by one reviewer that had no part
+in it and saw only the specification and the changed plan. The cases were worked by hand
+arithmetic and small ngspice runs of switch 1, the tank and the kit's bipolar devices, with
+switch 1 sized by the reviewer (the plan gives no sizes). No project bench was run for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - after the field stops, a window shorter than the start delay ends late with the coil current reversed, and with the plan's 100 ns budget from ``done`` to switch 2 open and a 150 mV deep arm level the swing left rearms the tank at ss and 3.0 V with delay code 2 (379 ns in all), for N up to 4, about 0.13 to 0.28 uA from the battery
+     - serious
+     - none in the circuit. The measured path from ``done`` to switch 2 open is 3.5 to 6.4 ns and the deep arm level 159 to 214 mV (model bench block runs), which put the threshold for N = 1 at about 330 ns at ff and 3.0 V and 440 ns at ss and 3.0 V, against 221 + 25 and 279 + 25 ns with code 2. Codes 3 to 7 are outside the datasheet's operating conditions
+     - ``idle`` at every corner (row battery_drain_idle, no event after the field stops); the field stopped at several phases of a build-up is not run
+   * - F2
+     - with vdd present and the sequencer in reset, the 4 uW field rings the tank to 2.17 V at ff, 0 C and 3.0 V, and switch 1's NMOS gate then sees 5.17 V; a bound on the time in reset holds only at typical
+     - serious
+     - the supply monitor reads ``rst_n``, so ``vdd_ok`` is low in reset and switch 1 is held open as with vdd absent
+     - ``stall`` at every corner, reset case (row stall_gate_stress)
+   * - F3
+     - the first window after a reset release with a rung-up tank lasts 2.17 to 2.29 us and the charge timer ends it with 0.25 to 0.28 mA left
+     - minor
+     - removed by the fix of F2, the tank builds up from rest after reset
+     - as F2
+   * - F4
+     - the drain junctions that carry the coil current after a vdd loss are emitters of the wells' vertical bipolar devices, so about 94% of it goes to the substrate through switch 2's PNP, and switch 1's NPN draws from the battery whenever ``lx`` is a junction drop below ``vc`` with switch 1 open
+     - minor
+     - the plan's text now says so. The drawn switches are ringed by well and substrate taps, and the one-off pulse at a vdd loss is accepted
+     - ``powerup`` vdd-loss case (battery charge, ``lx`` below ``vc``); no deck measures the substrate current
+

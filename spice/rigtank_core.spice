@@ -1,12 +1,14 @@
 .subckt rigtank_core lx vc vbat vdd vss iref zc arm_deep charge done timeout_lv sw2_on_lv
 + zcd_code0 zcd_code1 zcd_code2 zcd_code3 osc_code0 osc_code1 osc_code2 osc_code3
-+ delay_code0 delay_code1 delay_code2
++ delay_code0 delay_code1 delay_code2 rst_n
 
 * power path
 xswitch1 lx vc g1n g1p vbat vss switch1
 xswitch2 lx vbat g2a g2b vss switch2
 xdriver charge timeout vdd_ok g1n g1p g2a g2b sw2_on sw2_on_lv vdd vbat vss switch_driver
-xmonitor vdd vbat vdd_ok vss supply_monitor
+* The monitor reads rst_n, which is low whenever vdd is, so that in reset as with vdd absent
+* both switches stay open and the field cannot ring the tank up.
+xmonitor rst_n vbat vdd_ok vss supply_monitor
 
 * resonance control
 xzero vc arm_deep zcd_code0 zcd_code1 zcd_code2 zcd_code3 iref zc vdd vss zero_cross
@@ -35,6 +37,7 @@ cwire_sw2_on sw2_on vss 15f
 cwire_det_clk det_clk vss 8f
 cwire_timeout timeout vss 5f
 cwire_vdd_ok vdd_ok vss 5f
+cwire_rst_n rst_n vss 5f
 cwire_lx lx vss 50f
 cwire_vc vc vss 30f
 

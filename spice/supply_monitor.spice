@@ -1,13 +1,13 @@
-.subckt supply_monitor vdd vbat vdd_ok vss
+.subckt supply_monitor sense vbat vdd_ok vss
 
-* vdd present, above a thick and a thin nmos threshold
-xsn1 absent vdd tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2  ; wide, threshold near 1.2 V
-xsn2 tail tail vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; thin oxide, tail stays below vdd
+* sense high, above a thick and a thin nmos threshold
+xsn1 absent sense tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2  ; wide, threshold near 1.2 V
+xsn2 tail tail vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; thin oxide, tail stays below sense
 
-* vdd absent, below vbat less two pmos thresholds
-* The diode-connected pmos keeps the pull-up off at vdd 1.98 V and vbat 3.0 V.
+* sense low, below vbat less two pmos thresholds
+* The diode-connected pmos keeps the pull-up off at sense 1.98 V and vbat 3.0 V.
 xsp2 top top vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
-xsp1 absent vdd top vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
+xsp1 absent sense top vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * hold absent, which sets the rising threshold
 xkp keep ok_raw vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04  ; weakest the kit bins, two in series

@@ -100,6 +100,12 @@ cpin_sw2_on sw2_on_lv 0 2f
 .save v(vc) v(lx) v(vbat) v(emf) v(iref) i(vbattery) i(vsupply) i(lcoil) v(charge) v(zc) v(done)
 + v(timeout_lv) v(xcore.g1n) v(xcore.g2a) v(xcore.sw2_on) v(xcore.det_clk) v(arm_deep)
 
+* KLU reads the same energies as Sparse 1.3 here (0.004% over three events) in 16% less time.
+* It is set in this deck alone, because it took the zero-crossing bench from seconds to many
+* minutes on one ramp. chgtol of 1e-15 in place of the configuration's 1e-16 read the same
+* energies within 0.03% and switch times within 1 ns (ff, three events at 4 uW) with 29% fewer
+* time points. The false decisions that chgtol guards against came at the default 1e-14.
+.option klu chgtol=1e-15
 .tran 2n {t_stop} 0 {t_max_step}
 
 .control

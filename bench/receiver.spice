@@ -17,6 +17,7 @@ rigtank receiver, coil to battery through the core and the sequencer
 .param power_target = 0
 .param level_gain = 0
 .param level_start = 1
+.param level_offset = 0
 
 * field with a slow level control
 * The level follows the energy received so far against power_target, because P_IN is rough in
@@ -24,7 +25,7 @@ rigtank receiver, coil to battery through the core and the sequencer
 breceived 0 received i = (time > {level_start} ? v(emf) * i(vfield) - {power_target} : 0)
 creceived received 0 1p
 rreceived received 0 1t
-bemf field 0 v = {emf_amplitude} * min(1.2, max(0.8, 1 - {level_gain} * v(received)))
+bemf field 0 v = {emf_amplitude} * min(1.2, max(0.8, 1 - {level_gain} * (v(received) + {level_offset})))
 + * sin(2 * pi * 50k * time) * (time < {emf_stop} ? 1 : 0)
 vfield field emf 0
 

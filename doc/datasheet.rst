@@ -181,18 +181,18 @@ are the model's, tt / ss / ff (``doc/sweep/choice.csv`` and ``efficiency_vs_n.cs
      - 56.5 / 60.9 / 45.2%
 
 Near the best N the curves are flat, and the choice trades the typical corner against the fast
-one. The sign-off rows still run at N = 4 at 1 uW and N = 3 at 2 and 4 uW, the settings in force
-before the sweep existed, so every characteristic below is at those settings. The transistors were
-run once by hand at the table's N (``signoff sim`` with the charge benches, extracted drawn
-blocks), against the sign-off run at the rows' N:
+one. The sign-off rows run at the table's settings, and every characteristic below is at them.
+Before the rows moved there from the settings in force before the sweep (N = 3 at 2 and 4 uW,
+N = 4 at 1 uW), the transistors were run once by hand at the table's N (``signoff sim`` with the
+charge benches, extracted drawn blocks) against the sign-off of 96aafaa at the earlier N:
 
 .. list-table::
    :header-rows: 1
 
    * - run
      - table's N, transistors
-     - rows' N, transistors (sign-off of 96aafaa)
-     - model, table's N against rows' N
+     - earlier N, transistors (sign-off of 96aafaa)
+     - model, table's N against earlier N
    * - 4 uW, tt
      - N = 4: 55.8%
      - N = 3: 57.9%

@@ -1228,3 +1228,50 @@ no bench or circuit, took 31 min 8 s (spec 1829 s) while one charge run of 1 uW 
 the machine at the lowest priority. The last jobs to finish are the model bench's three transistor
 receivers, which the sign-off starts after the charge benches, at 850 to 950 s, and which take
 810 to 880 s each.
+
+Rows at the settings table's N
+------------------------------
+
+The charge, idle and model benches now run at the N of the settings table (N = 4 at 4 uW, 5 at
+2 uW and 9 at 1 uW), where they ran at N = 3, 3 and 4. Run by hand first (``signoff sim``, drawn
+blocks extracted, seven runs at once), before the changes below: efficiency at 4 uW 55.8, 60.4 and
+43.8% (tt, ss, ff), net energy at 2 uW and 2.5 V 768, 863 and 557 pJ, abs(V_C) at the switch at
+2 uW 61, 64 and 53 mV, the coil current at opening -6 to -23 uA, no time-out and no ``done``
+without a clock edge. Idle at ff with the 2 uW settings drew 1.33 nA with no event after the field
+stopped, and the model bench at ff read +0.55 points.
+
+**Calibration read P_IN high.** The first pass at 1 uW and N = 9 gave 1.0162 uW, 1.6% over its
+target and past the 1.5% at which a pass stands, and a second pass gave 1.0138 uW, so charge_1u
+took two passes (3376 s under load). The 4 and 2 uW runs had read 0.6 to 1.45% high. The field's
+level control started at about the first switch, where its integral was zero, but its integral
+swings within every build-up (the field takes more power as the tank grows), and at the eleventh
+switch it stood at the top of that swing, 24.8 pJ above its start at 1 uW. The control now starts
+with the field, so both ends of the window meet the swing at the same phase. First passes then
+read 0.9979 uW (-0.2%), 1.9821 uW (-0.9%) and 3.9822 uW (-0.45%) at tt, tt and ff.
+
+CI time at the table's N
+------------------------
+
+At the table's N the whole-receiver runs took 880 to 1130 s of CPU each under load, against about
+850 s at N = 3. A clean-clone ``.ci/run`` of 855779f (rows at the table's N, the KLU solver set for
+every bench) was stopped after 37 min with its verdict unprinted. Its charge, idle and model runs
+had all passed their rows, but the zero-crossing bench was still running after 17 CPU-minutes at
+tt and ss: with KLU, one 160 us arm-level ramp of that bench that Sparse 1.3 runs in 3.9 s did not
+end in two minutes. KLU is now set in the receiver deck alone, where it read the same energies as
+Sparse 1.3 within 0.004% over three events at ff and took 16% less time.
+
+The same run showed the order in which the sign-off starts its benches: that of the locked rows
+that name them (charge_2u and charge_4u first, then idle, vdet_offset, powerup, ring_start, the
+model bench and the sequencer, and charge_1u last), not the order of the configuration. The first
+eight charge runs ended after about 13.5 minutes, charge_1u started at 19 minutes and the model
+bench's receivers at 17 minutes, and these set the end.
+
+The step control's charge tolerance in the receiver deck went from 1e-16 to 1e-15 C. Over three
+events at 4 uW and ff, 1e-15 took 11 504 time points against 16 228, and read received energy
+1032.05 against 1031.70 pJ and battery energy 545.32 against 545.17 pJ, with switch times within
+1 ns. The false decisions of the detector that the tolerance guards against came at ngspice's
+default of 1e-14, and the block benches keep 1e-16. A resonance step limit of 200 and 400 ns was
+also tried on the same three events: 6 and 9% fewer points, the received energy 0.07 and 0.12%
+higher and the switch times 7 and 35 ns later, so the limit stays at 100 ns. ``trtol`` at 14 in
+place of 7 gave the same time points. The drawn blocks' own configurations now run beside the
+sign-off at nice 10.

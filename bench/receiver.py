@@ -34,6 +34,16 @@ def first_guess(power, cycles):
     return math.sqrt(2 * R_TOTAL * power / share)
 
 
+def swing_at_switch(power, cycles):
+    """Energy by which the level control's integral stands above its mean over an event at each
+    switch, for a build-up from rest whose power grows as 1 - exp(-t / tau)."""
+    tau = 2 * BENCH["coil_inductance"] / R_TOTAL
+    x = cycles * PERIOD / tau
+    share = 1 - (1 - math.exp(-x)) / x
+    late = 0.5 - (1 / x - (1 - math.exp(-x)) / x ** 2)
+    return (0.5 - late / share) * power * cycles * PERIOD
+
+
 def deck_text(settings):
     text = DECK.read_text()
     for name, value in settings.items():
@@ -102,14 +112,17 @@ def field_amplitude(data, start, stop):
 def calibrate(folder, settings, target, vdd, report):
     """Bring P_IN over the window within 1.5% of target.
 
-    The field's level control holds the energy received since the field started to the target.
-    Its integral swings within every build-up, and it must meet the window's two ends at about the
-    same phase of that swing: started at the first switch, it was zero there but at the top of its
-    swing at the eleventh, and P_IN read 0.6 to 1.6% high. A pass that still misses starts the
-    next one from the mean level that the control reached, where the first pass started from the
-    first guess."""
+    The field's level control starts at about the first switch and holds the energy received
+    since then to the target. Its integral swings within every build-up, because the field takes
+    more power as the tank grows, and it stands at the top of that swing at every later switch, so
+    the control is offset by that swing to meet the window's two ends at the same level. Without
+    the offset P_IN read 0.6 to 1.6% high, and started with the field instead, it read -0.9 to
+    +2.0% by corner. A pass that still misses starts the next one from the mean level that the
+    control reached, where the first pass started from the first guess."""
     emf = first_guess(target, settings["n_reso"])
-    settings.update(power_target=target, level_gain=1e-12 / (2 * target * LEVEL_TIME), level_start=0)
+    settings.update(power_target=target, level_gain=1e-12 / (2 * target * LEVEL_TIME),
+                    level_start=(settings["n_reso"] + 0.25) * PERIOD,
+                    level_offset=swing_at_switch(target, settings["n_reso"]) / 1e-12)
     history = []
     best = None
     for attempt in range(1, CALIBRATION_PASSES + 1):

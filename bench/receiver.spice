@@ -17,6 +17,7 @@ rigtank receiver, coil to battery through the core and the sequencer
 .param power_target = 0
 .param level_gain = 0
 .param level_start = 1
+.param level_offset = 0
 
 * field with a slow level control
 * The level follows the energy received so far against power_target, because P_IN is rough in
@@ -24,7 +25,7 @@ rigtank receiver, coil to battery through the core and the sequencer
 breceived 0 received i = (time > {level_start} ? v(emf) * i(vfield) - {power_target} : 0)
 creceived received 0 1p
 rreceived received 0 1t
-bemf field 0 v = {emf_amplitude} * min(1.2, max(0.8, 1 - {level_gain} * v(received)))
+bemf field 0 v = {emf_amplitude} * min(1.2, max(0.8, 1 - {level_gain} * (v(received) + {level_offset})))
 + * sin(2 * pi * 50k * time) * (time < {emf_stop} ? 1 : 0)
 vfield field emf 0
 
@@ -102,8 +103,10 @@ cpin_sw2_on sw2_on_lv 0 2f
 
 * KLU reads the same energies as Sparse 1.3 here (0.004% over three events) in 16% less time.
 * It is set in this deck alone, because it took the zero-crossing bench from seconds to many
-* minutes on one ramp.
-.option klu
+* minutes on one ramp. chgtol of 1e-15 in place of the configuration's 1e-16 read the same
+* energies within 0.03% and switch times within 1 ns (ff, three events at 4 uW) with 29% fewer
+* time points. The false decisions that chgtol guards against came at the default 1e-14.
+.option klu chgtol=1e-15
 .tran 2n {t_stop} 0 {t_max_step}
 
 .control

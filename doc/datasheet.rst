@@ -227,12 +227,12 @@ on the model alone at ff, where no transistor run was made.
 Electrical characteristics
 --------------------------
 
-Figures are from the clean-clone sign-off of commit 96aafaa (``.ci/run``), at the corners
+Figures are from the clean-clone sign-off of commit 9271cd5 (``.ci/run``), at the corners
 tt_27C_1v80 (V_BAT 2.5 V), ss_0C_1v62 (2.25 V) and ff_70C_1v98 (3.0 V). Min and max are the
 extremes over the three corners and typical is tt. Whole-receiver figures come from transistors,
 with switch 1, switch 2, the switch driver with its level shifter and the V_BAT detector simulated
-from their extracted layouts and the other blocks from their schematics. N = 3 and codes 4, 8 and
-2 at 4 uW, N = 3 and codes 8, 8 and 2 at 2 uW, N = 4 and codes 2, 8 and 2 at 1 uW.
+from their extracted layouts and the other blocks from their schematics, at the settings of the
+table above (N = 4, 5 and 9 at 4, 2 and 1 uW).
 
 .. list-table::
    :header-rows: 1
@@ -245,117 +245,117 @@ from their extracted layouts and the other blocks from their schematics. N = 3 a
      - source
    * - efficiency
      - P_IN 4 uW, ten events
-     - 42.9%
-     - 57.9%
-     - 62.9%
+     - 41.3%
+     - 54.2%
+     - 57.4%
      - charge_4u, extracted
    * - battery energy, ten events
      - P_IN 4 uW
-     - 1296 pJ
-     - 1580 pJ
-     - 1657 pJ
+     - 1652 pJ
+     - 1951 pJ
+     - 2018 pJ
      - charge_4u, extracted
    * - 1.8 V supply current
      - P_IN 4 uW
-     - 150 nA
-     - 159 nA
-     - 218 nA
+     - 145 nA
+     - 155 nA
+     - 212 nA
      - charge_4u, extracted
    * - efficiency
      - P_IN 2 uW, corner's V_BAT
-     - 14.6%
-     - 39.3%
-     - 48.3%
+     - 17.0%
+     - 35.8%
+     - 42.0%
      - charge_2u, extracted
    * - net energy, ten events
      - P_IN 2 uW, V_BAT 2.5 V
-     - 327 pJ
-     - 474 pJ
-     - 520 pJ
+     - 506 pJ
+     - 715 pJ
+     - 783 pJ
      - charge_2u, extracted
    * - abs(V_C) at the switch into charging
      - P_IN 2 uW
-     - 45 mV
      - 52 mV
-     - 55 mV
+     - 60 mV
+     - 62 mV
      - charge_2u, extracted
    * - net energy, ten events
      - P_IN 1 uW, typical only
-     -
-     - 156 pJ (19.4%)
-     -
+     - 
+     - 257 pJ (14.3%)
+     - 
      - charge_1u, extracted
+   * - coil current when switch 2 opens
+     - P_IN 2 and 4 uW
+     - -21.3 uA
+     - -7.3 to -20.4 uA
+     - -7.2 uA
+     - charge_2u and charge_4u, extracted
    * - battery drain, no field
      - 70 C, V_BAT 3.0 V
-     - 0.71 nA
-     - 0.80 nA
-     - 1.34 nA
+     - 0.72 nA
+     - 0.81 nA
+     - 1.35 nA
      - idle, extracted
    * - battery charge over power-up, battery attach and vdd loss
-     -
-     - 27.7 pC
-     - 31.4 pC
-     - 60.7 pC
+     - 
+     - 25.5 pC
+     - 
+     - 62.5 pC
      - powerup, extracted
+   * - largest gate-to-channel voltage in a stall
+     - vdd absent or in reset, 4 uW field
+     - 2.31 V
+     - 2.56 V
+     - 3.06 V
+     - stall, extracted
    * - V_BAT detector offset, mean +/- 3 sigma
      - 30 samples, typical
      - -7.8 mV
-     -
+     - 
      - +9.8 mV
      - vdet_offset, extracted
    * - zero-crossing comparator offset, mean +/- 3 sigma
      - 30 samples, typical
      - -11.7 mV
-     -
+     - 
      - +5.7 mV
      - zcd_offset, schematic
-   * - switch 1 on-resistance
-     - 200 uA near V_C = 0
-     - 16.6 ohm
-     - 17.6 ohm
-     - 18.8 ohm
-     - switch1 configuration, extracted
    * - switch 1 resistance out to abs(V_C) = 1 V
-     -
+     - 
      - 23.9 ohm
-     - 34.1 ohm
+     - 
      - 57.3 ohm
      - switch1_swing, extracted
-   * - switch 2 on-resistance
-     - 200 uA, both devices
-     - 312 ohm
-     - 357 ohm
-     - 405 ohm
-     - switch2 configuration, extracted
    * - switch 1 off to switch 2 on
-     -
-     - 4.4 ns
-     - 6.2 ns
-     - 9.9 ns
+     - 
+     - 2.9 ns
+     - 3.9 ns
+     - 6.0 ns
      - switch_drive, extracted
    * - switch 2 off to switch 1 on
-     -
-     - 2.7 ns
-     - 3.4 ns
-     - 4.2 ns
+     - 
+     - 2.9 ns
+     - 3.7 ns
+     - 4.6 ns
      - switch_drive, extracted
    * - deep arm level of the zero-crossing detector
-     -
+     - 
      - 176 mV
-     - 202 mV
+     - 
      - 227 mV
      - zero_cross, schematic
    * - ring frequency
      - ``osc_code`` 8
      - 18.6 MHz
-     - 20.5 MHz
+     - 
      - 20.5 MHz
      - ring_osc, schematic
    * - ring start to the first full clock edge
      - ``delay_code`` 0
      - 3.9 ns
      - 5.8 ns
-     - 8.0 ns
+     - 8.1 ns
      - ring_start, schematic
    * - detector start delay
      - ``delay_code`` 7
@@ -364,23 +364,27 @@ from their extracted layouts and the other blocks from their schematics. N = 3 a
      - 796 ns
      - ring_start, schematic
    * - V_BAT detector energy a clock cycle
-     -
+     - 
      - 1.2 pJ
      - 2.0 pJ
      - 4.5 pJ
-     - model bench block runs, extracted
+     - vbat_detector, extracted
    * - charge timer
-     -
+     - 
      - 1.76 us
      - 1.87 us
      - 2.07 us
      - charge_timer, schematic
    * - model less transistors, efficiency
      - P_IN 4 uW
-     - +0.70 pp
-     - +0.70 pp
-     - +1.03 pp
+     - +1.79 pp
+     - +1.79 pp
+     - +3.81 pp
      - model bench, model and extracted
+
+Efficiency and net energy in this run read 1.7 to 2.2 points low, because the bench's level
+control built the first event of each window at about 6% less field (design notes, calibration).
+Typical is left blank where the run's report gives only the extremes.
 
 The sequencer is 32 standard cells of sky130_fd_sc_hd (6 flip-flops). Through the kit's stock
 OpenROAD flow it routes with no violation, and its worst setup and hold slack over the slow and
@@ -406,33 +410,32 @@ of the model's control term for the comparison. Both are from the model bench of
      - ss
      - ff
    * - conduction, model
-     - 18.2
-     - 19.0
-     - 18.7
+     - 28.3
+     - 29.8
+     - 27.9
    * - switching, model
-     - 10.8
-     - 8.5
-     - 16.0
+     - 10.9
+     - 7.7
+     - 14.2
    * - control less the sequencer, model
-     - 43.7
-     - 32.9
-     - 67.4
+     - 52.9
+     - 38.9
+     - 83.6
    * - total, model
-     - 72.7
-     - 60.4
-     - 102.1
+     - 92.1
+     - 76.4
+     - 125.7
    * - total, transistors (energy balance over ten events, divided by ten)
-     - 72.5
-     - 61.4
-     - 101.6
+     - 91.5
+     - 76.8
+     - 125.2
    * - sequencer (Liberty estimate, in both)
-     - 4.6
-     - 3.4
-     - 11.0
+     - 5.5
+     - 4.1
+     - 13.8
 
-The coil's own resistance takes a further 27 pJ an event at every corner. The detector's clock
-cycles dominate the control term at ff, where the detector takes 4.5 pJ a cycle against 0.35 pJ
-in the plan's budget.
+The coil's own resistance is outside these totals. The detector's clock cycles dominate the control
+term at ff, where the detector takes 4.5 pJ a cycle against 0.35 pJ in the plan's budget.
 
 Curves
 ------
@@ -445,10 +448,11 @@ Curves
 
 .. figure:: datasheet/efficiency_vs_power.png
 
-   Efficiency against P_IN at each corner. Dots and squares are transistors from the same sign-off
-   run (extracted drawn blocks), at the corner's V_BAT and at 2.5 V; lines are the model at the
-   N of the settings table (``tools/efficiency_vs_power.py``,
-   ``doc/datasheet/efficiency_vs_power.csv``).
+   Efficiency against P_IN at each corner. Dots and squares are transistors from the clean-clone
+   sign-off of 96aafaa (extracted drawn blocks), at the corner's V_BAT and at 2.5 V, at the N in
+   force then (3 at 2 and 4 uW, 4 at 1 uW); lines are the model at the N of the settings table
+   (``tools/efficiency_vs_power.py``, ``doc/datasheet/efficiency_vs_power.csv``). The plot was
+   not redrawn from the later run, whose run folder was not kept.
 
 Layout
 ------
@@ -464,19 +468,24 @@ Unmet and open items
 --------------------
 
 Every limit of the specification is met in the sign-off run quoted above, at every corner, with
-one project row open. The V_BAT detector decides with ``lx`` 1.4 to 2.2 mV above ``vbat`` at its
-deciding clock edge in one or two of four clock phases (detector_early_done, none allowed), which
-leaves 2 to 6 uA flowing into the battery when switch 2 opens. Four variants of its tail and
-input pair did not cure it.
+one project row open. The V_BAT detector decides with ``lx`` up to 1.7, 1.5 and 2.4 mV above
+``vbat`` (tt, ss, ff) at its deciding clock edge in two of four clock phases (detector_early_done,
+none allowed), which leaves a few uA flowing into the battery when switch 2 opens. Four variants
+of its tail and input pair did not cure it.
 
-These items are open and listed in ``signoff/pending``, which CI prints:
+Three further items are open and listed in ``signoff/pending``, which CI prints:
 
-* the sign-off rows run at the settings in force before the sweep, not at the table's N;
-* in the core's wiring switch 2 closes 10.04 ns after switch 1 opens at ss, against 10 ns;
-* the V_BAT detector takes 1.2 to 4.5 pJ a clock cycle against 0.35 pJ in the plan's budget;
-* with the sequencer stalled in resonance and the field present, the tank rings to about
-  +/-2.4 V at 4 uW and switch 1's NMOS gate would see about 5.4 V, and no guard is built;
-* at the range crossings of process, supply, temperature and passives, the charge timer leaves
-  1.5 to 2.3 us;
-* N must stay at or below 5 at 4 uW, where a longer window would meet the charge timer's
-  minimum.
+* at the range crossings of process, supply, temperature and passives, run by hand on the
+  schematic, the charge timer leaves 1.5 to 2.3 us (1.19 us with slow transistors and low
+  passives, 2.43 and 3.12 us at 3.0 V with slow, and with fast transistors and high passives). The
+  kit's resistor and capacitor alone spread 1.91 to 1 over those corners, and three recorded
+  designs did not hold the window;
+* with the V_BAT detector 10 mV late (about its 3 sigma offset) the coil current left when switch 2
+  opens reached -43 to -55 uA (run by hand at N = 3), beyond the +/-30 uA that the nominal rows
+  hold, while efficiency moved by at most 1.2 points. No fixed skew of the detector holds +/-30 uA at
+  both 3 sigma ends without a trim;
+* the charge benches' efficiency reads 1.7 to 2.2 points low because of their field control
+  (electrical characteristics above).
+
+The V_BAT detector takes 1.2 to 4.5 pJ a clock cycle (see the loss budget), against 0.35 pJ in the
+plan's budget. It is the largest control term, and every row is met with it.

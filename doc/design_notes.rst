@@ -1243,11 +1243,13 @@ stopped, and the model bench at ff read +0.55 points.
 **Calibration read P_IN high.** The first pass at 1 uW and N = 9 gave 1.0162 uW, 1.6% over its
 target and past the 1.5% at which a pass stands, and a second pass gave 1.0138 uW, so charge_1u
 took two passes (3376 s under load). The 4 and 2 uW runs had read 0.6 to 1.45% high. The field's
-level control started at about the first switch, where its integral was zero, but its integral
-swings within every build-up (the field takes more power as the tank grows), and at the eleventh
-switch it stood at the top of that swing, 24.8 pJ above its start at 1 uW. The control now starts
-with the field, so both ends of the window meet the swing at the same phase. First passes then
-read 0.9979 uW (-0.2%), 1.9821 uW (-0.9%) and 3.9822 uW (-0.45%) at tt, tt and ff.
+level control started at about the first switch, where its integral is zero. The integral swings
+within every build-up, because the field takes more power as the tank grows, and at every later
+switch it stood at the top of that swing, 24.8 pJ above its start at 1 uW. The control was then
+started with the field, so that the first switch also met the swing near its top. By hand this read
+-0.2% at 1 uW and -0.9% and -0.45% at 2 and 4 uW (tt, tt, ff), and in the clean-clone run of
+855779f -0.19 to -0.83% at every corner, one pass each. It was replaced once the supply monitor read
+``rst_n`` (below).
 
 CI time at the table's N
 ------------------------
@@ -1255,23 +1257,57 @@ CI time at the table's N
 At the table's N the whole-receiver runs took 880 to 1130 s of CPU each under load, against about
 850 s at N = 3. A clean-clone ``.ci/run`` of 855779f (rows at the table's N, the KLU solver set for
 every bench) was stopped after 37 min with its verdict unprinted. Its charge, idle and model runs
-had all passed their rows, but the zero-crossing bench was still running after 17 CPU-minutes at
-tt and ss: with KLU, one 160 us arm-level ramp of that bench that Sparse 1.3 runs in 3.9 s did not
-end in two minutes. KLU is now set in the receiver deck alone, where it read the same energies as
+had all passed their rows (efficiency at 4 uW 55.9, 60.8 and 42.8%, model less transistors +0.06,
++0.37 and +1.48 points), but the zero-crossing bench was still running after 17 CPU-minutes at tt
+and ss: with KLU, one 160 us arm-level ramp of that bench that Sparse 1.3 runs in 3.9 s did not end
+in two minutes. KLU is now set in the receiver deck alone, where it read the same energies as
 Sparse 1.3 within 0.004% over three events at ff and took 16% less time.
 
 The same run showed the order in which the sign-off starts its benches: that of the locked rows
 that name them (charge_2u and charge_4u first, then idle, vdet_offset, powerup, ring_start, the
-model bench and the sequencer, and charge_1u last), not the order of the configuration. The first
-eight charge runs ended after about 13.5 minutes, charge_1u started at 19 minutes and the model
-bench's receivers at 17 minutes, and these set the end.
+model bench and the sequencer, and charge_1u last), not the order of the configuration. A small
+configuration of three benches confirmed it with two workers. The first eight charge runs ended after
+about 13.5 minutes, and charge_1u started at 19 minutes and the model bench's receivers at 17
+minutes, so these two set the end.
 
-The step control's charge tolerance in the receiver deck went from 1e-16 to 1e-15 C. Over three
-events at 4 uW and ff, 1e-15 took 11 504 time points against 16 228, and read received energy
-1032.05 against 1031.70 pJ and battery energy 545.32 against 545.17 pJ, with switch times within
-1 ns. The false decisions of the detector that the tolerance guards against came at ngspice's
-default of 1e-14, and the block benches keep 1e-16. A resonance step limit of 200 and 400 ns was
-also tried on the same three events: 6 and 9% fewer points, the received energy 0.07 and 0.12%
-higher and the switch times 7 and 35 ns later, so the limit stays at 100 ns. ``trtol`` at 14 in
-place of 7 gave the same time points. The drawn blocks' own configurations now run beside the
-sign-off at nice 10.
+**Step control's charge tolerance and the calibration.** chgtol at 1e-15 in the receiver deck, in
+place of 1e-16, took 11 504 time points against 16 228 over three events at 4 uW and ff, read
+received energy 1032.05 against 1031.70 pJ and battery energy 545.32 against 545.17 pJ, and moved
+the switch times by under 1 ns, so the receiver deck uses it. In the clean-clone run of 4412d07
+the ss charge runs then read P_IN 1.9 to 2.0% high and went to a third calibration pass, and that
+run was stopped. A run of 9100543 (the same, back at 1e-16) read the same +1.9 and +2.0% at ss and
+was stopped too, so the cause is not the tolerance. Both runs have the supply monitor reading
+``rst_n``, which holds switch 1 open until ``vdd_ok`` rises after the reset, so the first build-up
+starts later, most at ss, and the control started with the field meets the first switch at
+another phase of its swing. The run of 855779f, before that change, had read -0.4 and -0.5% at ss.
+
+The level control now starts at about the first switch, offset by the swing that a build-up from
+rest gives at the switch: k P N T with k = 1/2 - (1/2 - (1/x - (1 - e^-x) / x^2)) / s, x = N T /
+tau and s the first guess's share (k = 0.143 at N = 9, against the 24.8 pJ read). Every first
+pass then lands within 0.5% (run of 9271cd5, 33 min 26 s, SIGNOFF OPEN with only
+detector_early_done failing, every drawn block's configuration SIGNOFF PASS). The offset is applied
+from the start, so the first event, whose charge lands in the window while its build-up does not,
+is built at about 6% less field. Efficiency in that run reads 1.7 to 2.2 points below the runs with
+the earlier control at the same P_IN (54.16 against 55.83% at 4 uW and tt, 41.34 against 43.53% at
+ff, 14.27 against 16.30% at 1 uW), while the loss inside the core stays within 0.6%. Brought in
+over the first controlled event instead, the offset gave 42.87% at 2 uW and ss (42.03% applied from
+the start, 45.69% in the run of 855779f), so only part of the gap is the first event. That variant
+was run by hand at one point and not through CI, and the gap is listed in ``signoff/pending``. The
+figures are low, not high, and every row holds with them.
+
+A resonance step limit of 200 and 400 ns was also tried on the three events: 6 and 9% fewer points,
+the received energy 0.07 and 0.12% higher and the switch times 7 and 35 ns later, so the limit stays
+at 100 ns. ``trtol`` at 14 in place of 7 gave the same time points, and ring_start with a 5 ns step
+limit in place of 1 ns took 199 s alone at tt and moved the code 7 delay by 3 ns, so neither was
+taken. The drawn blocks' own configurations now run beside the sign-off at nice 10.
+
+CI time, as it stands
+---------------------
+
+The clean-clone ``.ci/run`` of 9271cd5 took 33 min 26 s on 8 cores, over the 30 minutes aimed at.
+Its first eight charge runs ended after about 9.5 minutes, the model bench started at 13 to 16.5
+minutes (its receivers 2.5 minutes later, after its block runs) and charge_1u at 18.3 minutes, and
+the last of these ended at 33 minutes. The ring_start and powerup benches, which the locked rows
+place ahead of the model bench and charge_1u, ran 6 and 4 minutes under that load. What would
+bring it under 30 minutes and was not done: a ring_start and powerup that take a minute, so that
+charge_1u and the model bench start about 5 minutes earlier, or a cheaper window at N = 9.

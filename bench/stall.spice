@@ -62,6 +62,9 @@ cpin_on_reset on_reset 0 2f
 + v(xcore_absent.g2b) v(xcore_absent.xswitch2.mid)
 + v(lx_reset) v(vc_reset) v(xcore_reset.g1n) v(xcore_reset.g1p)
 + v(xcore_reset.g2b) v(xcore_reset.xswitch2.mid)
++ v(battery_absent) v(vbat_absent) i(vbattery_absent) i(lcoil_absent) v(coil_absent)
++ v(battery_reset) v(vbat_reset) i(vbattery_reset) i(lcoil_reset) v(coil_reset) i(vsupply_reset)
++ v(iref_reset) v(vdd_reset)
 
 .control
 set num_threads=1
@@ -106,6 +109,29 @@ end
 
 let gate_stress_v = larger(absent_gate_stress_v, reset_gate_stress_v)
 
+* loss inside each core: energy in from the field, battery and supply, less the coil's and the
+* battery's resistance, the reference and the change in stored energy; a run that creates energy
+* reads it negative
+let n = length(time) - 1
+* the coil, tank and pads of the parameters above
+let l_coil = 7.2m
+let c_tank = 1.4n
+let c_pad = 1p
+foreach case absent reset
+  let p_in = v(emf) * i(lcoil_$case) - v(battery_$case) * i(vbattery_$case)
+  let p_out = (v(coil_$case) - v(lx_$case)) * i(lcoil_$case) - (v(battery_$case) - v(vbat_$case)) * i(vbattery_$case)
+  let stored = 0.5 * l_coil * i(lcoil_$case)^2 + 0.5 * (c_tank + c_pad) * v(vc_$case)^2 + 0.5 * c_pad * v(lx_$case)^2
+  meas tran e_in integ p_in from=0 to=0.61m
+  meas tran e_out integ p_out from=0 to=0.61m
+  let balance_$case = 1e12 * (e_in - e_out - (stored[n] - stored[0]))
+end
+let p_vdd = -v(vdd_reset) * i(vsupply_reset)
+let p_ref = 10n * v(iref_reset)
+meas tran e_vdd integ p_vdd from=0 to=0.61m
+meas tran e_ref integ p_ref from=0 to=0.61m
+let absent_energy_balance_pj = balance_absent
+let reset_energy_balance_pj = balance_reset + 1e12 * (e_vdd - e_ref)
+
 echo "absent_sw1_nmos_v = $&absent_sw1_nmos_v"
 echo "absent_sw1_pmos_v = $&absent_sw1_pmos_v"
 echo "absent_sw2_lx_v = $&absent_sw2_lx_v"
@@ -119,5 +145,7 @@ echo "reset_gate_stress_v = $&reset_gate_stress_v"
 echo "reset_vc_peak_v = $&reset_vc_peak_v"
 echo "reset_over_5v_us = $&reset_over_5v_us"
 echo "gate_stress_v = $&gate_stress_v"
+echo "absent_energy_balance_pj = $&absent_energy_balance_pj"
+echo "reset_energy_balance_pj = $&reset_energy_balance_pj"
 .endc
 .end

@@ -468,6 +468,13 @@ peaks of the first stall deck moved from +0.9139/-0.9655 V at a 100 ns step limi
 +0.9141/-0.9656 V at 20 ns. The stall deck was first one deck with both cases over 1.21 ms (about
 ten minutes a corner, nearly all of it the reset case ringing up).
 
+**Stall bench energy balance.** The stall bench first printed no energy balance. It now prints the
+loss inside each core over the run (field, battery and supply in, less the coil's and battery's
+resistance, the reference and the change in stored energy): 0.44, 0.32 and 2.56 pJ with vdd absent
+and 110, 100 and 122 pJ in reset at tt, ss and ff (``signoff sim`` by hand, drawn blocks
+extracted), positive at every corner. This bench change came after the clean-clone run of 9271cd5
+and has not been through CI.
+
 **Stall in reset.** With vdd present and ``charge`` held low, switch 1 stayed closed and the tank
 rang up to 1.74, 1.44 and 2.03 V (tt, ss, ff, 1.21 ms). At ff and 3.0 V switch 1's NMOS gate passed
 5.0 V 819 us after the field started and settled at 5.03 V (an early run with a 65.6 mV field gave

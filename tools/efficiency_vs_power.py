@@ -4,15 +4,14 @@
 import argparse
 import csv
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+import plots
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = {"charge_1u": 1.0, "charge_2u": 2.0, "charge_4u": 4.0}
 CORNERS = ["tt_27C_1v80", "ss_0C_1v62", "ff_70C_1v98"]
-COLOURS = {"tt": "#1f77b4", "ss": "#ff7f0e", "ff": "#2ca02c"}
 
 
 class PlotError(Exception):
@@ -69,69 +68,20 @@ def model_points(path, choice):
 
 
 def draw(path, transistors, model, header):
-    magick = shutil.which("magick")
-    if magick is None:
-        raise PlotError("ImageMagick's magick is needed to draw the plot")
-    width, height = 640, 440
-    left, right, top, bottom = 60, 200, 30, 90
-    values = [e for *_, e in transistors] + [e for *_, e in model]
-    low, high = 0, 10 * (int(max(values) // 10) + 1)
-
-    def x_of(power):
-        return left + (power - 0.5) / 4.0 * (width - left - right)
-
-    def y_of(efficiency):
-        return top + (high - efficiency) / (high - low) * (height - top - bottom)
-
-    font = ["-font", "DejaVu-Sans"]
-    command = [magick, "-size", f"{width}x{height}", "xc:white", "-fill", "none", "-stroke", "gray80"]
-    for power in (1, 2, 3, 4):
-        command += ["-draw", f"line {x_of(power):.1f},{top} {x_of(power):.1f},{height - bottom}"]
-    for efficiency in range(low, high + 1, 10):
-        command += ["-draw", f"line {left},{y_of(efficiency):.1f} {width - right},{y_of(efficiency):.1f}"]
-    command += ["-stroke", "black", "-draw", f"rectangle {left},{top} {width - right},{height - bottom}"]
-    command += ["-stroke", "none", "-fill", "black"] + font + ["-pointsize", "11"]
-    for power in (1, 2, 3, 4):
-        command += ["-annotate", f"+{x_of(power) - 4:.0f}+{height - bottom + 16}", str(power)]
-    for efficiency in range(low, high + 1, 10):
-        command += ["-annotate", f"+{left - 26}+{y_of(efficiency) + 4:.0f}", str(efficiency)]
-    command += ["-annotate", f"+{left + 110}+{height - bottom + 34}", "P_IN (uW)"]
-    command += ["-annotate", f"+{left}+{top - 10}", "efficiency (%%)"]
-
-    legend = top + 10
+    """Model curve at the table's N and transistor points, one colour a corner."""
+    series = []
     for corner in CORNERS:
-        short = corner[:2]
-        colour = COLOURS[short]
-        curve = sorted((p, e) for p, c, e in model if c.startswith(short))
-        if len(curve) > 1:
-            command += ["-fill", "none", "-stroke", colour, "-strokewidth", "2", "-draw",
-                        "polyline " + " ".join(f"{x_of(p):.1f},{y_of(e):.1f}" for p, e in curve)]
-        for power, c, vbat, efficiency in transistors:
-            if c != corner:
-                continue
-            x, y = x_of(power), y_of(efficiency)
-            if vbat is None:
-                command += ["-fill", colour, "-stroke", colour, "-draw", f"circle {x:.1f},{y:.1f} {x + 4:.1f},{y:.1f}"]
-            else:
-                command += ["-fill", "none", "-stroke", colour, "-strokewidth", "2",
-                            "-draw", f"rectangle {x - 4:.1f},{y - 4:.1f} {x + 4:.1f},{y + 4:.1f}"]
-        command += ["-fill", "none", "-stroke", colour, "-strokewidth", "2",
-                    "-draw", f"line {width - right + 12},{legend} {width - right + 40},{legend}",
-                    "-stroke", "none", "-fill", "black"] + font + ["-pointsize", "11",
-                    "-annotate", f"+{width - right + 46}+{legend + 4}", corner]
-        legend += 18
-    notes = ["line: model, N of the table", "dot: transistors, sign-off N,", "      corner's V_BAT", "square: the same at V_BAT 2.5 V"]
-    for line in notes:
-        command += ["-stroke", "none", "-fill", "black"] + font + ["-pointsize", "10",
-                    "-annotate", f"+{width - right + 12}+{legend + 12}", line]
-        legend += 16
-    for index, line in enumerate(header):
-        command += ["-stroke", "none", "-fill", "gray30"] + font + ["-pointsize", "9",
-                    "-annotate", f"+8+{height - 42 + 13 * index}", line]
-    command.append(str(path))
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or not Path(path).exists():
-        raise PlotError(f"magick failed: {result.stderr.strip()}")
+        colour, _ = plots.corner_style(corner)
+        curve = sorted((p, e) for p, c, e in model if c == corner)
+        if curve:
+            series.append(plots.Series(f"model, {corner}", [p for p, _ in curve], [e for _, e in curve],
+                                       colour=colour, marker=None))
+        for vbat, marker, label in ((None, "o", "corner's V_BAT"), (2.5, "s", "V_BAT 2.5 V")):
+            points = sorted((p, e) for p, c, v, e in transistors if c == corner and v == vbat)
+            if points:
+                series.append(plots.Series(f"transistors, {corner}, {label}", [p for p, _ in points],
+                                           [e for _, e in points], colour=colour, line="none", marker=marker))
+    plots.line_plot(path, series, "P_IN (uW)", "efficiency (%)", footer=header)
 
 
 def main():

@@ -4,11 +4,12 @@
 import argparse
 import csv
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import plots
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "rigtank_model.vvp"
@@ -184,100 +185,19 @@ def write_csv(path, fields, rows, header):
 
 
 def plot(path, points, header):
-    """Efficiency against N, one curve a power and corner, with matplotlib or else ImageMagick."""
+    """Efficiency against N, one curve a power and corner; o where every window ended by done."""
     curves = {}
     for p in points:
         curves.setdefault((p["power_uw"], p["corner"]), []).append((p["n_reso"], p["efficiency_pct"], p["status"]))
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        plot_magick(path, curves, header)
-        return
-    figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
-    for (power, corner), curve in sorted(curves.items()):
-        drawn = [(n, e, status) for n, e, status in sorted(curve) if e is not None]
-        line, = axes.plot([n for n, _, _ in drawn], [e for _, e, _ in drawn], label=f"{power} uW, {corner}")
-        for n, e, status in drawn:
-            axes.plot(n, e, marker="o" if status == "ok" else "x", color=line.get_color())
-    axes.set_xlabel("N, resonance cycles an event")
-    axes.set_ylabel("efficiency, model (%)")
-    axes.set_title("o: every window ended by done, x: timeouts or more cycles than N", fontsize=8)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.text(0.01, 0.005, "\n".join(header), fontsize=6)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.savefig(path)
-
-
-def plot_magick(path, curves, header):
-    magick = shutil.which("magick")
-    if magick is None:
-        raise SweepError("neither matplotlib nor ImageMagick's magick is available to draw the plot")
-    width, height = 760, 520
-    left, right, top, bottom = 70, 190, 30, 110
-    n_low, n_high = min(N_RANGE), max(N_RANGE)
-    values = [e for curve in curves.values() for _, e, _ in curve if e is not None]
-    low = 10 * int(min(min(values, default=0), 0) // 10)
-    high = 10 * (int(max(values, default=50) // 10) + 1)
-
-    def x_of(n):
-        return left + (n - n_low) / (n_high - n_low) * (width - left - right)
-
-    def y_of(e):
-        return top + (high - e) / (high - low) * (height - top - bottom)
-
-    font = "DejaVu-Sans"
-    draw = ["-fill", "none", "-stroke", "gray80", "-strokewidth", "1"]
-    for n in N_RANGE:
-        draw += ["-draw", f"line {x_of(n):.1f},{top} {x_of(n):.1f},{height - bottom}"]
-    for e in range(low, high + 1, 10):
-        draw += ["-draw", f"line {left},{y_of(e):.1f} {width - right},{y_of(e):.1f}"]
-    draw += ["-stroke", "black", "-draw", f"rectangle {left},{top} {width - right},{height - bottom}"]
-    text = ["-stroke", "none", "-fill", "black", "-font", font, "-pointsize", "11"]
-    for n in N_RANGE:
-        text += ["-annotate", f"+{x_of(n) - 4:.0f}+{height - bottom + 16}", str(n)]
-    for e in range(low, high + 1, 10):
-        text += ["-annotate", f"+{left - 30}+{y_of(e) + 4:.0f}", str(e)]
-    text += ["-annotate", f"+{(width - right) / 2 - 40:.0f}+{height - bottom + 36}", "N, resonance cycles an event"]
-    # magick reads % in a caption as an escape
-    text += ["-annotate", f"+{left}+{top - 10}", "efficiency, model (%%)"]
-    text += ["-annotate", f"+8+{height - 58}", "o  every window ended by done      x  timeouts, or more cycles than N"]
     colours = {1: "tab:blue", 2: "tab:orange", 4: "tab:green"}
-    palette = {"tab:blue": "#1f77b4", "tab:orange": "#ff7f0e", "tab:green": "#2ca02c"}
-    dashes = ["", "6,3", "2,3", "8,3,2,3"]
-    corner_names = sorted({corner for _, corner in curves})
-    lines = []
-    legend_y = top + 10
+    series = []
     for (power, corner), curve in sorted(curves.items()):
-        colour = palette[colours.get(power, "tab:blue")]
-        dash = dashes[corner_names.index(corner) % len(dashes)]
-        style = ["-fill", "none", "-stroke", colour, "-strokewidth", "2"]
-        # the dash pattern is a drawing primitive, so it goes in front of each line it applies to
-        pattern = f"stroke-dasharray {dash.replace(',', ' ')} " if dash else ""
         drawn = [(n, e, status) for n, e, status in sorted(curve) if e is not None]
-        if len(drawn) > 1:
-            lines += style + ["-draw", pattern + "polyline " + " ".join(f"{x_of(n):.1f},{y_of(e):.1f}" for n, e, _ in drawn)]
-        for n, e, status in drawn:
-            x, y = x_of(n), y_of(e)
-            if status == "ok":
-                lines += ["-fill", colour, "-stroke", colour, "-draw", f"circle {x:.1f},{y:.1f} {x + 3:.1f},{y:.1f}"]
-            else:
-                lines += ["-fill", "none", "-stroke", colour, "-strokewidth", "2",
-                          "-draw", f"line {x - 4:.1f},{y - 4:.1f} {x + 4:.1f},{y + 4:.1f}",
-                          "-draw", f"line {x - 4:.1f},{y + 4:.1f} {x + 4:.1f},{y - 4:.1f}"]
-        lines += style + ["-draw", pattern + f"line {width - right + 12},{legend_y} {width - right + 42},{legend_y}"]
-        lines += ["-stroke", "none", "-fill", "black", "-font", font, "-pointsize", "11",
-                  "-annotate", f"+{width - right + 48}+{legend_y + 4}", f"{power} uW, {corner}"]
-        legend_y += 18
-    footer = ["-stroke", "none", "-fill", "gray30", "-font", font, "-pointsize", "9"]
-    for index, line in enumerate(header):
-        footer += ["-annotate", f"+8+{height - 40 + 13 * index}", line]
-    command = [magick, "-size", f"{width}x{height}", "xc:white"] + draw + text + lines + footer + [str(path)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or not Path(path).exists():
-        raise SweepError(f"magick failed: {result.stderr.strip()}")
+        series.append(plots.Series(f"{power} uW, {corner}", [n for n, _, _ in drawn], [e for _, e, _ in drawn],
+                                   colour=colours.get(power), line=plots.corner_style(corner)[1],
+                                   markers=["o" if status == "ok" else "x" for *_, status in drawn]))
+    plots.line_plot(path, series, "N, resonance cycles an event", "efficiency, model (%)", footer=header,
+                    title="o: every window ended by done, x: timeouts or more cycles than N")
 
 
 def main():

@@ -120,8 +120,7 @@ sign-off configuration):
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, Magic,
 Netgen, KLayout's Python module under `PYTHON_EXE`, OpenROAD with OpenROAD-flow-scripts under
-`FLOW_HOME`, ImageMagick for the plots (matplotlib is used where installed), Python 3 with NumPy and
-pytest, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool.
+`FLOW_HOME`, Python 3 with NumPy, matplotlib (for every plot) and pytest, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool.
 `signoff run signoff/rigtank.toml` runs every bench of the project at the typical, slow and fast
 corners and holds each figure to the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in

@@ -7,7 +7,8 @@ LIB_FF_COLD := $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 LIB_FF_HOT := $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 SEQ := build/sequencer
 RTL := rtl/rigtank_sequencer.sv
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
+DRAWN := $(addprefix build/layout/,$(addsuffix .gds,switch1 switch2 switch_driver vbat_detector))
 
 .PHONY: all sequencer sequencer_bench test receiver layout clean
 
@@ -57,10 +58,13 @@ sequencer_flow:
 test: sequencer
 	python3 -m pytest -q tests
 
-layout:
+layout: $(DRAWN)
+
+$(DRAWN) &: layout/rigtank_core.py
 	$(PYTHON_EXE) layout/rigtank_core.py build/layout
 
-receiver: sequencer
+# the drawn blocks are simulated from their extracted layouts, so the layout comes first
+receiver: sequencer layout
 	signoff sim signoff/rigtank.toml charge_4u --corner tt_27C_1v80
 
 clean:

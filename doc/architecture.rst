@@ -199,6 +199,97 @@ energy adds the sequencer's energy, estimated from the kit's Liberty, to the 1.8
 deck prints ``energy_balance_pj``, the loss inside the core over the window, which must be positive
 in a simulation that conserves energy.
 
+Automatic settings
+------------------
+
+Nothing on the chip measures P_IN, and in an implant it moves with the coil's alignment, so a user
+cannot apply the settings table from the pins alone. With the pin ``auto`` high, a tracker chooses
+N and the three codes from the tank itself while charging goes on. With ``auto`` low the pins set
+them, as before. The tracker's rule is settled in the timed model (``model/rigtank_track.sv``) and
+its table is written by ``make sweep``. The circuits, a peak detector on ``vc`` and the tracker's
+logic, follow the rule.
+
+The quantity read is V_N, the depth of the trough of V_C before the N-th counted rising edge, a
+quarter period ahead of the switch. A build-up from rest gives V_N of about V_sat (1 - exp(-N T /
+tau)) with V_sat proportional to sqrt(P_IN), so the pair (N, V_N) gives P_IN with no stop for
+saturation and no sample and hold. In the receiver at the table's settings V_N is 0.39 V at 1 uW (N
+= 9), 0.44 to 0.46 V at 2 uW (N = 5) and 0.56 to 0.58 V at 4 uW (N = 4), within 3% over the
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell or module
+     - function
+     - ports
+   * - ``peak_detector``
+     - latches ``below`` once ``vc`` has gone below -V_L(``pk_code``) since its clear. Enabled only from the (N-1)-th counted edge to the N-th, so it draws current for one resonance cycle an event. g5v0d10v5 on ``vc``
+     - vc, pk_code[2:0], enable, clear, iref, vdd, vss, below
+   * - ``rigtank_tracker``
+     - the search and the table look-up, event-driven like the sequencer. Its always-on state is N and the last reading
+     - auto, rst_n, charge, sw2_on, timeout, below, the pins, n_reso, zcd_code, osc_code, delay_code, pk_code, enable, clear
+
+The levels are V_L(k) = 0.15 V x 2^(k/2), k = 0 to 7 (0.150, 0.212, 0.300, 0.424, 0.600, 0.849,
+1.200 and 1.697 V), each within +/-10% at every corner, with an offset of at most 10 mV at 3 sigma.
+A level step is a factor of 2 in P_IN.
+
+**Search.** The search is successive approximation over the levels, one bit an event. The first
+event of a search compares the trough with level 4, the second with level 2 or 6, the third with
+the odd level between, and the three answers give the reading r from 0 to 7, meaning V_L(r) <= V_N
+< V_L(r + 1) (r = 0 below 0.212 V, r = 7 at or above 1.697 V). Level 0 is not used by the search. A
+search takes three events and a new one starts at once.
+
+**Rule.** The table gives every N from 1 to 15 a hold band of two readings, {b_N, b_N + 1}, a factor
+of 4 in P_IN, centred on that N's own V_N at the power the table gives it, and for each reading
+outside the band the N that the table gives the P_IN that the reading implies.
+
+- A reading inside the band holds N.
+- Below the band, N rises by one.
+- Above the band, N falls to the table's N for that reading, as many steps as it asks.
+- A time-out lowers N by one at once.
+- Every change of N restarts the search, because a reading belongs to the N it was taken at.
+- N stays within 1 to 15. Reset returns N and the codes to the defaults, the table's 2 uW row.
+- With no field, or a field too weak to arm, nothing fires and nothing is searched.
+
+The codes follow N from the table. N and the codes are taken once an event, while switch 1 closes
+after charging, and the sequencer fires at the first counted edge with count >= N, so a change of N,
+or of ``auto``, in mid-count never skips an event.
+
+**Table.** ``make sweep`` runs the model over N from 1 to 15, the zero-crossing code and the ring
+code, at P_IN from 0.7 to 5.6 uW in steps of a factor sqrt(2), at every corner with a parameter
+file. The delay code stays at 2, the only one the datasheet allows. At each power it chooses the
+setting with the highest efficiency at the worst corner among those whose every window ends by
+``done`` and whose events run exactly N cycles. It writes the table as a generated SystemVerilog
+include, ``model/rigtank_table.svh``, whose first lines name its generator and the run that gave
+the block parameters. The generator checks in the model, at every corner with the levels at -10%,
+0 and +10%, that no reading sends N back and forth.
+
+**Budgets and checks.** These are the project's own rows, run by the ``tracker_check`` bench on the
+model at every corner with the levels at -10%, 0 and +10%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - limit
+   * - events to settle from reset at 1, 1.4, 2, 2.8 and 4 uW
+     - 16
+   * - events to settle after a step from 1 to 4 uW, and after the step back
+     - 16
+   * - time-outs through the step
+     - 0
+   * - changes of N that reverse the previous change, at a fixed P_IN
+     - 0
+   * - efficiency over ten events after settling, less the table's own setting at that power
+     - -2 points
+   * - tracker energy, peak detector and logic, at 1 uW
+     - 3% of P_IN at typical, 6% at ff and 70 C
+
+The peak detector takes at most 15 nA from vdd while enabled, none while disabled and under 0.1 nA
+from vbat. At 1 uW (N = 9), enabled one cycle in nine, that is 3 nW at 15 nA, 0.3% of P_IN. The
+logic's leakage is the larger term at ff and 70 C, where the sequencer's 34 cells already leak 72.5
+nW (Liberty estimate), so the tracker keeps about ten always-on flip-flops and a small look-up.
+
 Changes from the first plan
 ---------------------------
 
@@ -229,3 +320,5 @@ Changes from the first plan
      - latches of a few fF flipped inside long steps, and ``done`` rose falsely
    * - the field's level held on the energy received, not searched by secant passes
      - with the detector clock's sawtooth in the left coil current, P_IN moved by 0.4 to 0.6% for a 1.3 to 3.3% step in amplitude, and three passes did not converge
+   * - the tracker, a peak detector on ``vc`` and a search in logic, sets N and the codes with ``auto`` high
+     - P_IN is not measured on the chip and moves in an implant, so the table cannot be applied from the pins

@@ -92,6 +92,17 @@ def switch_times(data, vdd):
     return wf.crossings(data["time"], data["v(charge)"], vdd / 2, 1)
 
 
+def event_window(data, vdd, first=WINDOW_FIRST, last=WINDOW_LAST):
+    """Events 2 to 11: from the end of the first charging to the end of the eleventh.
+
+    Each event's charging is counted with its own build-up. A window from switch to switch
+    would count the first event's charging, built up before the field's level control took
+    hold, in place of the eleventh."""
+    time, charge = data["time"], data["v(charge)"]
+    return wf.window_of_events(wf.crossings(time, charge, vdd / 2, 1), wf.crossings(time, charge, vdd / 2, -1),
+                               first, last)
+
+
 def input_power(data, start, stop):
     power = data["v(emf)"] * data["i(lcoil)"]
     return wf.integral(data["time"], power, start, stop) / (stop - start)
@@ -128,7 +139,7 @@ def calibrate(folder, settings, target, vdd, report):
     for attempt in range(1, CALIBRATION_PASSES + 1):
         settings.update(emf_amplitude=emf, t_stop=window_stop(settings["n_reso"], WINDOW_LAST))
         data = simulate(folder, f"window{attempt}", settings)
-        start, stop = wf.window_of_events(switch_times(data, vdd), WINDOW_FIRST, WINDOW_LAST)
+        start, stop = event_window(data, vdd)
         power = input_power(data, start, stop)
         level = field_amplitude(data, start, stop)
         history.append((emf, power))
@@ -186,7 +197,7 @@ def charging_windows(data, vdd, vbat, start, stop):
     A window runs from sw2_on rising to switch 2's gate g2a rising through half of vbat, which
     comes ahead of sw2_on falling."""
     time = data["time"]
-    closes = [t for t in wf.crossings(time, data["v(xcore.sw2_on)"], vbat / 2, 1) if start - 1e-6 <= t < stop - 1e-6]
+    closes = [t for t in wf.crossings(time, data["v(xcore.sw2_on)"], vbat / 2, 1) if start < t < stop]
     gate_opens = wf.crossings(time, data["v(xcore.g2a)"], vbat / 2, 1)
     done_edges = wf.crossings(time, data["v(done)"], vdd / 2, 1)
     clock_edges = wf.crossings(time, data["v(xcore.det_clk)"], vbat / 2, 1)
@@ -234,7 +245,7 @@ def window_figures(data, windows):
 def charge_figures(data, vdd, vbat, transition_energy, leakage_power):
     time = data["time"]
     switches = switch_times(data, vdd)
-    start, stop = wf.window_of_events(switches, WINDOW_FIRST, WINDOW_LAST)
+    start, stop = event_window(data, vdd)
     span = stop - start
     events = WINDOW_LAST - WINDOW_FIRST
 
@@ -263,7 +274,7 @@ def charge_figures(data, vdd, vbat, transition_energy, leakage_power):
     gate = data["v(xcore.g1n)"]
     gate_half = 0.5 * float(np.max(gate))
     gate_falls = wf.crossings(time, gate, gate_half, -1)
-    counted = [t for t in gate_falls if switches[WINDOW_FIRST] - 1e-6 <= t <= stop + 1e-6]
+    counted = [t for t in gate_falls if start < t < stop]
     if len(counted) < events:
         raise wf.MeasureError(f"switch 1 opened {len(counted)} times in the window, {events} expected")
     figures["vc_switch_mv"] = 1e3 * max(abs(wf.value_at(time, data["v(vc)"], t)) for t in counted[:events])

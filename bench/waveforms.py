@@ -67,8 +67,20 @@ def largest_magnitude(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def window_of_events(switch_times, first, last):
-    """Start and stop of the window from switch number first to switch number last (1-based)."""
-    if len(switch_times) < last:
-        raise MeasureError(f"{len(switch_times)} switch events, {last} needed")
-    return float(switch_times[first - 1]), float(switch_times[last - 1])
+def window_of_events(switch_times, end_times, first, last):
+    """Start and stop of the events after switch number first up to switch number last (1-based).
+
+    Each edge is the end of the charging that follows its switch, so the window holds the
+    build-ups of events first + 1 to last and the chargings that end them."""
+    switch_times = np.asarray(switch_times, dtype=float)
+    end_times = np.asarray(end_times, dtype=float)
+    if switch_times.size < last:
+        raise MeasureError(f"{switch_times.size} switch events, {last} needed")
+
+    def end_after(switch):
+        later = end_times[end_times > switch]
+        if later.size == 0:
+            raise MeasureError(f"the charging that starts at {switch:.9g} s never ends")
+        return float(later[0])
+
+    return end_after(switch_times[first - 1]), end_after(switch_times[last - 1])

@@ -115,6 +115,31 @@ module rigtank_sequencer_tb;
             window_done(600);
         end
 
+        // N changed in mid-count, as when auto is raised: the next edge with count >= N fires
+        for (int reached = 3; reached <= 8; reached++) begin
+            n_reso = 4'd9;
+            #1;
+            repeat (reached) zc_edge(20000);
+            expect_that(charge === 1'b0, $sformatf("no fire at %0d of 9", reached));
+            n_reso = 4'd5;
+            #1 expect_that(arm_deep === (reached >= 4), $sformatf("arm_deep after N falls at count %0d", reached));
+            if (reached < 4) repeat (4 - reached) zc_edge(20000);
+            expect_that(charge === 1'b0, "no fire before the edge");
+            zc_edge(20000);
+            expect_that(charge === 1'b1, $sformatf("fire at the first edge with count >= 5, from count %0d", reached));
+            window_done(600);
+        end
+        n_reso = 4'd5;
+        #1;
+        repeat (3) zc_edge(20000);
+        n_reso = 4'd9;
+        #1 expect_that(arm_deep === 1'b0, "arm_deep low after N rises at count 3");
+        repeat (5) zc_edge(20000);
+        expect_that(charge === 1'b0 && arm_deep === 1'b1, "N raised in mid-count: armed before the ninth edge");
+        zc_edge(20000);
+        expect_that(charge === 1'b1, "N raised in mid-count: fire at the ninth edge");
+        window_done(600);
+
         // edges during charging are ignored, also chatter
         n_reso = 4'd3;
         resonate(3, 20000);

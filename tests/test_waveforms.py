@@ -62,9 +62,16 @@ def test_largest_magnitude_keeps_sign_in_both_orders():
 
 
 def test_window_needs_enough_events():
-    assert wf.window_of_events([1.0, 2.0, 3.0], 1, 3) == (1.0, 3.0)
+    assert wf.window_of_events([1.0, 2.0, 3.0], [1.5, 2.5, 3.5], 1, 3) == (1.5, 3.5)
     with pytest.raises(wf.MeasureError):
-        wf.window_of_events([1.0, 2.0], 1, 3)
+        wf.window_of_events([1.0, 2.0], [1.5, 2.5], 1, 3)
+
+
+def test_window_ends_with_the_charging_after_each_switch():
+    # an end before the first switch belongs to no event, and the last charging must end
+    assert wf.window_of_events([1.0, 2.0, 3.0], [0.2, 1.4, 2.3, 3.6], 1, 3) == (1.4, 3.6)
+    with pytest.raises(wf.MeasureError):
+        wf.window_of_events([1.0, 2.0, 3.0], [1.4, 2.3], 1, 3)
 
 
 def test_input_power_with_a_longer_first_event():
@@ -80,8 +87,8 @@ def test_input_power_with_a_longer_first_event():
     data = {"time": time, "v(emf)": emf, "i(lcoil)": current, "v(charge)": charge}
     switches = receiver.switch_times(data, 1.8)
     assert switches == pytest.approx(switch, abs=2e-9)
-    start, stop = wf.window_of_events(switches, 1, 3)
-    assert (start, stop) == pytest.approx((70e-6, 190e-6), abs=2e-9)
+    start, stop = receiver.event_window(data, 1.8, 1, 3)
+    assert (start, stop) == pytest.approx((71e-6, 191e-6), abs=2e-9)
     assert receiver.input_power(data, start, stop) == pytest.approx(100e-6, rel=1e-3)
     # the same current reversed is power sent back to the source
     data["i(lcoil)"] = -current

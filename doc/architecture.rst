@@ -125,7 +125,8 @@ counted edge follows a real swing. V_arm is about 30 mV for edges 1 to N-1 and a
 first, small trough at 1 uW (about 66 mV deep), so N is exactly the number of cycles an event. The
 deep level sits above the largest swing that the coil current left by a late ``done`` can start in
 an idle tank (75 uA, 170 mV), so a tank with no received power cannot trigger itself, and below the
-trough before the counted edge at 1 and 2 uW (about 260 mV).
+trough before the counted edge (0.39 to 0.58 V at the settings table's rows, and about 0.28 V at N = 4
+and 1 uW, a setting the tracker passes through after a step down in power).
 
 Operation
 ---------
@@ -210,11 +211,14 @@ its table is written by ``make sweep``. The circuits, a peak detector on ``vc`` 
 logic, follow the rule.
 
 The quantity read is V_N, the depth of the trough of V_C before the N-th counted rising edge, a
-quarter period ahead of the switch. A build-up from rest gives V_N of about V_sat (1 - exp(-N T /
-tau)) with V_sat proportional to sqrt(P_IN), so the pair (N, V_N) gives P_IN with no stop for
-saturation and no sample and hold. In the receiver at the table's settings V_N is 0.39 V at 1 uW (N
-= 9), 0.44 to 0.46 V at 2 uW (N = 5) and 0.56 to 0.58 V at 4 uW (N = 4), within 3% over the
-corners.
+quarter period ahead of the switch. For a given field it grows with N as the tank builds up, about
+as 1 - exp(-N T / tau), and at a given N it is proportional to the field's amplitude, so the pair
+(N, V_N) gives the field with no stop for saturation and no sample and hold. The table's powers are
+names for fields: P_IN is what the receiver draws at the table's own setting in that field. At a
+fixed P_IN, V_N hardly moves with N (0.28 V at N = 4 and 0.37 V at N = 9 at 1 uW, in a linear tank
+model), because a longer build-up needs a weaker field for the same power. In the receiver at the
+table's settings V_N is 0.39 V at 1 uW (N = 9), 0.44 to 0.46 V at 2 uW (N = 5) and 0.56 to 0.58 V at
+4 uW (N = 4), within 3% over the corners.
 
 .. list-table::
    :header-rows: 1
@@ -223,25 +227,28 @@ corners.
      - function
      - ports
    * - ``peak_detector``
-     - latches ``below`` once ``vc`` has gone below -V_L(``pk_code``) since its clear. Enabled only from the (N-1)-th counted edge to the N-th, so it draws current for one resonance cycle an event. g5v0d10v5 on ``vc``
+     - latches ``below`` once ``vc`` has gone below -V_L(``pk_code``) since its clear. Enabled from ``arm_deep`` rising (count N - 1) until the next rising crossing of ``vc``, armed or not, so it draws current for about one resonance cycle an event and never stays on when the N-th edge does not come. g5v0d10v5 on ``vc``
      - vc, pk_code[2:0], enable, clear, iref, vdd, vss, below
    * - ``rigtank_tracker``
      - the search and the table look-up, event-driven like the sequencer. Its always-on state is N and the last reading
-     - auto, rst_n, charge, sw2_on, timeout, below, the pins, n_reso, zcd_code, osc_code, delay_code, pk_code, enable, clear
+     - auto, rst_n, arm_deep, charge, sw2_on, timeout, below, the pins, n_reso, zcd_code, osc_code, delay_code, pk_code, enable, clear
 
-The levels are V_L(k) = 0.15 V x 2^(k/2), k = 0 to 7 (0.150, 0.212, 0.300, 0.424, 0.600, 0.849,
-1.200 and 1.697 V), each within +/-10% at every corner, with an offset of at most 10 mV at 3 sigma.
-A level step is a factor of 2 in P_IN.
+The levels are V_L(k) = 0.25 V x 2^(k/4), k = 0 to 7 (0.250, 0.297, 0.354, 0.420, 0.500, 0.595,
+0.707 and 0.841 V), which cover the troughs that occur from 0.7 to 5.6 uW. A level step is a factor
+of sqrt(2) in the field's power. The levels come from one reference and one divider, so their
+common error is at most +/-10% at every corner and two neighbours keep their ratio within +/-3%,
+and the comparator's offset is at most 10 mV at 3 sigma.
 
 **Search.** The search is successive approximation over the levels, one bit an event. The first
 event of a search compares the trough with level 4, the second with level 2 or 6, the third with
 the odd level between, and the three answers give the reading r from 0 to 7, meaning V_L(r) <= V_N
-< V_L(r + 1) (r = 0 below 0.212 V, r = 7 at or above 1.697 V). Level 0 is not used by the search. A
+< V_L(r + 1) (r = 0 below 0.297 V, r = 7 at or above 0.841 V). Level 0 is not used by the search. A
 search takes three events and a new one starts at once.
 
-**Rule.** The table gives every N from 1 to 15 a hold band of two readings, {b_N, b_N + 1}, a factor
-of 4 in P_IN, centred on that N's own V_N at the power the table gives it, and for each reading
-outside the band the N that the table gives the P_IN that the reading implies.
+**Rule.** The table has a row for every N from 1 to 15. Each row holds the codes for that N, a hold
+band of two readings, {b_N, b_N + 1}, centred on that N's own V_N in the field where the table
+chooses it (or the nearest field where it is a candidate), and for each reading outside the band the
+N that the table chooses for the field that the reading implies at this N.
 
 - A reading inside the band holds N.
 - Below the band, N rises by one.
@@ -249,6 +256,8 @@ outside the band the N that the table gives the P_IN that the reading implies.
 - A time-out lowers N by one at once.
 - Every change of N restarts the search, because a reading belongs to the N it was taken at.
 - N stays within 1 to 15. Reset returns N and the codes to the defaults, the table's 2 uW row.
+- With ``auto`` low the tracker does not search. When ``auto`` rises, it takes the N in use from
+  the pins and starts a new search, so no bit of an older search is used.
 - With no field, or a field too weak to arm, nothing fires and nothing is searched.
 
 The codes follow N from the table. N and the codes are taken once an event, while switch 1 closes
@@ -259,10 +268,13 @@ or of ``auto``, in mid-count never skips an event.
 code, at P_IN from 0.7 to 5.6 uW in steps of a factor sqrt(2), at every corner with a parameter
 file. The delay code stays at 2, the only one the datasheet allows. At each power it chooses the
 setting with the highest efficiency at the worst corner among those whose every window ends by
-``done`` and whose events run exactly N cycles. It writes the table as a generated SystemVerilog
-include, ``model/rigtank_table.svh``, whose first lines name its generator and the run that gave
-the block parameters. The generator checks in the model, at every corner with the levels at -10%,
-0 and +10%, that no reading sends N back and forth.
+``done``, whose events run exactly N cycles, whose coil current at switch 2's opening stays within
++/-30 uA and whose abs(V_C) at the switch stays within 80 mV. An event whose trough before the N-th
+edge does not pass the deep arm level runs N + 1 cycles, so the same check keeps every chosen row
+clear of the arm level. It writes the table as a generated SystemVerilog include,
+``model/rigtank_table.svh``, whose first lines name its generator and the run that gave the block
+parameters. The generator checks in the model, at every corner with the levels at -10%, 0 and +10%
+and with each level moved by +/-3% on its own, that no reading sends N back and forth.
 
 **Budgets and checks.** These are the project's own rows, run by the ``tracker_check`` bench on the
 model at every corner with the levels at -10%, 0 and +10%.
@@ -288,7 +300,11 @@ model at every corner with the levels at -10%, 0 and +10%.
 The peak detector takes at most 15 nA from vdd while enabled, none while disabled and under 0.1 nA
 from vbat. At 1 uW (N = 9), enabled one cycle in nine, that is 3 nW at 15 nA, 0.3% of P_IN. The
 logic's leakage is the larger term at ff and 70 C, where the sequencer's 34 cells already leak 72.5
-nW (Liberty estimate), so the tracker keeps about ten always-on flip-flops and a small look-up.
+nW (Liberty estimate), about 2.1 nW a cell. A tracker of 100 cells would leak about 210 nW there,
+21% of P_IN at 1 uW and about 5 points of efficiency at 4 uW, with ``auto`` high or low. The 6% leaves
+about 26 cells, so only N, the reading and the search's state (about ten flip-flops) are always on,
+and the look-up and the rule are powered only at their decision once an event. The tracker's
+leakage, taken from its synthesised netlist, joins the 1.8 V budget.
 
 Changes from the first plan
 ---------------------------

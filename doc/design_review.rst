@@ -273,3 +273,78 @@ switch 1 sized by the reviewer (the plan gives no sizes). No project bench was r
      - the plan's text now says so. The drawn switches are ringed by well and substrate taps, and the one-off pulse at a vdd loss is accepted
      - ``powerup`` vdd-loss case (battery charge, ``lx`` below ``vc``); no deck measures the substrate current
 
+
+Review of the landed receiver
+-----------------------------
+
+The receiver as landed (corners, drawn power core, model, flow and datasheet) was rerun in a clean
+clone and its whole-receiver runs were read event by event. Four cases were found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - on a fresh clone ``make receiver``, the main command, stops at once because ``signoff sim`` finds no ``build/layout/switch1.gds``
+     - serious
+     - the target builds the layout of the drawn blocks first
+     - ``make receiver`` in a fresh clone with an empty HOME (closing run of this work)
+   * - V2
+     - the sweep chose N alone and the codes were set by hand, so 4 uW ran at zero-crossing code 4 and left 90 to 108 mV on V_C at the switch
+     - minor
+     - ``make sweep`` searches the zero-crossing and ring codes with N, and the charge rows run at the table's settings
+     - ``make sweep`` records; charge_1u, charge_2u and charge_4u at the table's settings
+   * - V3
+     - the charge benches read efficiency 1.7 to 2.2 points low, because the first event, built up before the field's level control took hold, was counted by its charging and not its build-up
+     - minor
+     - the window runs from the end of the first charging to the end of the eleventh, so each event is counted with its own build-up
+     - charge_4u, charge_2u and charge_1u
+   * - V4
+     - the plots were drawn by two hand-written ImageMagick plotters
+     - minor
+     - one matplotlib helper, ``tools/plots.py``, draws every plot, and CI installs matplotlib
+     - ``tests/test_sweep.py`` and ``tests/test_efficiency_vs_power.py`` draw through it
+
+Review of the tracker and energy plan
+-------------------------------------
+
+The plan for automatic settings and for less energy an event was read by one reviewer that had no
+part in it, by hand arithmetic and a linear tank iteration with no field.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - a start delay set from V_N cannot be both safe and short, because one reading spans a factor of 2 in P_IN, +/-10% of level error and the whole V_BAT range, and a delay that leaves 2.5 cycles makes the battery sustain events after a field lost early in a build-up
+     - serious
+     - the delay is to follow the previous event's own det_clk count less two, only while the trough passes the previous level, and to return to code 2 after a first-evaluation ``done`` or a time-out
+     - not built yet: the start delay stays at code 2 until the work on energy an event
+   * - T2
+     - with N rising or falling one step a search, a step from 1 to 4 uW leaves N = 9 to 6 at 4 uW, whose charging times (1.24 to 1.63 us at 2.25 V) meet the charge timer
+     - serious
+     - N falls by as many steps as the reading asks, rises by one at most, and falls by one at once after a time-out
+     - ``tracker_check`` at every corner, the 1 to 4 uW step (row tracker_step_timeouts)
+   * - T3
+     - the table's own operating points sit within 10% of a level, so N could swap between two values every few events
+     - serious
+     - each N holds over two readings centred on its own V_N, and the generator checks the table for reversals
+     - ``make sweep`` (the generator's check); ``tracker_check`` (row tracker_reversals)
+   * - T4
+     - about 40 cells of tracker logic leak 85 to 100 nW at ff and 70 C, which takes 1 uW below zero net energy at ff
+     - serious
+     - about ten always-on flip-flops, the look-up powered only at its decisions, the peak detector enabled for one cycle an event, and the tracker's energy budgeted at ff and 70 C
+     - not built yet: the tracker's circuits and logic come in later work, whose automatic-mode runs print the tracker's energy
+   * - T5
+     - ``auto`` raised at count 6 with the pins at 9 and the tracker at 5 misses an equality compare and skips the event
+     - minor
+     - N and the codes are taken once an event at the return, and the sequencer fires at count >= N
+     - sequencer bench, cases of N lowered and raised in mid-count (rows sequencer_bench_failures and sequencer_bench_checks)

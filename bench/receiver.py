@@ -22,7 +22,7 @@ BENCH = {"coil_inductance": 7.2e-3, "coil_resistance": 44.4, "tank_capacitance":
          "pad_capacitance": 1e-12, "battery_resistance": 10.0, "reference_current": 10e-9}
 R_TOTAL = BENCH["coil_resistance"] + 30.0
 CALIBRATION_PASSES = 3
-LEVEL_TIME = 100e-6
+LEVEL_LOOP_GAIN = 1.0
 WINDOW_FIRST, WINDOW_LAST = 1, 11
 
 
@@ -32,16 +32,6 @@ def first_guess(power, cycles):
     x = cycles * PERIOD / tau
     share = 1 - (1 - math.exp(-x)) / x
     return math.sqrt(2 * R_TOTAL * power / share)
-
-
-def swing_at_switch(power, cycles):
-    """Energy by which the level control's integral stands above its mean over an event at each
-    switch, for a build-up from rest whose power grows as 1 - exp(-t / tau)."""
-    tau = 2 * BENCH["coil_inductance"] / R_TOTAL
-    x = cycles * PERIOD / tau
-    share = 1 - (1 - math.exp(-x)) / x
-    late = 0.5 - (1 / x - (1 - math.exp(-x)) / x ** 2)
-    return (0.5 - late / share) * power * cycles * PERIOD
 
 
 def deck_text(settings):
@@ -124,16 +114,14 @@ def calibrate(folder, settings, target, vdd, report):
     """Bring P_IN over the window within 1.5% of target.
 
     The field's level control starts at about the first switch and holds the energy received
-    since then to the target. Its integral swings within every build-up, because the field takes
-    more power as the tank grows, and it stands at the top of that swing at every later switch, so
-    the control is offset by that swing to meet the window's two ends at the same level. Without
-    the offset P_IN read 0.6 to 1.6% high, and started with the field instead, it read -0.9 to
-    +2.0% by corner. A pass that still misses starts the next one from the mean level that the
-    control reached, where the first pass started from the first guess."""
+    since then to the target, one step an event: its correction is sampled at each switch into
+    charging and held through the next build-up, with a loop gain of about 1 an event. A pass
+    that still misses starts the next one from the mean level that the control reached, where the
+    first pass started from the first guess."""
     emf = first_guess(target, settings["n_reso"])
-    settings.update(power_target=target, level_gain=1e-12 / (2 * target * LEVEL_TIME),
-                    level_start=(settings["n_reso"] + 0.25) * PERIOD,
-                    level_offset=swing_at_switch(target, settings["n_reso"]) / 1e-12)
+    event_time = settings["n_reso"] * PERIOD
+    settings.update(power_target=target, level_gain=LEVEL_LOOP_GAIN * 1e-12 / (2 * target * event_time),
+                    level_start=(settings["n_reso"] + 0.25) * PERIOD)
     history = []
     best = None
     for attempt in range(1, CALIBRATION_PASSES + 1):

@@ -17,15 +17,21 @@ rigtank receiver, coil to battery through the core and the sequencer
 .param power_target = 0
 .param level_gain = 0
 .param level_start = 1
-.param level_offset = 0
 
-* field with a slow level control
+* field with a level control, held through each build-up
 * The level follows the energy received so far against power_target, because P_IN is rough in
 * the amplitude. The coil current left by each event moves the next build-up by several percent.
+* The energy is sampled while charge is high, so the field keeps one amplitude through each
+* build-up as a coupled field would. A level that moved within the build-up took power away late
+* in it, where it is stored with the least loss, and read efficiency low.
 breceived 0 received i = (time > {level_start} ? v(emf) * i(vfield) - {power_target} : 0)
 creceived received 0 1p
 rreceived received 0 1t
-bemf field 0 v = {emf_amplitude} * min(1.2, max(0.8, 1 - {level_gain} * (v(received) + {level_offset})))
+breceived_copy received_copy 0 v = v(received)
+shold received_copy held charge 0 level_hold
+.model level_hold sw vt = {vdd / 2} vh = 0.1 ron = 1k roff = 1e15
+chold held 0 1p
+bemf field 0 v = {emf_amplitude} * min(1.2, max(0.8, 1 - {level_gain} * v(held)))
 + * sin(2 * pi * 50k * time) * (time < {emf_stop} ? 1 : 0)
 vfield field emf 0
 

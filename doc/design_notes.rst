@@ -1318,3 +1318,51 @@ the last of these ended at 33 minutes. The ring_start and powerup benches, which
 place ahead of the model bench and charge_1u, ran 6 and 4 minutes under that load. What would
 bring it under 30 minutes and was not done: a ring_start and powerup that take a minute, so that
 charge_1u and the model bench start about 5 minutes earlier, or a cheaper window at N = 9.
+
+Efficiency as the charge benches read it
+----------------------------------------
+
+The charge benches read efficiency 1.7 to 2.2 points below runs made with an earlier level
+control at the same P_IN, and the first event, built up under a field lowered by the control's
+offset, was suspected. Two changes were run by hand at 4 uW and tt (``signoff sim``, drawn blocks
+extracted, rows' settings, one window pass each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - window and field control
+     - efficiency
+     - P_IN error
+   * - switch to switch, control offset from the start (clean-clone sign-off of fda09ff)
+     - 54.16%
+     - -0.2%
+   * - each event's charging counted with its own build-up, same control
+     - 54.41%
+     - -0.20%
+   * - the same window, control sampled at each switch and held through the build-up
+     - 54.56%
+     - -0.38%
+
+So the first event accounted for 0.25 points, and a field held constant through each build-up, as
+a coupled field is, moved the figure by 0.15 points more. The figures are the circuit's within
+about 0.4 points, and the earlier control's higher figures are not. That control followed the
+energy received from the field's start, so its level swung within every build-up. The windows now
+run from the end of the first charging to the end of the eleventh, and the field's level is held
+through each build-up. At ff the held control read 41.46% at 4 uW (41.34% before) and 26.22% at
+2 uW and 2.5 V.
+
+With the level held, the control is an integrator stepped once an event, and P_IN over the window
+misses by the energy the integrator must hold to correct the first guess, spread over the window.
+At a loop gain of 0.7 an event the misses were -0.38% (4 uW, tt), -0.87% (4 uW, ff), -1.04% and
+-1.34% (2 uW, ff, at 2.5 and 3.0 V). Started with the field at a loop gain of 1.0 it read -1.27%
+at 4 uW and tt, because the first event, longer than the others from reset, drives the integrator.
+Started at the first switch at a loop gain of 1.0, it read -0.20% at 4 uW and tt and -0.90% and
+-0.65% at 2 uW and ff (54.59%, and 26.27% at 2.5 V), and the benches use that.
+
+Charge tolerance of the block benches
+-------------------------------------
+
+``chgtol`` at 1e-15 in place of the configuration's 1e-16, set in the deck, took ring_osc from 246
+to 220 s of CPU, ring_start from 300 to 274 s and vbat_detector from 282 to 244 s at tt (runs by
+hand, four to six at once). The 8 to 13% saved did not justify checking each bench's figures
+again, so the block benches keep 1e-16.

@@ -102,21 +102,6 @@ def test_first_guess_grows_with_power():
     assert 0.03 < receiver.first_guess(4e-6, 3) < 0.1
 
 
-def test_swing_at_switch_against_a_stepped_integral():
-    # integral of power less its mean, from a switch, for power growing as 1 - exp(-t / tau)
-    power, cycles = 1e-6, 9
-    tau = 2 * receiver.BENCH["coil_inductance"] / receiver.R_TOTAL
-    period = cycles * receiver.PERIOD
-    time = np.linspace(0, period, 200001)
-    shape = 1 - np.exp(-time / tau)
-    drawn = power * shape / shape.mean()
-    excess = np.concatenate([[0], np.cumsum((drawn[1:] + drawn[:-1]) / 2 * np.diff(time))]) - power * time
-    expected = -excess.mean()
-    assert receiver.swing_at_switch(power, cycles) == pytest.approx(expected, rel=1e-3)
-    assert receiver.swing_at_switch(4e-6, cycles) == pytest.approx(4 * expected, rel=1e-3)
-    assert receiver.swing_at_switch(power, 3) < receiver.swing_at_switch(power, 9) / 2
-
-
 def write(path, text):
     path.write_text(text)
     return path

@@ -24,14 +24,15 @@ PARAMETERS = [
     "battery_resistance_ohm",
     "rsw1_ohm", "rsw2_ohm", "gate_energy_vbat_pj", "gate_energy_vdd_pj",
     "charge_to_sw2_on_ns", "close_delay_ns", "done_to_sw2_off_ns", "return_gap_ns",
-    "zcd_delay_ns_code2", "zcd_delay_ns_code4", "zcd_delay_ns_code8",
-    "zcd_supply_na_code2", "zcd_supply_na_code4", "zcd_supply_na_code8",
-    "arm_shallow_mv", "arm_deep_mv",
-    "ring_freq_mhz", "ring_energy_pj_per_cycle", "ring_vdd_static_na",
+    "arm_shallow_mv", "arm_deep_mv", "ring_vdd_static_na",
     "start_delay_ns_code0", "start_delay_ns_per_code",
     "det_decision_delay_ns", "det_offset_mv", "det_energy_pj_per_cycle",
     "timer_us", "sequencer_energy_pj", "static_vdd_na", "static_vbat_na",
 ]
+
+# figures held for each characterised code, zero-crossing and ring
+CODED = {"zcd": ("zcd_delay_ns", "zcd_supply_na"), "osc": ("ring_freq_mhz", "ring_energy_pj_per_cycle")}
+CODED_NAME = re.compile(r"^(zcd_delay_ns|zcd_supply_na|ring_freq_mhz|ring_energy_pj_per_cycle)_code(\d+)$")
 
 MODEL_FIGURES = [
     "p_in_uw", "emf_mv", "received_energy_pj", "battery_energy_pj", "supply_energy_pj",
@@ -50,11 +51,9 @@ EVENT_FIGURES = [
     "clocked_overhead_pj", "ring_vdd_static_na", "core_static_vdd_na", "driver_static_vbat_na",
     "ring_static_vbat_na", "det_static_vbat_na", "timer_static_vbat_na", "switch_static_vbat_na",
 ]
-ZERO_CROSS_FIGURES = [f"zcd_{kind}_code{code}" for kind in ("delay_ns", "supply_na") for code in (2, 4, 8)]
+ZERO_CROSS_FIGURES = list(CODED["zcd"])
+RING_FIGURES = list(CODED["osc"])
 ARM_FIGURES = ["arm_shallow_mv", "arm_deep_mv"]
-
-ZCD_CODES = (2, 4, 8)
-OSC_CODE = 8
 
 # unit of each name suffix: its symbols, the suffix's scale in that unit, and whether the
 # symbol takes an SI prefix
@@ -117,14 +116,45 @@ def parse_figures(text, names=None):
     return figures
 
 
+def codes_in(names):
+    """Codes characterised for each coded figure, {"zcd": [...], "osc": [...]}, every code with both of
+    its figures."""
+    found = {"zcd": set(), "osc": set()}
+    figures = {}
+    for name in names:
+        match = CODED_NAME.match(name)
+        if match:
+            figures.setdefault(int(match.group(2)), set()).add(match.group(1))
+    for code, held in figures.items():
+        for kind, pair in CODED.items():
+            if held & set(pair):
+                if not set(pair) <= held:
+                    raise wf.MeasureError(f"code {code} has {sorted(held & set(pair))} without the rest of {pair}")
+                found[kind].add(code)
+    for kind in found:
+        if not found[kind]:
+            raise wf.MeasureError(f"no {kind} code is characterised")
+    return {kind: sorted(codes) for kind, codes in found.items()}
+
+
+def parameter_names(codes):
+    """The parameter file's names in order: the fixed ones, then each coded figure by code."""
+    names = list(PARAMETERS)
+    for kind in ("zcd", "osc"):
+        for figure in CODED[kind]:
+            names += [f"{figure}_code{code}" for code in codes[kind]]
+    return names
+
+
 def format_parameters(values, comments=()):
     """The model's parameter file, one 'name value' a line in the interface's order."""
-    missing = [name for name in PARAMETERS if name not in values]
-    unknown = [name for name in values if name not in PARAMETERS]
+    names = parameter_names(codes_in(values))
+    missing = [name for name in names if name not in values]
+    unknown = [name for name in values if name not in names]
     if missing or unknown:
         raise wf.MeasureError(f"parameters missing: {missing}, unknown: {unknown}")
     lines = [f"# {line}" for line in comments]
-    for name in PARAMETERS:
+    for name in names:
         value = float(values[name])
         if not math.isfinite(value):
             raise wf.MeasureError(f"parameter {name} is {value}")
@@ -142,9 +172,11 @@ def read_parameters(text):
         if len(fields) != 2 or fields[0] in values:
             raise wf.MeasureError(f"parameter line {number} is not a single new 'name value': {line}")
         values[fields[0]] = parse_value(fields[0], fields[1])
-    missing = [name for name in PARAMETERS if name not in values]
-    if missing:
-        raise wf.MeasureError(f"parameters missing: {', '.join(missing)}")
+    names = parameter_names(codes_in(values))
+    missing = [name for name in names if name not in values]
+    unknown = [name for name in values if name not in names]
+    if missing or unknown:
+        raise wf.MeasureError(f"parameters missing: {', '.join(missing)}; unknown: {', '.join(unknown)}")
     return values
 
 
@@ -166,27 +198,45 @@ def deck_text(deck, settings):
            f".include {os.environ['SIGNOFF_NETLIST']}\n{body}"
 
 
-def run_deck(folder, name, settings, names, timing):
-    deck = folder / f"{name}.spice"
+def run_deck(folder, name, settings, names, timing, run_name=None):
+    run_name = run_name or name
+    deck = folder / f"{run_name}.spice"
     deck.write_text(deck_text(DECKS / f"{name}.spice", settings))
     started = time.monotonic()
-    with open(folder / f"{name}.log", "w") as log:
+    with open(folder / f"{run_name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    timing[name] = time.monotonic() - started
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    timing[run_name] = time.monotonic() - started
+    log_text = (folder / f"{run_name}.log").read_text(errors="replace")
     errors = [line for line in log_text.splitlines() if line.lstrip().lower().startswith("error")]
     if result.returncode != 0 or errors:
-        raise wf.MeasureError(f"ngspice failed in {name} ({errors[:1] or result.returncode}), see {name}.log")
+        raise wf.MeasureError(f"ngspice failed in {run_name} ({errors[:1] or result.returncode}), see {run_name}.log")
     # idle currents are read right after the operating point, so it must be a converged one
     if op_fallbacks.fallbacks(log_text):
-        raise wf.MeasureError(f"{name} reached its operating point only through the transient fallback")
+        raise wf.MeasureError(f"{run_name} reached its operating point only through the transient fallback")
     return parse_figures(log_text, names)
 
 
+def coded_runs(folder, deck, code_name, codes, names, timing):
+    """One run of a one-code deck for each code, its figures renamed NAME_codeK."""
+    figures = {}
+    for code in codes:
+        printed = run_deck(folder, deck, {code_name: code}, names, timing, run_name=f"{deck}_code{code}")
+        figures.update({f"{name}_code{code}": value for name, value in printed.items()})
+    return figures
+
+
 def block_parameters(folder, corner, vdd, vbat, temp, args, timing):
-    event = run_deck(folder, "charge_event", {"delay_code": args.delay_code, "osc_code": OSC_CODE},
+    """Block parameters at the run's codes, and at the further codes that args asks for."""
+    event = run_deck(folder, "charge_event", {"delay_code": args.delay_code, "osc_code": args.osc_code},
                      EVENT_FIGURES, timing)
-    zero_cross = run_deck(folder, "zero_cross", {}, ZERO_CROSS_FIGURES, timing)
+    zcd_codes = sorted({args.zcd_code, *args.zcd_codes})
+    osc_codes = sorted({args.osc_code, *args.osc_codes})
+    zero_cross = coded_runs(folder, "zero_cross", "zcd_code", zcd_codes, ZERO_CROSS_FIGURES, timing)
+    # the run's own ring code is read in the charging event, under its real load
+    rings = coded_runs(folder, "ring_codes", "osc_code", [c for c in osc_codes if c != args.osc_code],
+                       RING_FIGURES, timing)
+    rings[f"ring_freq_mhz_code{args.osc_code}"] = event["ring_freq_mhz"]
+    rings[f"ring_energy_pj_per_cycle_code{args.osc_code}"] = event["ring_energy_pj_per_cycle"]
     arm = run_deck(folder, "arm_levels", {"zcd_code": args.zcd_code}, ARM_FIGURES, timing)
 
     bench = receiver.BENCH
@@ -199,10 +249,11 @@ def block_parameters(folder, corner, vdd, vbat, temp, args, timing):
         "sequencer_energy_pj": 1e12 * sequencer_energy_per_event(corner, args.cycles),
     }
     for name in ("rsw1_ohm", "rsw2_ohm", "charge_to_sw2_on_ns", "close_delay_ns", "done_to_sw2_off_ns",
-                 "return_gap_ns", "ring_freq_mhz", "ring_energy_pj_per_cycle", "ring_vdd_static_na",
-                 "start_delay_ns_code0", "det_decision_delay_ns", "det_energy_pj_per_cycle", "timer_us"):
+                 "return_gap_ns", "ring_vdd_static_na", "start_delay_ns_code0", "det_decision_delay_ns",
+                 "det_energy_pj_per_cycle", "timer_us"):
         values[name] = event[name]
     values.update(zero_cross)
+    values.update(rings)
     values.update(arm)
 
     # per-event energy of the charge timer and of starting and stopping the ring and detector
@@ -246,6 +297,16 @@ def run_model(folder, parameter_file, args):
     return figures
 
 
+def code_list(text):
+    try:
+        codes = [int(field) for field in text.split(",") if field]
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"not a list of codes: {text}") from error
+    if any(not 1 <= code <= 15 for code in codes):
+        raise argparse.ArgumentTypeError(f"codes run from 1 to 15: {text}")
+    return codes
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--power", type=float, required=True, help="P_IN in W")
@@ -253,11 +314,11 @@ def main():
     parser.add_argument("--zcd-code", type=int, required=True)
     parser.add_argument("--osc-code", type=int, required=True)
     parser.add_argument("--delay-code", type=int, required=True, help="detector start delay code")
+    parser.add_argument("--zcd-codes", type=code_list, default=[], help="further zero-crossing codes, 1,2,4")
+    parser.add_argument("--osc-codes", type=code_list, default=[], help="further ring codes")
+    parser.add_argument("--parameters-only", action="store_true",
+                        help="block runs and the parameter file alone, for the settings search")
     args = parser.parse_args()
-    if args.zcd_code not in ZCD_CODES:
-        raise wf.MeasureError(f"zero-crossing code {args.zcd_code}: the parameters hold codes 2, 4 and 8 only")
-    if args.osc_code != OSC_CODE:
-        raise wf.MeasureError(f"ring code {args.osc_code}: the parameters hold the ring at code {OSC_CODE} only")
     if args.delay_code < 1:
         raise wf.MeasureError("the start delay's step per code needs a delay code of 1 or more")
     check_model_built()
@@ -279,6 +340,10 @@ def main():
         f"N = {args.cycles}, zero-crossing code {args.zcd_code}, ring code {args.osc_code}, "
         f"delay code {args.delay_code}"]))
     read_parameters(parameter_file.read_text())
+    if args.parameters_only:
+        for name, value in values.items():
+            print(f"{name} = {value:.6g}")
+        return
 
     # model, then transistors
     started = time.monotonic()
@@ -291,8 +356,8 @@ def main():
     notes.write(f"transistor receiver: {time.monotonic() - started:.1f} s\n")
     notes.close()
 
-    for name in PARAMETERS:
-        print(f"{name} = {values[name]:.6g}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
     for name, value in extra.items():
         print(f"{name} = {value:.6g}")
     for name, value in model.items():

@@ -11,8 +11,11 @@ import waveforms as wf
 STUB = Path(__file__).parent / "cases" / "model_stub.sv"
 
 
+CODES = {"zcd": [2, 4], "osc": [8]}
+
+
 def full_parameters():
-    return {name: float(index + 1) for index, name in enumerate(model.PARAMETERS)}
+    return {name: float(index + 1) for index, name in enumerate(model.parameter_names(CODES))}
 
 
 def test_values_are_read_in_the_unit_of_their_name():
@@ -85,7 +88,7 @@ def test_parameter_file_round_trip():
     text = model.format_parameters(values, ["at tt_27C_1v80"])
     lines = text.splitlines()
     assert lines[0] == "# at tt_27C_1v80"
-    assert [line.split()[0] for line in lines[1:]] == model.PARAMETERS
+    assert [line.split()[0] for line in lines[1:]] == model.parameter_names(CODES)
     assert "rsw2_ohm 355.379123" in lines
     read = model.read_parameters(text)
     assert read == pytest.approx(values, rel=1e-9)
@@ -107,6 +110,25 @@ def test_parameter_file_refuses_missing_unknown_and_non_finite_values():
             model.format_parameters(values)
 
 
+def test_codes_are_read_from_the_names():
+    names = model.parameter_names({"zcd": [8, 2, 11], "osc": [4, 12]})
+    assert model.codes_in(names) == {"zcd": [2, 8, 11], "osc": [4, 12]}
+    assert model.codes_in(names[::-1]) == {"zcd": [2, 8, 11], "osc": [4, 12]}
+    assert "zcd_supply_na_code11" in names and "ring_energy_pj_per_cycle_code4" in names
+
+
+def test_a_code_without_both_figures_or_no_code_fails():
+    values = full_parameters()
+    del values["zcd_supply_na_code4"]
+    with pytest.raises(wf.MeasureError):
+        model.format_parameters(values)
+    values = full_parameters()
+    for name in [name for name in values if name.startswith("ring_")]:
+        del values[name]
+    with pytest.raises(wf.MeasureError):
+        model.format_parameters(values)
+
+
 def test_garbled_parameter_files_fail():
     text = model.format_parameters(full_parameters())
     with pytest.raises(wf.MeasureError):
@@ -126,10 +148,14 @@ def test_sequencer_energy_counts_both_edges_and_leaks_over_n_periods(monkeypatch
     assert model.sequencer_energy_per_event("tt", 5) == pytest.approx(14 * 0.5e-12 + 1e-9 * 100e-6)
 
 
-def canned_block_runs(folder, name, settings, names, timing):
+def canned_block_runs(folder, name, settings, names, timing, run_name=None):
     figures = {name: 0.0 for name in names}
+    if name == "zero_cross":
+        figures.update(zcd_delay_ns=1000.0 / settings["zcd_code"], zcd_supply_na=10.0 * settings["zcd_code"])
+    if name == "ring_codes":
+        figures.update(ring_freq_mhz=2.5 * settings["osc_code"], ring_energy_pj_per_cycle=1.0)
     if name == "charge_event":
-        figures.update(rsw1_ohm=17.5, start_delay_ns_code0=6.0, start_delay_ns=446.0,
+        figures.update(rsw1_ohm=17.5, start_delay_ns_code0=6.0, start_delay_ns=446.0, ring_freq_mhz=20.9,
                        driver_energy_vbat_pj=6.5, timer_energy_pj=1.4, clocked_overhead_pj=0.8,
                        driver_energy_vdd_pj=0.2, ring_enable_energy_vdd_pj=1.2, core_static_vdd_na=0.01,
                        driver_static_vbat_na=0.08, ring_static_vbat_na=0.04, det_static_vbat_na=0.09,
@@ -144,7 +170,7 @@ def canned_block_runs(folder, name, settings, names, timing):
 def test_block_parameters_are_composed_from_the_block_runs(monkeypatch):
     monkeypatch.setattr(model, "run_deck", canned_block_runs)
     monkeypatch.setattr(model.receiver, "sequencer_energy", lambda corner: (0.5e-12, 0.0))
-    args = types.SimpleNamespace(cycles=3, zcd_code=4, osc_code=8, delay_code=4)
+    args = types.SimpleNamespace(cycles=3, zcd_code=4, osc_code=8, delay_code=4, zcd_codes=[], osc_codes=[])
     values, extra = model.block_parameters(None, "tt", 1.8, 2.5, 27.0, args, {})
     assert values["gate_energy_vbat_pj"] == pytest.approx(6.5 + 1.4 + 0.8)
     assert values["gate_energy_vdd_pj"] == pytest.approx(0.2 + 1.2)
@@ -154,7 +180,23 @@ def test_block_parameters_are_composed_from_the_block_runs(monkeypatch):
     assert values["sequencer_energy_pj"] == pytest.approx(5.0)
     assert (values["vdd_v"], values["vbat_v"], values["coil_resistance_ohm"]) == (1.8, 2.5, 44.4)
     assert extra["start_delay_ns_code4"] == 446.0
+    assert model.codes_in(values) == {"zcd": [4], "osc": [8]}
+    assert values["zcd_delay_ns_code4"] == pytest.approx(250.0)
+    assert values["ring_freq_mhz_code8"] == pytest.approx(20.9)
     model.format_parameters(values)
+
+
+def test_further_codes_come_from_their_own_runs(monkeypatch):
+    monkeypatch.setattr(model, "run_deck", canned_block_runs)
+    monkeypatch.setattr(model.receiver, "sequencer_energy", lambda corner: (0.5e-12, 0.0))
+    args = types.SimpleNamespace(cycles=3, zcd_code=4, osc_code=8, delay_code=4, zcd_codes=[2, 4, 11],
+                                 osc_codes=[6, 8, 12])
+    values, _ = model.block_parameters(None, "tt", 1.8, 2.5, 27.0, args, {})
+    assert model.codes_in(values) == {"zcd": [2, 4, 11], "osc": [6, 8, 12]}
+    assert values["zcd_delay_ns_code11"] == pytest.approx(1000.0 / 11)
+    assert values["ring_freq_mhz_code12"] == pytest.approx(30.0)
+    # the run's own ring code is the charging event's
+    assert values["ring_freq_mhz_code8"] == pytest.approx(20.9)
 
 
 @pytest.fixture

@@ -27,7 +27,8 @@ PARAMETERS = [
     "arm_shallow_mv", "arm_deep_mv", "ring_vdd_static_na",
     "start_delay_ns_code0", "start_delay_ns_per_code",
     "det_decision_delay_ns", "det_offset_mv", "det_energy_pj_per_cycle",
-    "timer_us", "sequencer_energy_pj", "static_vdd_na", "static_vbat_na",
+    "timer_us", "sequencer_energy_pj", "sequencer_transition_pj", "sequencer_leakage_nw",
+    "static_vdd_na", "static_vbat_na",
 ]
 
 # figures held for each characterised code, zero-crossing and ring
@@ -248,6 +249,10 @@ def block_parameters(folder, corner, vdd, vbat, temp, args, timing):
         "det_offset_mv": 0.0,
         "sequencer_energy_pj": 1e12 * sequencer_energy_per_event(corner, args.cycles),
     }
+    # the settings search runs other N, whose events differ in edges and in leaking time
+    transition_energy, leakage_power = receiver.sequencer_energy(corner)
+    values["sequencer_transition_pj"] = 1e12 * transition_energy
+    values["sequencer_leakage_nw"] = 1e9 * leakage_power
     for name in ("rsw1_ohm", "rsw2_ohm", "charge_to_sw2_on_ns", "close_delay_ns", "done_to_sw2_off_ns",
                  "return_gap_ns", "ring_vdd_static_na", "start_delay_ns_code0", "det_decision_delay_ns",
                  "det_energy_pj_per_cycle", "timer_us"):

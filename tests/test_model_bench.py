@@ -178,6 +178,7 @@ def test_block_parameters_are_composed_from_the_block_runs(monkeypatch):
     assert values["static_vbat_na"] == pytest.approx(0.28)
     assert values["static_vdd_na"] == pytest.approx(0.01)
     assert values["sequencer_energy_pj"] == pytest.approx(5.0)
+    assert (values["sequencer_transition_pj"], values["sequencer_leakage_nw"]) == pytest.approx((0.5, 0.0))
     assert (values["vdd_v"], values["vbat_v"], values["coil_resistance_ohm"]) == (1.8, 2.5, 44.4)
     assert extra["start_delay_ns_code4"] == 446.0
     assert model.codes_in(values) == {"zcd": [4], "osc": [8]}

@@ -83,3 +83,22 @@ $(MODEL_DIR)/rigtank_model.vvp: model/rigtank_model.sv $(RTL)
 
 sweep: model
 	python3 tools/sweep.py --jobs 2
+
+# block parameters at every sign-off corner for the settings search, one signoff sim a corner
+PARAM_CORNERS := tt_27C_1v80 ss_0C_1v62 ff_70C_1v98
+
+.PHONY: params
+
+params: sequencer layout
+	mkdir -p build
+	commit=$$(git rev-parse --short HEAD); \
+	for corner in $(PARAM_CORNERS); do \
+	  signoff sim signoff/rigtank.toml model_params --corner $$corner --out build/params/$$corner \
+	    > build/params-$$corner.log 2>&1 & \
+	done; wait; \
+	for corner in $(PARAM_CORNERS); do \
+	  found=build/params/$$corner/spec/model_params/$$corner/model_params.txt; \
+	  test -f $$found || { echo "no parameter file from $$corner, see build/params-$$corner.log"; exit 1; }; \
+	  { echo "# written by bench/model.py --parameters-only at $$corner (make params, signoff sim on commit $$commit), copied unchanged below"; \
+	    cat $$found; } > model/params/$$corner.txt; \
+	done

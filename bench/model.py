@@ -326,7 +326,8 @@ def main():
     args = parser.parse_args()
     if args.delay_code < 1:
         raise wf.MeasureError("the start delay's step per code needs a delay code of 1 or more")
-    check_model_built()
+    if not args.parameters_only:
+        check_model_built()
 
     folder, corner, vdd, vbat = receiver.corner_conditions()
     temp = float(os.environ["SIGNOFF_TEMP"])

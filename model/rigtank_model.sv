@@ -7,32 +7,68 @@ module rigtank_model;
     localparam int PASS_LIMIT = 8;
     localparam real CALIBRATION_TOLERANCE = 0.01;
     localparam real NEVER = 1.0e30;
-    localparam int PARAMETER_COUNT = 36;
+    localparam int PARAMETER_COUNT = 28;
+    localparam int CODES = 16;
+    localparam int RECORD_LIMIT = 1000;
+    localparam real LEVEL_BASE = 0.15;
+    // the peak detector's budget while enabled, in place of a block figure
+    localparam real PEAK_SUPPLY = 15e-9;
 
     // parameter file
+    // Coded figures (zcd_delay_ns_codeK, zcd_supply_na_codeK, ring_freq_mhz_codeK,
+    // ring_energy_pj_per_cycle_codeK) sit at family * CODES + K.
     string parameter_names [PARAMETER_COUNT];
     real   parameter_values [PARAMETER_COUNT];
     bit    parameter_seen [PARAMETER_COUNT];
+    string code_families [4];
+    real   coded_values [4 * CODES];
+    bit    coded_seen [4 * CODES];
 
     // run settings
     string parameter_file;
     real   power_target;
-    int    n_reso, zcd_code, osc_code, delay_code, events;
-    real   coarse_step_ns, fine_step_ns, fixed_emf;
-    bit    trace;
+    int    events, step_event, return_event;
+    logic  [3:0] pin_n, pin_zcd, pin_osc;
+    logic  [2:0] pin_delay;
+    real   coarse_step_ns, fine_step_ns, fixed_emf, guess_emf, step_emf, start_emf;
+    real   level_error, level_offset;
+    bit    trace, auto_mode, records;
 
     // bench and blocks, SI units except times in ns
     real vdd, vbat, inductance, coil_resistance, tank_capacitance, pad_capacitance;
     real battery_resistance, rsw1, rsw2, gate_energy_vbat, gate_energy_vdd;
     real charge_to_sw2_on_ns, close_delay_ns, done_to_sw2_off_ns, return_gap_ns;
     real zcd_delay_ns, zcd_supply, arm_shallow, arm_deep_level;
-    real clock_period_ns, ring_energy, ring_vdd_static, start_delay_ns;
+    real clock_period_ns, ring_energy, ring_vdd_static, start_delay_ns, peak_level;
     real decision_delay_ns, detector_offset, detector_energy, timer_ns;
     real sequencer_energy_per_event, static_vdd, static_vbat;
 
-    // sequencer pins
-    logic rst_n, zc, done, timeout, sw2_on;
-    logic charge, arm_deep;
+    // sequencer and tracker pins
+    logic rst_n, zc, done, timeout, sw2_on, below;
+    logic charge, arm_deep, peak_enable, peak_clear;
+    logic [3:0] n_reso, zcd_code, osc_code;
+    logic [2:0] delay_code, pk_code;
+
+    rigtank_track tracker (
+        .auto      (auto_mode),
+        .rst_n     (rst_n),
+        .charge    (charge),
+        .sw2_on    (sw2_on),
+        .timeout   (timeout),
+        .arm_deep  (arm_deep),
+        .below     (below),
+        .n_pin     (pin_n),
+        .zcd_pin   (pin_zcd),
+        .osc_pin   (pin_osc),
+        .delay_pin (pin_delay),
+        .n_reso    (n_reso),
+        .zcd_code  (zcd_code),
+        .osc_code  (osc_code),
+        .delay_code(delay_code),
+        .pk_code   (pk_code),
+        .enable    (peak_enable),
+        .clear     (peak_clear)
+    );
 
     rigtank_sequencer sequencer (
         .rst_n   (rst_n),
@@ -64,6 +100,17 @@ module rigtank_model;
     real received, coil_loss, switch1_loss, switch2_loss, battery_loss, battery_delivered;
     real stored_at_start, open_current_sum, open_current_min, open_current_max, vc_at_switch_max;
 
+    // event records, each from switch 1 closing to its next closing
+    int    record_count, record_cycles, record_cycles_at_start;
+    int    record_n, record_zcd, record_osc, record_delay, record_pk;
+    bit    record_by_done;
+    real   record_start_ns, record_received, record_received_at_start;
+    real   record_delivered, record_delivered_at_start, record_enabled_ns, record_enabled_at_start;
+    real   record_trough, record_open_current, record_vc_at_switch;
+    real   record_received_sum, record_net_sum;
+    int    record_done_count, record_timeout_count;
+    string record_lines [RECORD_LIMIT];
+
     function automatic int parameter_index(input string name);
         for (int k = 0; k < PARAMETER_COUNT; k++)
             if (parameter_names[k] == name) return k;
@@ -74,20 +121,49 @@ module rigtank_model;
         return parameter_values[parameter_index(name)];
     endfunction
 
-    function automatic real minimum(input real a, input real b);
+    // The time loop's tasks and functions are static. Icarus allocates an automatic one's frame at
+    // every call, which made a run 1.7 times as long.
+    function real minimum(input real a, input real b);
         return (a < b) ? a : b;
     endfunction
 
-    function automatic real maximum(input real a, input real b);
+    function real maximum(input real a, input real b);
         return (a > b) ? a : b;
     endfunction
 
-    function automatic real magnitude(input real a);
+    function real magnitude(input real a);
         return (a < 0.0) ? -a : a;
     endfunction
 
-    task automatic read_parameters();
-        int file, line_count, fields, index, cut;
+    // code K of a family name such as zcd_delay_ns_code12, or -1
+    function automatic int code_of(input string name, input string prefix);
+        string digits;
+        if (name.len() <= prefix.len() || name.substr(0, prefix.len() - 1) != prefix) return -1;
+        digits = name.substr(prefix.len(), name.len() - 1);
+        if (digits.len() > 2 || (digits.len() == 2 && digits[0] == "0")) return -1;
+        for (int k = 0; k < digits.len(); k++)
+            if (digits[k] < "0" || digits[k] > "9") return -1;
+        return (digits.atoi() < CODES) ? digits.atoi() : -1;
+    endfunction
+
+    function automatic bit carries(input int family, input int code);
+        return code >= 0 && code < CODES && coded_seen[family * CODES + code] && coded_seen[(family + 1) * CODES + code];
+    endfunction
+
+    function automatic string codes_carried(input int family);
+        string list;
+        list = "";
+        for (int k = 0; k < CODES; k++)
+            if (carries(family, k)) begin
+                if (list == "") list = $sformatf("%0d", k);
+                else list = $sformatf("%s, %0d", list, k);
+            end
+        if (list == "") list = "none";
+        return list;
+    endfunction
+
+    task read_parameters();
+        int file, line_count, fields, index, cut, code, family;
         string line, name, rest;
         real value;
 
@@ -95,14 +171,14 @@ module rigtank_model;
             "vdd_v", "vbat_v", "temp_c", "coil_inductance_h", "coil_resistance_ohm",
             "tank_capacitance_f", "pad_capacitance_f", "battery_resistance_ohm", "rsw1_ohm",
             "rsw2_ohm", "gate_energy_vbat_pj", "gate_energy_vdd_pj", "charge_to_sw2_on_ns",
-            "close_delay_ns", "done_to_sw2_off_ns", "return_gap_ns", "zcd_delay_ns_code2",
-            "zcd_delay_ns_code4", "zcd_delay_ns_code8", "zcd_supply_na_code2",
-            "zcd_supply_na_code4", "zcd_supply_na_code8", "arm_shallow_mv", "arm_deep_mv",
-            "ring_freq_mhz", "ring_energy_pj_per_cycle", "ring_vdd_static_na",
-            "start_delay_ns_code0", "start_delay_ns_per_code", "det_decision_delay_ns",
+            "close_delay_ns", "done_to_sw2_off_ns", "return_gap_ns", "arm_shallow_mv", "arm_deep_mv",
+            "ring_vdd_static_na", "start_delay_ns_code0", "start_delay_ns_per_code", "det_decision_delay_ns",
             "det_offset_mv", "det_energy_pj_per_cycle", "timer_us", "sequencer_energy_pj",
             "static_vdd_na", "static_vbat_na"};
+        code_families = '{"zcd_delay_ns_code", "zcd_supply_na_code", "ring_freq_mhz_code",
+                          "ring_energy_pj_per_cycle_code"};
         for (int k = 0; k < PARAMETER_COUNT; k++) parameter_seen[k] = 0;
+        for (int k = 0; k < 4 * CODES; k++) coded_seen[k] = 0;
 
         file = $fopen(parameter_file, "r");
         if (file == 0) $fatal(1, "cannot open the parameter file %s", parameter_file);
@@ -119,18 +195,43 @@ module rigtank_model;
             if (fields <= 0 || name == "") continue;
             if (fields != 2 || value != value)
                 $fatal(1, "%s line %0d: not a 'name value' pair: %s", parameter_file, line_count, line);
+            if (name == "ring_freq_mhz" || name == "ring_energy_pj_per_cycle")
+                $fatal(1, "%s line %0d: %s is given for each ring code now, as %s_codeK", parameter_file,
+                       line_count, name, name);
             index = parameter_index(name);
+            family = -1;
+            code = -1;
             if (index < 0)
+                for (int f = 0; f < 4 && family < 0; f++) begin
+                    code = code_of(name, code_families[f]);
+                    if (code >= 0) family = f;
+                end
+            if (index < 0 && family < 0)
                 $fatal(1, "%s line %0d: unknown parameter %s", parameter_file, line_count, name);
-            if (parameter_seen[index])
-                $fatal(1, "%s line %0d: %s given twice", parameter_file, line_count, name);
-            parameter_values[index] = value;
-            parameter_seen[index] = 1;
+            if (index >= 0) begin
+                if (parameter_seen[index])
+                    $fatal(1, "%s line %0d: %s given twice", parameter_file, line_count, name);
+                parameter_values[index] = value;
+                parameter_seen[index] = 1;
+            end else begin
+                if (coded_seen[family * CODES + code])
+                    $fatal(1, "%s line %0d: %s given twice", parameter_file, line_count, name);
+                coded_values[family * CODES + code] = value;
+                coded_seen[family * CODES + code] = 1;
+            end
         end
         $fclose(file);
         for (int k = 0; k < PARAMETER_COUNT; k++)
             if (!parameter_seen[k])
                 $fatal(1, "%s has no %s", parameter_file, parameter_names[k]);
+
+        // a code's delay comes with its supply current, and a ring code's frequency with its energy
+        for (int f = 0; f < 4; f += 2)
+            for (int k = 0; k < CODES; k++)
+                if (coded_seen[f * CODES + k] != coded_seen[(f + 1) * CODES + k])
+                    $fatal(1, "%s has %s%0d without %s%0d", parameter_file,
+                           code_families[coded_seen[f * CODES + k] ? f : f + 1], k,
+                           code_families[coded_seen[f * CODES + k] ? f + 1 : f], k);
 
         vdd = value_of("vdd_v");
         vbat = value_of("vbat_v");
@@ -149,10 +250,7 @@ module rigtank_model;
         return_gap_ns = value_of("return_gap_ns");
         arm_shallow = 1e-3 * value_of("arm_shallow_mv");
         arm_deep_level = 1e-3 * value_of("arm_deep_mv");
-        clock_period_ns = 1e3 / value_of("ring_freq_mhz");
-        ring_energy = 1e-12 * value_of("ring_energy_pj_per_cycle");
         ring_vdd_static = 1e-9 * value_of("ring_vdd_static_na");
-        start_delay_ns = value_of("start_delay_ns_code0") + delay_code * value_of("start_delay_ns_per_code");
         decision_delay_ns = value_of("det_decision_delay_ns");
         detector_offset = 1e-3 * value_of("det_offset_mv");
         detector_energy = 1e-12 * value_of("det_energy_pj_per_cycle");
@@ -161,42 +259,113 @@ module rigtank_model;
         static_vdd = 1e-9 * value_of("static_vdd_na");
         static_vbat = 1e-9 * value_of("static_vbat_na");
 
-        // only the codes that the decks use are characterised
-        case (zcd_code)
-            2: begin zcd_delay_ns = value_of("zcd_delay_ns_code2"); zcd_supply = 1e-9 * value_of("zcd_supply_na_code2"); end
-            4: begin zcd_delay_ns = value_of("zcd_delay_ns_code4"); zcd_supply = 1e-9 * value_of("zcd_supply_na_code4"); end
-            8: begin zcd_delay_ns = value_of("zcd_delay_ns_code8"); zcd_supply = 1e-9 * value_of("zcd_supply_na_code8"); end
-            default: $fatal(1, "zero-crossing code %0d has no figures (2, 4 and 8 only)", zcd_code);
-        endcase
-
         if (charge_to_sw2_on_ns < close_delay_ns || close_delay_ns <= 0.0 || return_gap_ns <= 0.0)
             $fatal(1, "switch timing is not break-before-make");
-        if (clock_period_ns <= 0.0 || timer_ns <= 0.0 || inductance <= 0.0 || pad_capacitance <= 0.0)
+        if (timer_ns <= 0.0 || inductance <= 0.0 || pad_capacitance <= 0.0)
             $fatal(1, "a ring, timer or bench figure is not positive");
     endtask
 
-    task automatic read_settings();
+    // block figures at the codes in force, and the peak detector's level
+    task take_codes();
+        if (!carries(0, zcd_code))
+            $fatal(1, "zero-crossing code %0d has no figures in %s (it carries %s)", zcd_code, parameter_file,
+                   codes_carried(0));
+        if (!carries(2, osc_code))
+            $fatal(1, "osc code %0d has no figures in %s (it carries %s)", osc_code, parameter_file,
+                   codes_carried(2));
+        zcd_delay_ns = coded_values[zcd_code];
+        zcd_supply = 1e-9 * coded_values[CODES + zcd_code];
+        clock_period_ns = 1e3 / coded_values[2 * CODES + osc_code];
+        ring_energy = 1e-12 * coded_values[3 * CODES + osc_code];
+        start_delay_ns = value_of("start_delay_ns_code0") + delay_code * value_of("start_delay_ns_per_code");
+        peak_level = LEVEL_BASE * 2.0 ** (pk_code / 2.0) * (1.0 + level_error) + level_offset;
+        if (clock_period_ns <= 0.0)
+            $fatal(1, "a ring, timer or bench figure is not positive");
+    endtask
+
+    // the tracker's table as built
+    task print_table();
+        $display("table_source %s", tracker.TABLE_SOURCE);
+        $display("table_digest %s", tracker.TABLE_DIGEST);
+        $display("table_default n_reso=%0d", tracker.TABLE_DEFAULT_N);
+        for (int n = 1; n <= 15; n++)
+            $display("table_n n_reso=%0d band=%0d zcd_code=%0d osc_code=%0d delay_code=%0d next=%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d",
+                     n, tracker.table_band(n), tracker.table_zcd(n), tracker.table_osc(n), tracker.table_delay(n),
+                     tracker.table_next(n, 0), tracker.table_next(n, 1), tracker.table_next(n, 2),
+                     tracker.table_next(n, 3), tracker.table_next(n, 4), tracker.table_next(n, 5),
+                     tracker.table_next(n, 6), tracker.table_next(n, 7));
+        for (int row = 0; row < tracker.TABLE_POWERS; row++)
+            $display("table_power power_uw=%0.4g n_reso=%0d zcd_code=%0d osc_code=%0d delay_code=%0d",
+                     tracker.table_power_uw(row), tracker.table_power_n(row), tracker.table_power_zcd(row),
+                     tracker.table_power_osc(row), tracker.table_power_delay(row));
+    endtask
+
+    task check_table_codes();
+        for (int n = 1; n <= 15; n++)
+            if (!carries(0, tracker.table_zcd(n)) || !carries(2, tracker.table_osc(n)))
+                $fatal(1, "the table's codes at N = %0d (zero-crossing %0d, osc %0d) are not all in %s (it carries %s and %s)",
+                       n, tracker.table_zcd(n), tracker.table_osc(n), parameter_file, codes_carried(0), codes_carried(2));
+    endtask
+
+    task read_settings();
+        int pin;
+
+        trace = $test$plusargs("trace");
+        auto_mode = $test$plusargs("auto");
+        records = auto_mode || $test$plusargs("records");
         if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "no +params=FILE");
-        if (!$value$plusargs("power=%f", power_target) || !(power_target > 0.0)) $fatal(1, "no +power=P_IN in W");
-        if (!$value$plusargs("n_reso=%d", n_reso) || n_reso < 1 || n_reso > 15) $fatal(1, "+n_reso must be 1 to 15");
-        if (!$value$plusargs("zcd_code=%d", zcd_code)) $fatal(1, "no +zcd_code");
-        if (!$value$plusargs("osc_code=%d", osc_code)) $fatal(1, "no +osc_code");
-        if (!$value$plusargs("delay_code=%d", delay_code) || delay_code < 0 || delay_code > 7)
-            $fatal(1, "+delay_code must be 0 to 7");
         if (!$value$plusargs("events=%d", events)) events = 10;
         if (events < 1) $fatal(1, "+events must be at least 1");
+        if (records && events >= RECORD_LIMIT) $fatal(1, "+events must stay below %0d with records", RECORD_LIMIT);
         if (!$value$plusargs("coarse_step_ns=%f", coarse_step_ns)) coarse_step_ns = 20.0;
         if (!$value$plusargs("fine_step_ns=%f", fine_step_ns)) fine_step_ns = 0.5;
-        trace = $test$plusargs("trace");
         if (!$value$plusargs("emf_mv=%f", fixed_emf)) fixed_emf = 0.0;
+        if (!$value$plusargs("emf_guess_mv=%f", guess_emf)) guess_emf = 0.0;
         if (!(coarse_step_ns >= 0.01) || !(fine_step_ns >= 0.01)) $fatal(1, "steps under 10 ps are not resolved");
 
-        // the ring frequency is characterised at code 8 alone
-        if (osc_code != 8) $fatal(1, "osc code %0d has no figures (8 only)", osc_code);
+        // peak detector levels, scaled by (1 + level_error) and moved by the comparator's offset
+        if (!$value$plusargs("level_error=%f", level_error)) level_error = 0.0;
+        if (!$value$plusargs("level_offset_mv=%f", level_offset)) level_offset = 0.0;
+        if (!(level_error > -0.5 && level_error < 0.5)) $fatal(1, "+level_error must lie within +/-0.5");
+        level_offset = 1e-3 * level_offset;
+
+        if (!$value$plusargs("step_event=%d", step_event)) step_event = 0;
+        if (!$value$plusargs("return_event=%d", return_event)) return_event = 0;
+        if (!$value$plusargs("step_emf_mv=%f", step_emf)) step_emf = 0.0;
+
+        if (auto_mode) begin
+            if ($test$plusargs("power=") || $test$plusargs("n_reso=") || $test$plusargs("zcd_code=")
+                || $test$plusargs("osc_code=") || $test$plusargs("delay_code=") || guess_emf != 0.0)
+                $fatal(1, "+auto takes N and the codes from the tracker at a fixed +emf_mv, without +power, the pins or +emf_guess_mv");
+            if (!(fixed_emf > 0.0)) $fatal(1, "+auto needs +emf_mv");
+            if ((step_event != 0 || return_event != 0) && !(step_emf > 0.0)) $fatal(1, "a step needs +step_emf_mv");
+            if (step_event < 0 || return_event < 0 || (return_event != 0 && return_event <= step_event))
+                $fatal(1, "+return_event must follow +step_event");
+            power_target = 0.0;
+            pin_n = 0;
+            pin_zcd = 0;
+            pin_osc = 0;
+            pin_delay = 0;
+            return;
+        end
+
+        if (step_event != 0 || return_event != 0 || step_emf != 0.0) $fatal(1, "EMF steps need +auto");
+        if (!$value$plusargs("power=%f", power_target) || !(power_target > 0.0)) $fatal(1, "no +power=P_IN in W");
+        if (!$value$plusargs("n_reso=%d", pin) || pin < 1 || pin > 15) $fatal(1, "+n_reso must be 1 to 15");
+        pin_n = pin;
+        if (!$value$plusargs("zcd_code=%d", pin)) $fatal(1, "no +zcd_code");
+        if (pin < 0 || pin > 15) $fatal(1, "+zcd_code must be 0 to 15");
+        pin_zcd = pin;
+        if (!$value$plusargs("osc_code=%d", pin)) $fatal(1, "no +osc_code");
+        if (pin < 0 || pin > 15) $fatal(1, "+osc_code must be 0 to 15");
+        pin_osc = pin;
+        if (!$value$plusargs("delay_code=%d", pin) || pin < 0 || pin > 7)
+            $fatal(1, "+delay_code must be 0 to 7");
+        pin_delay = pin;
     endtask
 
     // field e = E sin(wt), mean over a step
-    function automatic real emf_mean(input real from_ns, input real to_ns);
+    function real emf_mean(input real from_ns, input real to_ns);
         real omega, t0, t1;
         omega = 2.0 * PI * FIELD_HZ;
         t0 = 1e-9 * (from_ns - pass_start_ns);
@@ -205,7 +374,7 @@ module rigtank_model;
         return emf_amplitude * ($cos(omega * t0) - $cos(omega * t1)) / (omega * (t1 - t0));
     endfunction
 
-    function automatic real stored_energy();
+    function real stored_energy();
         if (switch1_closed)
             return 0.5 * inductance * coil_current ** 2
                  + 0.5 * (tank_capacitance + 2.0 * pad_capacitance) * vc ** 2;
@@ -217,7 +386,7 @@ module rigtank_model;
     // tank over one step, trapezoidal
     // Each loss and source term is taken at the step's midpoint values, which makes the
     // discrete energy balance exact, so the tallies add up to the received energy.
-    task automatic advance(input real from_ns, input real to_ns);
+    task advance(input real from_ns, input real to_ns);
         real h, emf, capacitance, resistance, current_mid, voltage_mid, a, g, battery_current;
         real vc_before;
 
@@ -235,6 +404,7 @@ module rigtank_model;
             coil_current = 2.0 * current_mid - coil_current;
             vc = vc + h * current_mid / capacitance;
             lx = vc;
+            record_received += h * emf * current_mid;
             if (counting) begin
                 received += h * emf * current_mid;
                 coil_loss += h * coil_resistance * current_mid ** 2;
@@ -246,6 +416,7 @@ module rigtank_model;
                         / (2.0 * inductance / h + coil_resistance + h / (2.0 * pad_capacitance));
             coil_current = 2.0 * current_mid - coil_current;
             lx = lx + h * current_mid / pad_capacitance;
+            record_received += h * emf * current_mid;
             if (counting) begin
                 received += h * emf * current_mid;
                 coil_loss += h * coil_resistance * current_mid ** 2;
@@ -260,6 +431,8 @@ module rigtank_model;
             battery_current = g * (voltage_mid - vbat);
             coil_current = 2.0 * current_mid - coil_current;
             lx = 2.0 * voltage_mid - lx;
+            record_received += h * emf * current_mid;
+            record_delivered += h * vbat * battery_current;
             if (counting) begin
                 received += h * emf * current_mid;
                 coil_loss += h * coil_resistance * current_mid ** 2;
@@ -269,12 +442,18 @@ module rigtank_model;
             end
         end
 
+        // peak detector, latched below -V_L(pk_code) until cleared
+        if (peak_clear === 1'b1) below = 1'b0;
+        else if (peak_enable === 1'b1 && vc < -peak_level) below = 1'b1;
+        if (peak_enable === 1'b1) record_enabled_ns += to_ns - from_ns;
+        if (arm_deep === 1'b1 && vc < record_trough) record_trough = vc;
+
         zero_cross_detector(vc_before, from_ns, to_ns);
     endtask
 
     // zero-crossing detector
     // zc rises zcd_delay after V_C rises through 0 V, and falls (arms) only below -V_arm.
-    task automatic zero_cross_detector(input real vc_before, input real from_ns, input real to_ns);
+    task zero_cross_detector(input real vc_before, input real from_ns, input real to_ns);
         real crossing_ns, level;
 
         level = arm_deep ? arm_deep_level : arm_shallow;
@@ -290,20 +469,71 @@ module rigtank_model;
         end
     endtask
 
-    function automatic real next_event();
+    function real next_event();
         real next;
-        next = minimum(zc_rise_at, minimum(switch1_open_at, switch2_close_at));
-        next = minimum(next, minimum(clock_at, minimum(done_at, timeout_at)));
-        next = minimum(next, minimum(switch2_open_at, minimum(switch1_close_at, minimum(settle_at, release_at))));
+        next = zc_rise_at;
+        if (switch1_open_at < next) next = switch1_open_at;
+        if (switch2_close_at < next) next = switch2_close_at;
+        if (clock_at < next) next = clock_at;
+        if (done_at < next) next = done_at;
+        if (timeout_at < next) next = timeout_at;
+        if (switch2_open_at < next) next = switch2_open_at;
+        if (switch1_close_at < next) next = switch1_close_at;
+        if (settle_at < next) next = settle_at;
+        if (release_at < next) next = release_at;
         return next;
     endfunction
 
+    // settings and tallies at the start of an event
+    task start_record();
+        record_start_ns = $realtime;
+        record_received_at_start = record_received;
+        record_delivered_at_start = record_delivered;
+        record_enabled_at_start = record_enabled_ns;
+        record_cycles_at_start = record_cycles;
+        record_n = n_reso;
+        record_zcd = zcd_code;
+        record_osc = osc_code;
+        record_delay = delay_code;
+        record_pk = pk_code;
+        record_trough = 0.0;
+        record_open_current = 0.0;
+        record_vc_at_switch = 0.0;
+    endtask
+
+    // energy of the event just ended, as the window's figures count it
+    // battery = delivered less what the V_BAT domain draws, net = battery - supply - sequencer
+    task finish_record();
+        real span, received_here, battery_here, supply_here, net_here;
+        int cycles_here;
+
+        span = 1e-9 * ($realtime - record_start_ns);
+        received_here = record_received - record_received_at_start;
+        cycles_here = record_cycles - record_cycles_at_start;
+        battery_here = record_delivered - record_delivered_at_start
+                     - (gate_energy_vbat + cycles_here * (ring_energy + detector_energy) + static_vbat * vbat * span);
+        supply_here = gate_energy_vdd + (zcd_supply + ring_vdd_static + static_vdd) * vdd * span
+                    + PEAK_SUPPLY * vdd * 1e-9 * (record_enabled_ns - record_enabled_at_start);
+        net_here = battery_here - supply_here - sequencer_energy_per_event;
+        record_count++;
+        record_received_sum += received_here;
+        record_net_sum += net_here;
+        if (record_by_done) record_done_count++;
+        else record_timeout_count++;
+        if (record_count <= RECORD_LIMIT)
+            record_lines[record_count - 1] = $sformatf(
+                "record event=%0d n_reso=%0d zcd_code=%0d osc_code=%0d delay_code=%0d pk_code=%0d below=%0d reading=%0d timeout=%0d done=%0d periods=%0.4f trough_mv=%0.2f vc_switch_mv=%0.2f open_ua=%0.3f received_pj=%0.4f battery_pj=%0.4f net_pj=%0.4f",
+                record_count, record_n, record_zcd, record_osc, record_delay, record_pk, tracker.answer,
+                tracker.reading, !record_by_done, record_by_done, span * FIELD_HZ, -1e3 * record_trough, 1e3 * record_vc_at_switch,
+                1e6 * record_open_current, 1e12 * received_here, 1e12 * battery_here, 1e12 * net_here);
+    endtask
+
     // the sequencer is zero-delay logic, read one step of 1 ps after its inputs move
-    task automatic sequencer_inputs_moved();
+    task sequencer_inputs_moved();
         settle_at = $realtime + 0.001;
     endtask
 
-    task automatic handle_events();
+    task handle_events();
         real now, v_merge, capacitance_vc, vc_before;
         now = $realtime;
 
@@ -324,6 +554,7 @@ module rigtank_model;
             switch1_open_at = NEVER;
             switch1_closed = 0;
             lx = vc;
+            record_vc_at_switch = magnitude(vc);
             if (counting) vc_at_switch_max = maximum(vc_at_switch_max, magnitude(vc));
             if (trace) $display("event %0d at %0.3f us: switch 1 opens, v_C %0.2f mV, coil %0.3f uA, stored %0.2f pJ",
                                 switch_count, 1e-3 * (now - pass_start_ns), 1e3 * vc, 1e6 * coil_current,
@@ -344,6 +575,7 @@ module rigtank_model;
 
         // V_BAT detector, lx - vbat = i R_SW2 while switch 2 is on
         if (clock_at <= now + 0.0005) begin
+            record_cycles++;
             if (counting) cycles++;
             if (coil_current * rsw2 < detector_offset && !done && done_at == NEVER)
                 done_at = now + decision_delay_ns;
@@ -368,6 +600,8 @@ module rigtank_model;
             sw2_on = 0;
             if (trace) $display("  switch 2 opens after %0.1f ns, %0s, coil %0.2f uA, delivered so far %0.2f pJ",
                                 now - switch2_closed_ns, done ? "done" : "timeout", 1e6 * coil_current, 1e12 * battery_delivered);
+            record_by_done = done;
+            record_open_current = coil_current;
             if (counting) begin
                 if (done) ended_by_done++;
                 else timeouts++;
@@ -398,6 +632,13 @@ module rigtank_model;
             vc = v_merge;
             lx = v_merge;
             switch1_closed = 1;
+
+            // the event ends here, and the tracker's new N and codes take effect
+            if (records) finish_record();
+            if (auto_mode && record_count == step_event) emf_amplitude = 1e-3 * step_emf;
+            if (auto_mode && record_count == return_event) emf_amplitude = start_emf;
+            take_codes();
+            start_record();
             zero_cross_detector(vc_before, now, now);
         end
 
@@ -405,7 +646,7 @@ module rigtank_model;
     endtask
 
     // switch into charging and its end, from the sequencer's charge output
-    task automatic watch_sequencer();
+    task watch_sequencer();
         real now;
         now = $realtime;
         if (charge === 1'b1 && charge_seen !== 1'b1) begin
@@ -428,7 +669,7 @@ module rigtank_model;
         charge_seen = charge;
     endtask
 
-    task automatic run_window();
+    task run_window();
         real step_ns, previous_ns, target_ns, last_switch_ns, balance;
 
         // tank at rest, sequencer in reset for 1 us
@@ -471,6 +712,22 @@ module rigtank_model;
         open_current_max = -NEVER;
         vc_at_switch_max = 0.0;
         charge_seen = 1'b0;
+        below = 1'b0;
+        record_count = 0;
+        record_cycles = 0;
+        record_received = 0.0;
+        record_delivered = 0.0;
+        record_enabled_ns = 0.0;
+        record_received_sum = 0.0;
+        record_net_sum = 0.0;
+        record_done_count = 0;
+        record_timeout_count = 0;
+        record_by_done = 0;
+
+        // let the tracker's outputs follow reset before reading them, without moving time
+        #0;
+        take_codes();
+        start_record();
         previous_ns = $realtime;
         last_switch_ns = pass_start_ns;
 
@@ -485,7 +742,7 @@ module rigtank_model;
             if (charge === 1'b1 && switch_count > 0) last_switch_ns = $realtime;
 
             // no switch within 20 periods more than N means no event will come
-            if ($realtime - last_switch_ns > 1e9 * (n_reso + 20) / FIELD_HZ)
+            if ($realtime - last_switch_ns > 1e9 * (n_reso + 20.0) / FIELD_HZ)
                 $fatal(1, "no switch into charging within %0d periods (emf %0.3f mV, %0d switches)",
                        n_reso + 20, 1e3 * emf_amplitude, switch_count);
         end
@@ -501,11 +758,11 @@ module rigtank_model;
     endtask
 
     // build-up from rest stores a share 1 - (1 - exp(-x)) / x of what it draws, x = N T / tau
-    function automatic real first_guess();
+    function real first_guess();
         real resistance, tau, x, share;
         resistance = coil_resistance + rsw1;
         tau = 2.0 * inductance / resistance;
-        x = n_reso / FIELD_HZ / tau;
+        x = pin_n / FIELD_HZ / tau;
         share = 1.0 - (1.0 - $exp(-x)) / x;
         return $sqrt(2.0 * resistance * power_target / share);
     endfunction
@@ -517,15 +774,21 @@ module rigtank_model;
         real conduction, switching, control, vbat_drawn;
         bit calibrated;
 
+        if ($test$plusargs("table")) begin
+            print_table();
+            $finish;
+        end
         read_settings();
         read_parameters();
+        if (auto_mode) check_table_codes();
 
         // EMF calibration, P_IN scales as E^2
         // P_IN steps where the detector's deciding clock edge moves by a period, so a plain
         // rescale can hop across the target. Once passes lie on both sides, the next EMF
         // comes from the log-log secant between the closest of them, kept inside the bracket.
-        // +emf_mv runs one window at that field instead.
-        emf_amplitude = (fixed_emf > 0.0) ? 1e-3 * fixed_emf : first_guess();
+        // +emf_mv runs one window at that field instead, and +emf_guess_mv starts the search there.
+        emf_amplitude = (fixed_emf > 0.0) ? 1e-3 * fixed_emf : (guess_emf > 0.0) ? 1e-3 * guess_emf : first_guess();
+        start_emf = emf_amplitude;
         calibrated = 0;
         emf_low = 0.0;
         emf_high = 0.0;
@@ -559,6 +822,17 @@ module rigtank_model;
         if (!calibrated)
             $fatal(1, "calibration failed: P_IN %0.4f uW against %0.4f uW after %0d passes",
                    1e6 * p_in, 1e6 * power_target, PASS_LIMIT);
+
+        // the tracker's run is judged from its records alone
+        if (auto_mode) begin
+            for (int k = 0; k < record_count; k++) $display("%s", record_lines[k]);
+            $display("events = %0d", record_count);
+            $display("p_in_uw = %.6g", 1e6 * record_received_sum / (1e-9 * (record_start_ns - pass_start_ns)));
+            $display("efficiency_pct = %.6g", 100.0 * record_net_sum / record_received_sum);
+            $display("windows_ended_by_done = %0d", record_done_count);
+            $display("timeouts = %0d", record_timeout_count);
+            $finish;
+        end
 
         // energy over the window
         // battery = delivered less what the V_BAT domain draws, net = battery - supply - sequencer
@@ -600,6 +874,8 @@ module rigtank_model;
         $display("window_us = %.6g", 1e6 * span);
         $display("resonance_cycles_per_event = %.4g", span * FIELD_HZ / window_events);
         $display("calibration_passes = %0d", (fixed_emf > 0.0) ? 0 : passes);
+        if (records)
+            for (int k = 0; k < record_count; k++) $display("%s", record_lines[k]);
         $finish;
     end
 

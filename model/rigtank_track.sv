@@ -1,0 +1,95 @@
+`timescale 1ns / 1ps
+
+module rigtank_track (
+    input  logic       auto,
+    input  logic       rst_n,
+    input  logic       charge,
+    input  logic       sw2_on,
+    input  logic       timeout,
+    input  logic       arm_deep,
+    input  logic       below,
+    input  logic [3:0] n_pin,
+    input  logic [3:0] zcd_pin,
+    input  logic [3:0] osc_pin,
+    input  logic [2:0] delay_pin,
+    output logic [3:0] n_reso,
+    output logic [3:0] zcd_code,
+    output logic [3:0] osc_code,
+    output logic [2:0] delay_code,
+    output logic [2:0] pk_code,
+    output logic       enable,
+    output logic       clear
+);
+
+    `include "rigtank_table.svh"
+
+    int   n = TABLE_DEFAULT_N;
+    int   asked = 0;
+    int   answers = 0;
+    int   reading = -1;
+    bit   answer = 1'b0;
+    bit   timed_out = 1'b0;
+    logic held;
+
+    // level of each comparison: 4, then 2 or 6, then the odd level between
+    function automatic int level(input int asked, input int answers);
+        return (2 * answers + 1) << (2 - asked);
+    endfunction
+
+    task automatic restart();
+        asked = 0;
+        answers = 0;
+    endtask
+
+    task automatic change_to(input int next);
+        n = (next < 1) ? 1 : (next > 15) ? 15 : next;
+        restart();
+    endtask
+
+    assign held = rst_n !== 1'b1 || auto !== 1'b1;
+
+    always @(held)
+        if (held) begin
+            n = TABLE_DEFAULT_N;
+            restart();
+            reading = -1;
+            timed_out = 1'b0;
+        end
+
+    // the answer for this trough, taken as its counted edge fires
+    always @(posedge charge)
+        if (!held) answer = below;
+
+    always @(posedge timeout)
+        if (!held && sw2_on === 1'b1) timed_out = 1'b1;
+
+    // N and the codes move only as switch 1 closes after charging
+    always @(negedge sw2_on)
+        if (!held) begin
+            reading = -1;
+            if (timed_out) begin
+                change_to(n - 1);
+            end else begin
+                answers = 2 * answers + answer;
+                asked = asked + 1;
+                if (asked == 3) begin
+                    reading = answers;
+                    if (reading < table_band(n)) change_to(n + 1);
+                    else if (reading > table_band(n) + 1) change_to(table_next(n, reading));
+                    else restart();
+                end
+            end
+            timed_out = 1'b0;
+        end
+
+    assign n_reso     = (auto === 1'b1) ? n[3:0] : n_pin;
+    assign zcd_code   = (auto === 1'b1) ? table_zcd(n) : zcd_pin;
+    assign osc_code   = (auto === 1'b1) ? table_osc(n) : osc_pin;
+    assign delay_code = (auto === 1'b1) ? table_delay(n) : delay_pin;
+    assign pk_code    = level(asked, answers);
+
+    // the detector watches the trough before the N-th edge and is cleared through charging
+    assign enable = auto === 1'b1 && arm_deep === 1'b1;
+    assign clear  = charge === 1'b1;
+
+endmodule

@@ -70,16 +70,33 @@ receiver: sequencer layout
 clean:
 	rm -rf build spec
 
-# timed real-number model and its sweep of N
+# timed real-number model, its settings table and the tracker's check
 MODEL_DIR := build/model
+MODEL_SOURCES := model/rigtank_model.sv model/rigtank_track.sv $(RTL)
+JOBS ?= 3
 
-.PHONY: model sweep
+# The parameter files name the ring's figures by code. Files that still give them plainly are
+# copied here with those names moved to ring code 8, the only one their runs characterised.
+PARAMS_DIR := build/params
+PARAMS := $(patsubst model/params/%,$(PARAMS_DIR)/%,$(wildcard model/params/*.txt))
+
+.PHONY: model params sweep tracker
 
 model: $(MODEL_DIR)/rigtank_model.vvp
 
-$(MODEL_DIR)/rigtank_model.vvp: model/rigtank_model.sv $(RTL)
+$(MODEL_DIR)/rigtank_model.vvp: $(MODEL_SOURCES) model/rigtank_table.svh
 	mkdir -p $(MODEL_DIR)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I model -o $@ $(MODEL_SOURCES)
 
-sweep: model
-	python3 tools/sweep.py --jobs 2
+params: $(PARAMS)
+
+$(PARAMS_DIR)/%.txt: model/params/%.txt
+	mkdir -p $(PARAMS_DIR)
+	sed -e '1i # copy of $<, ring figures named by code' -e 's/^ring_freq_mhz /ring_freq_mhz_code8 /' \
+	  -e 's/^ring_energy_pj_per_cycle /ring_energy_pj_per_cycle_code8 /' $< > $@
+
+sweep: model params
+	python3 tools/sweep.py --jobs $(JOBS) --params $(PARAMS_DIR)
+
+tracker: model params
+	python3 tools/tracker_records.py --jobs $(JOBS) --params $(PARAMS_DIR)

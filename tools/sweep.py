@@ -560,7 +560,9 @@ def commit_state():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "model", "rtl", "tools", "bench"], cwd=ROOT,
+        # the table is the sweep's own output, so it never counts as a change
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "model", "rtl", "tools", "bench",
+                                ":!model/rigtank_table.svh"], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise SweepError(f"cannot read the commit: {error}") from error

@@ -7,6 +7,7 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -585,6 +586,11 @@ def provenance(corners, commit):
             f"parameters: {', '.join(files)}"]
 
 
+def wrapped(lines, width=140):
+    """Header lines broken to fit under a plot."""
+    return [part for line in lines for part in textwrap.wrap(line, width, subsequent_indent="    ")]
+
+
 def write_csv(path, fields, rows, header):
     with open(path, "w", newline="") as handle:
         for line in header:
@@ -676,7 +682,7 @@ def plot(path, points, choices, header):
             series.append(plots.Series(f"{power:g} uW", [n for n, _, _ in curve], [e for _, e, _ in curve],
                                        markers=[m for *_, m in curve]))
     plots.line_plot(path, series, "N, resonance cycles an event", "worst-corner efficiency, model (%)",
-                    footer=header, title="s: chosen, o: every limit met at every corner, x: a limit missed")
+                    footer=wrapped(header), title="s: chosen, o: every limit met at every corner, x: a limit missed")
 
 
 def main():

@@ -86,7 +86,7 @@ def step_plot(path, events, header):
                                    [100 * float(row["net_pj"]) / float(row["received_pj"]) for row in rows],
                                    colour=colour, line="none", marker=".", axis="right"))
     plots.line_plot(path, series, "event (field 1 uW, 4 uW from event 31, 1 uW from event 61)", "N",
-                    footer=header, right_label="efficiency of the event (%)", size=(7, 4))
+                    footer=sweep.wrapped(header), right_label="efficiency of the event (%)", size=(7, 4.5))
 
 
 def main():

@@ -303,3 +303,9 @@ def test_table_text_digest_matches_listing():
     assert f'TABLE_DIGEST = "{tracker_check.table_digest(sweep.listing(table))}"' in text
     assert "localparam int TABLE_DEFAULT_N = 5;" in text
     assert sweep.listing(table)[-1] == "table_power power_uw=4 n_reso=3 zcd_code=8 osc_code=8 delay_code=2"
+
+
+def test_chosen_n_rising_with_power_is_named():
+    assert sweep.rises(choices([(1.0, 9), (2.0, 5), (4.0, 3)])) == []
+    assert sweep.rises(choices([(1.0, 9), (2.0, 5), (4.0, 5)])) == []
+    assert sweep.rises(choices([(4.0, 3), (5.6, 5), (1.0, 9)])) == ["the chosen N rises from 3 at 4 uW to 5 at 5.6 uW"]

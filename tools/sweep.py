@@ -418,6 +418,14 @@ def fields_of_n(choices, points):
     return log_linear(anchors_of(choices, field), "field")
 
 
+def rises(choices):
+    """Each step up in P_IN at which the chosen N rises, which leaves the tracker's table without
+    one N for each field."""
+    rows = sorted((power, choice["n_reso"]) for power, choice in choices.items())
+    return [f"the chosen N rises from {n0} at {p0:g} uW to {n1} at {p1:g} uW"
+            for (p0, n0), (p1, n1) in zip(rows, rows[1:]) if n1 > n0]
+
+
 def codes_of_n(choices):
     """Codes at each N: the row's own, the larger of the two neighbouring rows' between them
     (the faster comparator and clock of the higher power), the nearest row's beyond."""
@@ -733,6 +741,7 @@ def main():
         print(f"{row['power_uw']} uW: N = {row['n_reso']}, zero-crossing code {row['zcd_code']}, "
               f"ring code {row['osc_code']} ({row['status']})")
 
+    problems += rises(choices)
     table = build_table(choices, points)
     write_csv(args.out / "table.csv", TABLE_FIELDS,
               [{**{name: row[name] for name in TABLE_FIELDS if not name.startswith("next_")},

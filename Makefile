@@ -70,19 +70,18 @@ receiver: sequencer layout
 clean:
 	rm -rf build spec
 
-# timed real-number model and its sweep of N
+# timed real-number model, its settings table and the tracker's check
 MODEL_DIR := build/model
+MODEL_SOURCES := model/rigtank_model.sv model/rigtank_track.sv $(RTL)
+JOBS ?= 3
 
-.PHONY: model sweep
+.PHONY: model params sweep tracker
 
 model: $(MODEL_DIR)/rigtank_model.vvp
 
-$(MODEL_DIR)/rigtank_model.vvp: model/rigtank_model.sv $(RTL)
+$(MODEL_DIR)/rigtank_model.vvp: $(MODEL_SOURCES) model/rigtank_table.svh
 	mkdir -p $(MODEL_DIR)
-	iverilog -g2012 -o $@ $^
-
-sweep: model
-	python3 tools/sweep.py --jobs 2
+	iverilog -g2012 -I model -o $@ $(MODEL_SOURCES)
 
 # block parameters at every sign-off corner for the settings search, one signoff sim a corner
 PARAM_CORNERS := tt_27C_1v80 ss_0C_1v62 ff_70C_1v98
@@ -102,3 +101,9 @@ params: sequencer layout
 	  { echo "# written by bench/model.py --parameters-only at $$corner (make params, signoff sim on commit $$commit), copied unchanged below"; \
 	    cat $$found; } > model/params/$$corner.txt; \
 	done
+
+sweep: model
+	python3 tools/sweep.py --jobs $(JOBS)
+
+tracker: model
+	python3 tools/tracker_records.py --jobs $(JOBS)

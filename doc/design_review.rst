@@ -348,3 +348,57 @@ part in it, by hand arithmetic and a linear tank iteration with no field.
      - minor
      - N and the codes are taken once an event at the return, and the sequencer fires at count >= N
      - sequencer bench, cases of N lowered and raised in mid-count (rows sequencer_bench_failures and sequencer_bench_checks)
+
+Review of the automatic settings plan
+-------------------------------------
+
+The plan of the automatic settings, as first written in the Architecture chapter, was read by one
+reviewer that had no part in it and saw only the specification and that plan. The cases were
+worked by hand and with a small linear tank model of the reviewer's own, which put V_N within 4% of
+the plan's figures. No circuit or project bench was run for them. The plan was then changed as the
+fix column says, and the model's first cut of the rule, built to the first plan, showed the same
+fault as A1 (efficiency 7.7 to 17.5 points short at 1 uW).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - at a fixed P_IN, V_N hardly moves with N (0.28 V at N = 4 and 0.37 V at N = 9 at 1 uW), so levels a factor 2 in P_IN apart with two-level bands give N = 9 at 1 uW and N = 5 at 2 uW the same band, and N settles by its history: from reset at 1 uW it holds at N = 5, 6.4 to 7.5 points below the table's setting
+     - serious
+     - levels a factor sqrt(2) in P_IN apart (0.25 V x 2^(k/4)), two neighbours within +/-3% of their ratio, and the table chosen for the field that each reading implies at each N
+     - ``tracker_check`` at every corner with the levels at -10%, 0 and +10% (rows tracker_efficiency and tracker_settle_reset); the generator's check with each level moved on its own
+   * - A2
+     - a tracker of about 100 cells leaks about 210 nW at ff and 70 C, 21% of P_IN at 1 uW, with ``auto`` high or low, against the 6% budget
+     - serious
+     - only N, the reading and the search's state are always on, the look-up and the rule are powered at their decision, and the tracker's synthesised leakage joins the 1.8 V budget
+     - not built yet: the tracker's logic comes in later work, whose automatic-mode runs print its energy
+   * - A3
+     - the table gives bands and codes only to the N of its powers, while a time-out or a rise can put N on any value from 1 to 15, where a code of 0 would starve the comparator
+     - serious
+     - the table has a row, with codes and a band, for every N from 1 to 15
+     - the generated table (``model/rigtank_table.svh``), and every N the ``tracker_check`` runs pass through
+   * - A4
+     - the tracker has no input that marks the (N-1)-th counted edge, and an enable taken from ``arm_deep`` alone stays on when the N-th edge never comes, nine times the planned average current
+     - minor
+     - the tracker takes ``arm_deep``, and the peak detector is enabled from ``arm_deep`` rising to the next rising crossing of V_C, armed or not
+     - the model's peak detector; the circuit's enable comes in later work
+   * - A5
+     - raising ``auto`` can finish a search begun earlier at another power, and move N away from the table's choice
+     - minor
+     - when ``auto`` rises the tracker takes N from the pins and starts a new search
+     - the model's rule
+   * - A6
+     - the first plan's levels 6 and 7 (1.2 and 1.7 V) are never reached in operation, while the troughs that occur (0.28 to 0.6 V) fall on three levels
+     - minor
+     - the finer levels of A1, 0.250 to 0.841 V
+     - as A1
+   * - A7
+     - the Arming section put the trough before the counted edge at about 260 mV, while the tracker section and the model give 0.37 to 0.46 V, and after a step down to 1 uW the tracker passes N = 4 with a 0.28 V trough, 12% above the deep arm level's top
+     - minor
+     - the Arming section now gives the troughs at the table's settings and at N = 4 and 1 uW. An event whose trough misses the deep level runs N + 1 cycles, which the sweep's check refuses for every chosen setting, and the tracker corrects it at its next search
+     - ``make sweep`` (exactly N cycles an event at every chosen setting); ``tracker_check`` after the step down

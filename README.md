@@ -106,10 +106,21 @@ The sign-off, every bench at every corner, with its verdict on the last line:
 
     signoff run signoff/rigtank.toml
 
-The model's efficiency against N from 1 to 12 at 1, 2 and 4 uW, at every corner with a parameter
-file in `model/params` (written to `doc/sweep`):
+The model's block parameters at every corner and at every code the settings search uses, from
+block runs of the kit's transistors (written to `model/params`, a few minutes on three cores):
+
+    make params
+
+The settings search: the model's efficiency over N from 1 to 15, the zero-crossing code and the
+ring code at P_IN from 0.7 to 5.6 uW, at every corner with a parameter file, the settings table
+chosen from it and the tracker's table (written to `doc/sweep` and `model/rigtank_table.svh`,
+about 15 minutes on three cores):
 
     make sweep
+
+The tracker's check on the model at every corner, with its records (written to `doc/tracker`):
+
+    make tracker
 
 The tests, as CI runs them (build, unit tests of the measurement code, the layouts, then every
 sign-off configuration):

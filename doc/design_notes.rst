@@ -1366,3 +1366,26 @@ Charge tolerance of the block benches
 to 220 s of CPU, ring_start from 300 to 274 s and vbat_detector from 282 to 244 s at tt (runs by
 hand, four to six at once). The 8 to 13% saved did not justify checking each bench's figures
 again, so the block benches keep 1e-16.
+
+Settings search
+---------------
+
+**Ring codes below 8.** The first search over the codes chose ring code 6 at 2 and 4 uW and code 4
+at 1 uW, where the model's ten events kept the coil current at switch 2's opening within +/-30 uA.
+The transistors at 4 uW and ff (N = 4, zero-crossing code 8, ring code 6, ``signoff sim``, drawn
+blocks extracted) read -28.6 uA, and at 2 uW and ss -24.4 uA. A window ends at the first clock
+edge after the coil current crosses zero, plus the decision and the opening of switch 2, so the
+current left reaches V_BAT / L (T_clk + t_decision + t_open) in the worst clock phase: 35.6 uA at ff
+and 3.0 V with code 6 (59.6 ns a period), 30.5 uA with code 8 and 27.1 uA with code 10 (model
+parameters of each corner). Ten events sample only some phases, so the search now takes ring
+codes 8 to 12, where that bound stays about 30 uA, and still refuses a setting whose events leave
+more than 30 uA.
+
+**abs(V_C) at 2 uW.** The zero-crossing code 6 read 74.7 mV at 2 uW and ss, 5 mV inside the
+specification's 80 mV at nominal matching, while the comparator's offset reaches 11.7 mV at 3
+sigma (zcd_offset). The search holds abs(V_C) at the switch to 65 mV at 2 uW, 80 mV less the
+comparator's offset budget of the Budgets section, and to 80 mV at the other powers.
+
+**Ties.** Near the best N the worst corner's curve is flat: at 2 uW N = 5 and N = 6 with codes 8
+and 8 differ by 0.01 point at ff, while N = 5 is 1.3 points better at tt and 2.2 at ss. Settings
+within 0.1 point at the worst corner are ranked by the typical corner.

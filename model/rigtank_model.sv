@@ -10,7 +10,7 @@ module rigtank_model;
     localparam int PARAMETER_COUNT = 30;
     localparam int CODES = 16;
     localparam int RECORD_LIMIT = 1000;
-    localparam real LEVEL_BASE = 0.15;
+    localparam real LEVEL_BASE = 0.25;
     // the peak detector's budget while enabled, in place of a block figure
     localparam real PEAK_SUPPLY = 15e-9;
 
@@ -31,8 +31,10 @@ module rigtank_model;
     logic  [3:0] pin_n, pin_zcd, pin_osc;
     logic  [2:0] pin_delay;
     real   coarse_step_ns, fine_step_ns, fixed_emf, guess_emf, step_emf, start_emf;
-    real   level_error, level_offset;
+    real   level_error, level_offset, level_moves [8];
+    int    pins_until_event;
     bit    trace, auto_mode, records;
+    logic  auto_pin;
 
     // bench and blocks, SI units except times in ns
     real vdd, vbat, inductance, coil_resistance, tank_capacitance, pad_capacitance;
@@ -50,7 +52,7 @@ module rigtank_model;
     logic [2:0] delay_code, pk_code;
 
     rigtank_track tracker (
-        .auto      (auto_mode),
+        .auto      (auto_pin),
         .rst_n     (rst_n),
         .charge    (charge),
         .sw2_on    (sw2_on),
@@ -287,7 +289,8 @@ module rigtank_model;
         clock_period_ns = 1e3 / coded_values[2 * CODES + osc_code];
         ring_energy = 1e-12 * coded_values[3 * CODES + osc_code];
         start_delay_ns = value_of("start_delay_ns_code0") + delay_code * value_of("start_delay_ns_per_code");
-        peak_level = LEVEL_BASE * 2.0 ** (pk_code / 2.0) * (1.0 + level_error) + level_offset;
+        peak_level = LEVEL_BASE * 2.0 ** (pk_code / 4.0) * (1.0 + level_error) * (1.0 + level_moves[pk_code])
+                   + level_offset;
         if (clock_period_ns <= 0.0)
             $fatal(1, "a ring, timer or bench figure is not positive");
     endtask
@@ -296,31 +299,45 @@ module rigtank_model;
     task print_table();
         $display("table_source %s", tracker.TABLE_SOURCE);
         $display("table_digest %s", tracker.TABLE_DIGEST);
-        $display("table_default n_reso=%0d", tracker.TABLE_DEFAULT_N);
-        for (int n = 1; n <= 15; n++)
-            $display("table_n n_reso=%0d band=%0d zcd_code=%0d osc_code=%0d delay_code=%0d next=%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d",
-                     n, tracker.table_band(n), tracker.table_zcd(n), tracker.table_osc(n), tracker.table_delay(n),
-                     tracker.table_next(n, 0), tracker.table_next(n, 1), tracker.table_next(n, 2),
-                     tracker.table_next(n, 3), tracker.table_next(n, 4), tracker.table_next(n, 5),
-                     tracker.table_next(n, 6), tracker.table_next(n, 7));
+        $display("table_default n_reso=%0d reading=%0d", tracker.TABLE_DEFAULT_N, tracker.TABLE_DEFAULT_READING);
+        for (int n = 1; n <= 15; n++) begin
+            string next, zcd, osc, delay;
+            next = "";
+            zcd = "";
+            osc = "";
+            delay = "";
+            for (int r = 0; r < 8; r++) begin
+                next = {next, (r > 0) ? "," : "", $sformatf("%0d", tracker.table_next(n, r))};
+                zcd = {zcd, (r > 0) ? "," : "", $sformatf("%0d", tracker.table_zcd(n, r))};
+                osc = {osc, (r > 0) ? "," : "", $sformatf("%0d", tracker.table_osc(n, r))};
+                delay = {delay, (r > 0) ? "," : "", $sformatf("%0d", tracker.table_delay(n, r))};
+            end
+            $display("table_n n_reso=%0d band=%0d next=%s zcd_code=%s osc_code=%s delay_code=%s",
+                     n, tracker.table_band(n), next, zcd, osc, delay);
+        end
         for (int row = 0; row < tracker.TABLE_POWERS; row++)
-            $display("table_power power_uw=%0.4g n_reso=%0d zcd_code=%0d osc_code=%0d delay_code=%0d",
+            $display("table_power power_uw=%0.4g n_reso=%0d zcd_code=%0d osc_code=%0d delay_code=%0d emf_mv=%0.4g",
                      tracker.table_power_uw(row), tracker.table_power_n(row), tracker.table_power_zcd(row),
-                     tracker.table_power_osc(row), tracker.table_power_delay(row));
+                     tracker.table_power_osc(row), tracker.table_power_delay(row), tracker.table_power_emf_mv(row));
     endtask
 
     task check_table_codes();
         for (int n = 1; n <= 15; n++)
-            if (!carries(0, tracker.table_zcd(n)) || !carries(2, tracker.table_osc(n)))
-                $fatal(1, "the table's codes at N = %0d (zero-crossing %0d, osc %0d) are not all in %s (it carries %s and %s)",
-                       n, tracker.table_zcd(n), tracker.table_osc(n), parameter_file, codes_carried(0), codes_carried(2));
+            for (int r = 0; r < 8; r++)
+                if (!carries(0, tracker.table_zcd(n, r)) || !carries(2, tracker.table_osc(n, r)))
+                    $fatal(1, "the table's codes at N = %0d, reading %0d (zero-crossing %0d, osc %0d) are not all in %s (it carries %s and %s)",
+                           n, r, tracker.table_zcd(n, r), tracker.table_osc(n, r), parameter_file, codes_carried(0),
+                           codes_carried(2));
     endtask
 
     task read_settings();
-        int pin;
+        int pin, fields;
+        string moves;
 
         trace = $test$plusargs("trace");
-        auto_mode = $test$plusargs("auto");
+        // +pins_until_event runs on the pins and raises auto as switch 1 closes after that event
+        if (!$value$plusargs("pins_until_event=%d", pins_until_event)) pins_until_event = 0;
+        auto_mode = $test$plusargs("auto") || pins_until_event != 0;
         records = auto_mode || $test$plusargs("records");
         if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "no +params=FILE");
         if (!$value$plusargs("events=%d", events)) events = 10;
@@ -337,15 +354,30 @@ module rigtank_model;
         if (!$value$plusargs("level_offset_mv=%f", level_offset)) level_offset = 0.0;
         if (!(level_error > -0.5 && level_error < 0.5)) $fatal(1, "+level_error must lie within +/-0.5");
         level_offset = 1e-3 * level_offset;
+        // each level's own error, as fractions for levels 0 to 7
+        for (int k = 0; k < 8; k++) level_moves[k] = 0.0;
+        if ($value$plusargs("level_moves=%s", moves)) begin
+            fields = $sscanf(moves, "%f,%f,%f,%f,%f,%f,%f,%f", level_moves[0], level_moves[1], level_moves[2],
+                             level_moves[3], level_moves[4], level_moves[5], level_moves[6], level_moves[7]);
+            if (fields != 8) $fatal(1, "+level_moves takes eight fractions separated by commas: %s", moves);
+            for (int k = 0; k < 8; k++)
+                if (!(level_moves[k] > -0.5 && level_moves[k] < 0.5))
+                    $fatal(1, "+level_moves must lie within +/-0.5: %s", moves);
+        end
 
         if (!$value$plusargs("step_event=%d", step_event)) step_event = 0;
         if (!$value$plusargs("return_event=%d", return_event)) return_event = 0;
         if (!$value$plusargs("step_emf_mv=%f", step_emf)) step_emf = 0.0;
 
         if (auto_mode) begin
-            if ($test$plusargs("power=") || $test$plusargs("n_reso=") || $test$plusargs("zcd_code=")
-                || $test$plusargs("osc_code=") || $test$plusargs("delay_code=") || guess_emf != 0.0)
-                $fatal(1, "+auto takes N and the codes from the tracker at a fixed +emf_mv, without +power, the pins or +emf_guess_mv");
+            if ($test$plusargs("auto") && pins_until_event != 0)
+                $fatal(1, "+auto and +pins_until_event exclude each other");
+            if (pins_until_event < 0) $fatal(1, "+pins_until_event must be positive");
+            if ($test$plusargs("power=") || guess_emf != 0.0)
+                $fatal(1, "the tracker runs at a fixed +emf_mv, without +power or +emf_guess_mv");
+            if (pins_until_event == 0 && ($test$plusargs("n_reso=") || $test$plusargs("zcd_code=")
+                || $test$plusargs("osc_code=") || $test$plusargs("delay_code=")))
+                $fatal(1, "+auto takes N and the codes from the tracker, without the pins");
             if (!(fixed_emf > 0.0)) $fatal(1, "+auto needs +emf_mv");
             if ((step_event != 0 || return_event != 0) && !(step_emf > 0.0)) $fatal(1, "a step needs +step_emf_mv");
             if (step_event < 0 || return_event < 0 || (return_event != 0 && return_event <= step_event))
@@ -355,11 +387,24 @@ module rigtank_model;
             pin_zcd = 0;
             pin_osc = 0;
             pin_delay = 0;
-            return;
+            auto_pin = (pins_until_event == 0);
+            if (pins_until_event == 0) return;
+        end else begin
+            auto_pin = 1'b0;
         end
 
-        if (step_event != 0 || return_event != 0 || step_emf != 0.0) $fatal(1, "EMF steps need +auto");
-        if (!$value$plusargs("power=%f", power_target) || !(power_target > 0.0)) $fatal(1, "no +power=P_IN in W");
+        if (!auto_mode) begin
+            if (step_event != 0 || return_event != 0 || step_emf != 0.0) $fatal(1, "EMF steps need +auto");
+            // +emf_mv runs one window at that field in place of a target P_IN
+            if (fixed_emf > 0.0) begin
+                if ($test$plusargs("power=") || guess_emf != 0.0)
+                    $fatal(1, "+emf_mv fixes the field, without +power or +emf_guess_mv");
+                power_target = 0.0;
+            end else if (!$value$plusargs("power=%f", power_target) || !(power_target > 0.0)) begin
+                $fatal(1, "no +power=P_IN in W");
+            end
+        end
+
         if (!$value$plusargs("n_reso=%d", pin) || pin < 1 || pin > 15) $fatal(1, "+n_reso must be 1 to 15");
         pin_n = pin;
         if (!$value$plusargs("zcd_code=%d", pin)) $fatal(1, "no +zcd_code");
@@ -533,7 +578,7 @@ module rigtank_model;
             record_lines[record_count - 1] = $sformatf(
                 "record event=%0d n_reso=%0d zcd_code=%0d osc_code=%0d delay_code=%0d pk_code=%0d below=%0d reading=%0d timeout=%0d done=%0d periods=%0.4f trough_mv=%0.2f vc_switch_mv=%0.2f open_ua=%0.3f received_pj=%0.4f battery_pj=%0.4f net_pj=%0.4f",
                 record_count, record_n, record_zcd, record_osc, record_delay, record_pk, tracker.answer,
-                tracker.reading, !record_by_done, record_by_done, span * FIELD_HZ, -1e3 * record_trough, 1e3 * record_vc_at_switch,
+                tracker.completed, !record_by_done, record_by_done, span * FIELD_HZ, -1e3 * record_trough, 1e3 * record_vc_at_switch,
                 1e6 * record_open_current, 1e12 * received_here, 1e12 * battery_here, 1e12 * net_here);
     endtask
 
@@ -646,6 +691,11 @@ module rigtank_model;
             if (records) finish_record();
             if (auto_mode && record_count == step_event) emf_amplitude = 1e-3 * step_emf;
             if (auto_mode && record_count == return_event) emf_amplitude = start_emf;
+            // let the tracker take over before its codes are read
+            if (auto_mode && record_count == pins_until_event) begin
+                auto_pin = 1'b1;
+                #0;
+            end
             take_codes();
             start_record();
             zero_cross_detector(vc_before, now, now);

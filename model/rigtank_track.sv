@@ -24,16 +24,21 @@ module rigtank_track (
     `include "rigtank_table.svh"
 
     int   n = TABLE_DEFAULT_N;
+    int   reading = TABLE_DEFAULT_READING;
     int   asked = 0;
     int   answers = 0;
-    int   reading = -1;
+    int   completed = -1;
     bit   answer = 1'b0;
     bit   timed_out = 1'b0;
-    logic held;
+    logic running;
 
     // level of each comparison: 4, then 2 or 6, then the odd level between
     function automatic int level(input int asked, input int answers);
         return (2 * answers + 1) << (2 - asked);
+    endfunction
+
+    function automatic int clamped(input int value);
+        return (value < 1) ? 1 : (value > 15) ? 15 : value;
     endfunction
 
     task automatic restart();
@@ -42,31 +47,42 @@ module rigtank_track (
     endtask
 
     task automatic change_to(input int next);
-        n = (next < 1) ? 1 : (next > 15) ? 15 : next;
+        n = clamped(next);
         restart();
     endtask
 
-    assign held = rst_n !== 1'b1 || auto !== 1'b1;
+    assign running = rst_n === 1'b1 && auto === 1'b1;
 
-    always @(held)
-        if (held) begin
+    always @(rst_n)
+        if (rst_n !== 1'b1) begin
             n = TABLE_DEFAULT_N;
+            reading = TABLE_DEFAULT_READING;
             restart();
-            reading = -1;
+            completed = -1;
+            timed_out = 1'b0;
+        end
+
+    // auto rising takes over the N in use from the pins, with the upper reading of its band
+    always @(posedge auto)
+        if (rst_n === 1'b1) begin
+            n = clamped(n_pin);
+            reading = table_band(n) + 1;
+            restart();
+            completed = -1;
             timed_out = 1'b0;
         end
 
     // the answer for this trough, taken as its counted edge fires
     always @(posedge charge)
-        if (!held) answer = below;
+        if (running) answer = below;
 
     always @(posedge timeout)
-        if (!held && sw2_on === 1'b1) timed_out = 1'b1;
+        if (running && sw2_on === 1'b1) timed_out = 1'b1;
 
-    // N and the codes move only as switch 1 closes after charging
+    // N, the reading and the codes move only as switch 1 closes after charging
     always @(negedge sw2_on)
-        if (!held) begin
-            reading = -1;
+        if (running) begin
+            completed = -1;
             if (timed_out) begin
                 change_to(n - 1);
             end else begin
@@ -74,6 +90,7 @@ module rigtank_track (
                 asked = asked + 1;
                 if (asked == 3) begin
                     reading = answers;
+                    completed = answers;
                     if (reading < table_band(n)) change_to(n + 1);
                     else if (reading > table_band(n) + 1) change_to(table_next(n, reading));
                     else restart();
@@ -83,9 +100,9 @@ module rigtank_track (
         end
 
     assign n_reso     = (auto === 1'b1) ? n[3:0] : n_pin;
-    assign zcd_code   = (auto === 1'b1) ? table_zcd(n) : zcd_pin;
-    assign osc_code   = (auto === 1'b1) ? table_osc(n) : osc_pin;
-    assign delay_code = (auto === 1'b1) ? table_delay(n) : delay_pin;
+    assign zcd_code   = (auto === 1'b1) ? table_zcd(n, reading) : zcd_pin;
+    assign osc_code   = (auto === 1'b1) ? table_osc(n, reading) : osc_pin;
+    assign delay_code = (auto === 1'b1) ? table_delay(n, reading) : delay_pin;
     assign pk_code    = level(asked, answers);
 
     // the detector watches the trough before the N-th edge and is cleared through charging

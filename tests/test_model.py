@@ -169,21 +169,31 @@ def table(model):
     return tracker_check.read_table(result.stdout)
 
 
+# the table's codes are among those the corners' parameter files carry, not the example's
+CORNER = ROOT / "model" / "params" / "tt_27C_1v80.txt"
+
+
 def auto(model, params, *settings):
     return run(model, params, ["+auto", "+events=9", *FAST, *settings])
 
 
-def test_auto_search_reads_three_levels(model, example):
-    rows = table(model)["rows"]
-    code, f, output = auto(model, example, "+emf_mv=30")
+def test_auto_search_reads_three_levels(model):
+    listed = table(model)
+    rows = listed["rows"]
+    code, f, output = auto(model, CORNER, "+emf_mv=30")
     assert code == 0, output
     events = records(output)
-    assert len(events) == 9 and events[0]["n_reso"] == table(model)["default"]
+    assert len(events) == 9 and events[0]["n_reso"] == listed["default"]
     search = []
+    held = listed["default_reading"]
     for record, following in zip(events, events[1:] + [None]):
         # successive approximation: level 4, then 2 or 6, then the odd level between
         expected = (2 * int("".join(str(r["below"]) for r in search) or "0", 2) + 1) << (2 - len(search))
         assert record["pk_code"] == expected
+        # the codes follow N and the last reading
+        row = rows[record["n_reso"]]
+        assert (record["zcd_code"], record["osc_code"], record["delay_code"]) == (
+            row["zcd_code"][held], row["osc_code"][held], row["delay_code"][held])
         search.append(record)
         if len(search) < 3:
             assert record["reading"] == -1
@@ -191,7 +201,7 @@ def test_auto_search_reads_three_levels(model, example):
             continue
         reading = 4 * search[0]["below"] + 2 * search[1]["below"] + search[2]["below"]
         assert record["reading"] == reading
-        row = rows[record["n_reso"]]
+        held = reading
         if following is not None:
             if reading < row["band"]:
                 assert following["n_reso"] == min(15, record["n_reso"] + 1)
@@ -202,32 +212,90 @@ def test_auto_search_reads_three_levels(model, example):
         search = []
 
 
-def test_auto_levels_follow_the_level_error(model, example):
+def test_reset_takes_the_default_row(model):
+    listed = table(model)
+    default = listed["powers"][2.0]
+    assert listed["default"] == default["n_reso"]
+    first = records(auto(model, CORNER, "+emf_mv=30")[2])[0]
+    assert (first["n_reso"], first["zcd_code"], first["osc_code"], first["delay_code"]) == (
+        default["n_reso"], default["zcd_code"], default["osc_code"], default["delay_code"])
+
+
+def test_auto_rising_takes_n_from_the_pins(model):
+    rows = table(model)["rows"]
+    code, _, output = run(model, CORNER, ["+pins_until_event=3", "+emf_mv=30", "+n_reso=9", "+zcd_code=4",
+                                          "+osc_code=8", "+delay_code=2", "+events=7", *FAST])
+    assert code == 0, output
+    events = records(output)
+    assert all((r["n_reso"], r["zcd_code"], r["pk_code"], r["reading"]) == (9, 4, 4, -1) for r in events[:3])
+    # a new search at the pins' N, with the codes of the upper reading of its band
+    upper = rows[9]["band"] + 1
+    assert (events[3]["n_reso"], events[3]["pk_code"]) == (9, 4)
+    assert (events[3]["zcd_code"], events[3]["osc_code"]) == (rows[9]["zcd_code"][upper], rows[9]["osc_code"][upper])
+    assert [r["reading"] for r in events[3:6]][:2] == [-1, -1]
+    assert events[5]["reading"] >= 0
+
+
+def test_pins_until_event_needs_the_pins_and_a_field(model):
+    pins = ["+n_reso=9", "+zcd_code=4", "+osc_code=8", "+delay_code=2", "+events=4", *FAST]
+    assert run(model, CORNER, ["+pins_until_event=2", *pins])[0] != 0
+    assert run(model, CORNER, ["+pins_until_event=2", "+emf_mv=30", *pins[1:]])[0] != 0
+    assert run(model, CORNER, ["+pins_until_event=2", "+auto", "+emf_mv=30", *pins])[0] != 0
+    assert run(model, CORNER, ["+pins_until_event=-1", "+emf_mv=30", *pins])[0] != 0
+
+
+def test_auto_levels_follow_the_level_error(model):
     # a trough read against levels 10% higher never reads higher
-    low = records(auto(model, example, "+emf_mv=30", "+level_error=-0.1")[2])
-    high = records(auto(model, example, "+emf_mv=30", "+level_error=0.1")[2])
+    low = records(auto(model, CORNER, "+emf_mv=30", "+level_error=-0.1")[2])
+    high = records(auto(model, CORNER, "+emf_mv=30", "+level_error=0.1")[2])
     assert low[2]["reading"] >= high[2]["reading"]
-    assert auto(model, example, "+emf_mv=30", "+level_error=0.6")[0] != 0
+    assert auto(model, CORNER, "+emf_mv=30", "+level_error=0.6")[0] != 0
 
 
-def test_timeout_lowers_n_at_once(model, example, tmp_path):
-    code, _, output = auto(model, edited(example, tmp_path, "timer_us", "0.3"), "+emf_mv=30")
+def test_a_level_moved_on_its_own(model):
+    # the first comparison is with level 4: moving it alone answers as a common error does, and
+    # moving the others leaves it alone
+    for emf in ("+emf_mv=26", "+emf_mv=30", "+emf_mv=36"):
+        common = records(auto(model, CORNER, emf, "+level_error=0.3")[2])[0]
+        alone = records(auto(model, CORNER, emf, "+level_moves=0,0,0,0,0.3,0,0,0")[2])[0]
+        others = records(auto(model, CORNER, emf, "+level_moves=0.3,0.3,0.3,0.3,0,0.3,0.3,0.3")[2])[0]
+        nominal = records(auto(model, CORNER, emf)[2])[0]
+        assert common["below"] == alone["below"] and others["below"] == nominal["below"]
+
+
+@pytest.mark.parametrize("moves", ["0,0,0,0,0,0,0", "0,0,0,0,0,0,0,x", "0,0,0,0,0.6,0,0,0", ""])
+def test_garbled_level_moves_fail(model, moves):
+    code, _, output = auto(model, CORNER, "+emf_mv=30", f"+level_moves={moves}")
+    assert code != 0 and "level_moves" in output
+
+
+def test_timeout_lowers_n_at_once(model, tmp_path):
+    code, _, output = auto(model, edited(CORNER, tmp_path, "timer_us", "0.3"), "+emf_mv=30")
     assert code == 0, output
     events = records(output)
     assert all(r["timeout"] == 1 for r in events)
     assert [r["n_reso"] for r in events] == [max(1, events[0]["n_reso"] - k) for k in range(9)]
 
 
-def test_field_step_at_an_event(model, example):
-    code, _, output = auto(model, example, "+emf_mv=20", "+step_event=3", "+step_emf_mv=60", "+return_event=6")
+def test_field_step_at_an_event(model):
+    code, _, output = auto(model, CORNER, "+emf_mv=20", "+step_event=3", "+step_emf_mv=60", "+return_event=6")
     assert code == 0, output
     received = [r["received_pj"] / r["periods"] for r in records(output)]
     assert min(received[3:6]) > 3 * max(received[1:3] + received[6:])
 
 
 def test_auto_rejects_pins_and_needs_a_field(model, example):
-    assert auto(model, example)[0] != 0
-    assert auto(model, example, "+emf_mv=30", "+n_reso=5")[0] != 0
-    assert auto(model, example, "+emf_mv=30", "+power=2e-6")[0] != 0
-    assert auto(model, example, "+emf_mv=30", "+step_event=3")[0] != 0
+    assert auto(model, CORNER)[0] != 0
+    assert auto(model, CORNER, "+emf_mv=30", "+n_reso=5")[0] != 0
+    assert auto(model, CORNER, "+emf_mv=30", "+power=2e-6")[0] != 0
+    assert auto(model, CORNER, "+emf_mv=30", "+step_event=3")[0] != 0
     assert run(model, example, SETTINGS + ["+step_event=2", "+step_emf_mv=40"])[0] != 0
+
+
+def test_fixed_field_without_a_power(model, example):
+    settings = [s for s in SETTINGS if not s.startswith("+power")]
+    code, f, output = run(model, example, settings + FAST + ["+emf_mv=60"])
+    assert code == 0, output
+    assert f["emf_mv"] == pytest.approx(60.0) and f["calibration_passes"] == 0 and f["p_in_uw"] > 0
+    assert run(model, example, SETTINGS + FAST + ["+emf_mv=60"])[0] != 0
+    assert run(model, example, settings + FAST + ["+emf_mv=60", "+emf_guess_mv=50"])[0] != 0

@@ -181,12 +181,37 @@ def test_empty_or_wrong_columns_fail(tmp_path):
         sweep.read_points(written(tmp_path, [GOOD], columns=",".join(sweep.POINT_FIELDS[:-1])))
 
 
+def test_levels_and_readings_known_answer():
+    assert [round(sweep.level_mv(k), 1) for k in range(8)] == [250.0, 297.3, 353.6, 420.4, 500.0, 594.6, 707.1, 840.9]
+    assert sweep.reading_of(100.0) == 0 and sweep.reading_of(297.0) == 0 and sweep.reading_of(298.0) == 1
+    assert sweep.reading_of(499.9) == 3 and sweep.reading_of(500.1) == 4 and sweep.reading_of(2000.0) == 7
+
+
 def test_band_centred_on_the_trough():
-    # V_L(3) = 424 mV is the centre of the band of readings 2 and 3
-    assert sweep.band_of(424.0) == 2
-    assert sweep.band_of(560.0) == 3
+    # level 3 (420 mV) is the centre of the band of readings 2 and 3
+    assert sweep.band_of(420.0) == 2
+    assert sweep.band_of(520.0) == 3 and sweep.band_of(560.0) == 4
     assert sweep.band_of(100.0) == 0
     assert sweep.band_of(3000.0) == 6
+
+
+def test_trough_fit_known_answer():
+    points = [point(1.0, "tt", 5, 20.0, emf=e, trough=12.0 * e ** 1.1) for e in (20.0, 30.0, 45.0)]
+    fit = sweep.trough_fit(points + [point(1.0, "ss", 6, 20.0, emf=10.0, trough=1.0)], 5)
+    assert fit == (pytest.approx(math.log(12.0)), pytest.approx(1.1))
+    assert sweep.trough_at(fit, 25.0) == pytest.approx(12.0 * 25.0 ** 1.1)
+    assert sweep.field_at(fit, 12.0 * 25.0 ** 1.1) == pytest.approx(25.0)
+
+
+def test_trough_fit_without_two_fields_or_growth_fails():
+    with pytest.raises(sweep.SweepError):
+        sweep.trough_fit([point(1.0, "tt", 5, 20.0, emf=20.0, trough=300.0)] * 2, 5)
+    with pytest.raises(sweep.SweepError):
+        sweep.trough_fit([point(1.0, "tt", 5, 20.0, emf=20.0, trough=300.0),
+                          point(1.0, "tt", 5, 20.0, emf=40.0, trough=200.0)], 5)
+    with pytest.raises(sweep.SweepError):
+        sweep.trough_fit([point(1.0, "tt", 5, 20.0, emf=e, trough=10 * e, status="not_n_cycles")
+                          for e in (20.0, 40.0)], 5)
 
 
 def choices(pairs):
@@ -194,118 +219,165 @@ def choices(pairs):
                 "worst_corner": "ff"} for p, n in pairs}
 
 
-def test_powers_of_n_known_answer():
-    power = sweep.powers_of_n(choices([(1.0, 9), (4.0, 5)]))
-    assert power[9] == pytest.approx(1.0) and power[5] == pytest.approx(4.0)
-    assert power[7] == pytest.approx(2.0)
-    assert power[11] == pytest.approx(0.5) and power[3] == pytest.approx(8.0)
-
-
-def test_powers_of_n_that_rise_with_power_fail():
-    with pytest.raises(sweep.SweepError):
-        sweep.powers_of_n(choices([(1.0, 5), (4.0, 9)]))
-    with pytest.raises(sweep.SweepError):
-        sweep.powers_of_n(choices([(1.0, 5), (4.0, 5)]))
-
-
-def test_codes_between_rows_take_the_larger():
+def test_field_grid_from_the_rows_settings():
     rows = choices([(1.0, 9), (4.0, 5)])
-    rows[1.0]["zcd_code"], rows[4.0]["osc_code"] = 4, 10
-    codes = sweep.codes_of_n(rows)
-    assert codes[9] == (4, 8, 2) and codes[5] == (8, 10, 2)
-    assert codes[7] == (8, 10, 2)
-    assert codes[12] == (4, 8, 2) and codes[2] == (8, 10, 2)
+    points = [point(1.0, "tt", 9, 20.0, emf=20.0), point(1.0, "ss", 9, 20.0, emf=20.0 * 1.21),
+              point(4.0, "tt", 5, 20.0, emf=40.0), point(4.0, "ss", 5, 20.0, emf=40.0),
+              point(4.0, "tt", 5, 20.0, zcd=4, emf=99.0)]
+    assert sweep.field_grid(rows, points) == [22.0, pytest.approx(math.sqrt(22.0 * 40.0), abs=1e-3), 40.0]
+    with pytest.raises(sweep.SweepError):
+        sweep.field_grid(rows, points[:2])
 
 
-def build_up(n, power):
-    """Field and V_N of a build-up from rest over N periods, tau = 9.7 periods, P_IN given."""
-    x = n / 9.7
-    share = 1 - (1 - math.exp(-x)) / x
-    emf = 20.0 * math.sqrt(power / share)
-    return emf, 30.0 * emf * (1 - math.exp(-x))
+def test_plausible_n_lists_every_n():
+    # trough = 30 mV x N per mV of field
+    fits = {n: (math.log(30.0 * n), 1.0) for n in sweep.N_RANGE}
+    lists = sweep.plausible_n(fits, [1.0, 2.0])
+    # 230 to 950 mV at 1 mV: N = 8 to 15 (N = 8 gives 240 mV); at 2 mV: N = 4 to 15
+    assert lists[1.0] == list(range(8, 16))
+    # N = 1 to 3 are plausible nowhere, so each runs where its trough comes closest to the range
+    assert lists[2.0] == list(range(1, 16))
+
+
+def field_point(field, corner, n, efficiency, zcd=6, osc=8, status="ok", limits=()):
+    result = point(None, corner, n, efficiency, zcd=zcd, osc=osc, status=status, limits=limits, emf=field,
+                   trough=field * 30.0 * (1 - math.exp(-n / 9.7)))
+    result.update(field_mv=field, power_uw=None)
+    if status in sweep.RUN_STATUSES:
+        result["p_in_uw"] = 1.0
+    return result
+
+
+def test_field_choice_by_worst_corner_in_both_orders():
+    runs = [field_point(30.0, "tt", 9, 40.0), field_point(30.0, "ff", 9, 20.0),
+            field_point(30.0, "tt", 11, 30.0), field_point(30.0, "ff", 11, 25.0)]
+    for order in (runs, runs[::-1]):
+        choice = sweep.field_choices(order)[30.0]
+        assert (choice["n_reso"], choice["worst_efficiency_pct"], choice["missed"]) == (11, 25.0, [])
+    runs[3] = field_point(30.0, "ff", 11, 25.0, limits=["vc_at_switch"])
+    assert sweep.field_choices(runs)[30.0]["n_reso"] == 9
+    only = sweep.field_choices([runs[2], runs[3]])[30.0]
+    assert only["n_reso"] == 11 and only["missed"] == ["vc_at_switch at ff"]
+
+
+def test_field_rises_are_named():
+    fields = {20.0: {"n_reso": 12}, 30.0: {"n_reso": 9}, 40.0: {"n_reso": 7}}
+    assert sweep.field_rises(fields) == []
+    fields[30.0]["n_reso"] = 13
+    assert sweep.field_rises(fields) == ["the chosen N rises from 12 at 20 mV to 13 at 30 mV"]
+
+
+# a made-up receiver: the best N at a field of E mV is about 300 / E, and zero-crossing code 11
+# beats code 6 above 35 mV
+FIELDS = (20.0, 25.0, 30.0, 36.0, 43.0, 52.0, 62.0)
+
+
+def made_up(field, n, zcd, corner):
+    efficiency = 50.0 - (n - 300.0 / field) ** 2 + (1.0 if (zcd == 11) == (field > 35.0) else -1.0)
+    return efficiency - (10.0 if corner == "ff" else 0.0)
 
 
 def table_inputs():
-    rows = choices([(0.7, 12), (1.0, 9), (2.0, 5), (4.0, 3)])
+    rows = choices([(1.0, 12), (2.0, 7), (4.0, 5)])
+    rows[2.0].update(zcd_code=6, osc_code=6)
     points = []
-    for n in range(1, 16):
-        for power in sweep.POWERS:
-            emf, trough = build_up(n, power)
-            points.append(point(power, "tt", n, 20.0, trough=trough, emf=emf))
-    return rows, points
+    for power, field in ((1.0, 25.0), (2.0, 43.0), (4.0, 62.0)):
+        for corner in ("tt", "ff"):
+            n = rows[power]["n_reso"]
+            points.append(point(power, corner, n, 20.0, zcd=rows[power]["zcd_code"], osc=rows[power]["osc_code"],
+                                emf=field, trough=field * 30.0 * (1 - math.exp(-n / 9.7))))
+    searched, runs = {}, []
+    for field in FIELDS:
+        best = min(15, max(1, round(300.0 / field)))
+        searched[field] = [m for m in (best - 1, best, best + 1) if 1 <= m <= 15]
+        for n in range(max(1, best - 4), min(15, best + 4) + 1):
+            for zcd in (6, 11) if n in searched[field] else (6,):
+                runs += [field_point(field, corner, n, made_up(field, n, zcd, corner), zcd=zcd) for corner in ("tt", "ff")]
+    points += [point(0.5, "tt", n, -50.0, zcd=4, emf=e, trough=e * 30.0 * (1 - math.exp(-n / 9.7)))
+               for n in sweep.N_RANGE for e in (11.0, 101.0)]
+    return rows, points, runs, searched
 
 
-def test_log_linear_known_answer():
-    values = sweep.log_linear({3: 80.0, 7: 20.0}, "field")
-    assert values[3] == pytest.approx(80.0) and values[5] == pytest.approx(40.0)
-    assert values[1] == pytest.approx(160.0) and values[9] == pytest.approx(10.0)
-    with pytest.raises(sweep.SweepError):
-        sweep.log_linear({3: 20.0, 7: 80.0}, "field")
-    with pytest.raises(sweep.SweepError):
-        sweep.log_linear({3: 20.0}, "field")
-
-
-def test_trough_follows_the_field():
-    curve = [(20.0, 300.0), (40.0, 500.0)]
-    assert sweep.trough_at(curve, 10.0) == pytest.approx(150.0)
-    assert sweep.trough_at(curve, 80.0) == pytest.approx(1000.0)
-    assert sweep.trough_at(curve, 20.0 * math.sqrt(2)) == pytest.approx(math.sqrt(300.0 * 500.0))
-    assert sweep.field_at(curve, 400.0) == pytest.approx(20.0 * 2 ** (math.log(4 / 3) / math.log(5 / 3)), rel=1e-6)
-    with pytest.raises(sweep.SweepError):
-        sweep.trough_at([], 10.0)
-
-
-def test_fields_of_n_from_the_rows_settings():
-    rows = choices([(1.0, 9), (4.0, 5)])
-    points = [point(1.0, "tt", 9, 20.0, emf=20.0), point(1.0, "ss", 9, 20.0, emf=20.0 * 1.21),
-              point(4.0, "tt", 5, 20.0, emf=44.0), point(4.0, "tt", 5, 20.0, zcd=4, emf=99.0)]
-    field = sweep.fields_of_n(rows, points)
-    assert field[9] == pytest.approx(22.0) and field[5] == pytest.approx(44.0)
-    assert field[7] == pytest.approx(math.sqrt(22.0 * 44.0))
+def test_table_known_answer():
+    rows, points, runs, searched = table_inputs()
+    table = sweep.build_table(rows, points, runs, searched)
+    assert {field: c["n_reso"] for field, c in table["fields"].items()} == {
+        20.0: 15, 25.0: 12, 30.0: 10, 36.0: 8, 43.0: 7, 52.0: 6, 62.0: 5}
+    assert table["rows"][10]["emf_mv"] == pytest.approx(30.0)
+    assert table["rows"][10]["band"] == sweep.band_of(30.0 * 30.0 * (1 - math.exp(-10 / 9.7)))
+    # reset holds the 2 uW row's N and codes at the reading of its own field
+    assert table["default"] == 7
+    trough = 43.0 * 30.0 * (1 - math.exp(-7 / 9.7))
+    assert table["default_reading"] == sweep.reading_of(trough)
+    entry = table["rows"][7]["entries"][table["default_reading"]]
+    assert (entry["zcd_code"], entry["osc_code"], entry["codes_for"]) == (6, 6, "reset")
 
 
 def test_table_rule_directions():
-    rows, points = table_inputs()
-    table = sweep.build_table(rows, points)
-    assert table["default"] == 5
+    rows, points, runs, searched = table_inputs()
+    table = sweep.build_table(rows, points, runs, searched)
     for n, row in table["rows"].items():
-        for reading, following in enumerate(row["next"]):
+        for entry in row["entries"]:
+            reading, following = entry["reading"], entry["next"]
             assert 1 <= following <= 15
             if reading < row["band"]:
-                assert following > n or n == 15
+                assert following == min(15, n + 1)
             elif reading > row["band"] + 1:
                 assert following < n or n == 1
             else:
                 assert following == n
-    # at its own field each N reads inside its band, and a field four times that of N = 9 (a
-    # little above the 4 uW row's) sends it down to about that row's N = 3
-    for n in (12, 9, 5, 3):
-        row = table["rows"][n]
-        assert row["band"] == sweep.band_of(row["trough_mv"])
-    row = table["rows"][9]
-    reading = min(7, int(2 * math.log2(4 * row["trough_mv"] / 150.0)))
-    assert row["next"][reading] in (3, 4)
 
 
-def test_table_without_default_power_or_troughs_fails():
-    rows, points = table_inputs()
+def test_table_codes_follow_the_reading():
+    rows, points, runs, searched = table_inputs()
+    table = sweep.build_table(rows, points, runs, searched)
+    # N = 8 holds about 36 mV, where code 11 wins, and its codes come from runs at N = 8 alone
+    row = table["rows"][8]
+    held = [e for e in row["entries"] if e["codes_for"] == "held"]
+    assert held and all(e["zcd_code"] == (11 if e["codes_from_mv"] > 35.0 else 6) for e in held)
+    # N = 12 holds about 25 mV, where code 6 wins
+    assert all(e["zcd_code"] == 6 for e in table["rows"][12]["entries"] if e["codes_for"] == "held")
+
+
+def test_table_without_default_power_or_runs_fails():
+    rows, points, runs, searched = table_inputs()
     with pytest.raises(sweep.SweepError):
-        sweep.build_table({p: c for p, c in rows.items() if p != 2.0}, points)
+        sweep.build_table({p: c for p, c in rows.items() if p != 2.0}, points, runs, searched)
     with pytest.raises(sweep.SweepError):
-        sweep.build_table(rows, [p for p in points if p["n_reso"] != 7])
+        sweep.build_table(rows, points, [r for r in runs if r["n_reso"] != 3], searched)
 
 
 def test_table_text_digest_matches_listing():
-    rows, points = table_inputs()
-    table = sweep.build_table(rows, points)
+    rows, points, runs, searched = table_inputs()
+    table = sweep.build_table(rows, points, runs, searched)
     text = sweep.table_text(table, ["generated by test"], "test")
     assert text.startswith("// generated by test\n")
     assert f'TABLE_DIGEST = "{tracker_check.table_digest(sweep.listing(table))}"' in text
-    assert "localparam int TABLE_DEFAULT_N = 5;" in text
-    assert sweep.listing(table)[-1] == "table_power power_uw=4 n_reso=3 zcd_code=8 osc_code=8 delay_code=2"
+    assert "localparam int TABLE_DEFAULT_N = 7;" in text
+    assert f"localparam int TABLE_DEFAULT_READING = {table['default_reading']};" in text
+    assert sweep.listing(table)[-1] == "table_power power_uw=4 n_reso=5 zcd_code=8 osc_code=8 delay_code=2 emf_mv=62"
+    assert len(sweep.table_rows(table)) == 15 * 8
 
 
-def test_chosen_n_rising_with_power_is_named():
-    assert sweep.rises(choices([(1.0, 9), (2.0, 5), (4.0, 3)])) == []
-    assert sweep.rises(choices([(1.0, 9), (2.0, 5), (4.0, 5)])) == []
-    assert sweep.rises(choices([(4.0, 3), (5.6, 5), (1.0, 9)])) == ["the chosen N rises from 3 at 4 uW to 5 at 5.6 uW"]
+def test_level_cases():
+    cases = sweep.level_cases()
+    assert [(level, moves) for level, moves, _ in cases[:3]] == [(-0.1, None), (0.0, None), (0.1, None)]
+    draws = cases[3:]
+    assert len(draws) == len(sweep.LEVEL_DRAWS) and [level for level, _, _ in draws] == [-0.1, 0.0, 0.1]
+    for _, moves, _ in draws:
+        assert len(moves) == 8 and all(abs(m) <= 0.03 for m in moves) and len(set(moves)) == 8
+    assert sweep.level_cases() == cases
+
+
+def test_field_points_round_trip(tmp_path):
+    runs = [field_point(30.0, "tt", 9, 40.0, limits=["open_current"]), field_point(30.0, "ff", 9, None, status="no_event")]
+    path = tmp_path / "field_points.csv"
+    sweep.write_csv(path, sweep.FIELD_POINT_FIELDS, [sweep.point_row(r, sweep.FIELD_POINT_FIELDS) for r in runs], ["x"])
+    read = sweep.read_points(path, sweep.FIELD_POINT_FIELDS)
+    assert read[0]["field_mv"] == 30.0 and read[0]["power_uw"] is None and read[0]["limits"] == ["open_current"]
+    assert read[1]["status"] == "no_event"
+    with pytest.raises(sweep.SweepError):
+        sweep.read_points(path)
+    path.write_text(path.read_text().replace("30.0,tt", "thirty,tt"))
+    with pytest.raises(sweep.SweepError):
+        sweep.read_points(path, sweep.FIELD_POINT_FIELDS)

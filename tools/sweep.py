@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Settings table of the timed model: N and the codes at each P_IN, and the tracker's table."""
+"""Settings table of the timed model (N and the codes at each P_IN) and the tracker's table,
+chosen at each field."""
 
 import argparse
 import csv
 import math
+import random
 import re
 import subprocess
 import sys
@@ -31,14 +33,23 @@ EVENTS = 10
 CANDIDATES = 3
 CHECK_EVENTS = 30
 
+# fixed-field runs are shorter, because no calibration pass precedes them and the search needs
+# only their ranking
+FIELD_EVENTS = 6
+# troughs at which a setting can run N cycles and meet the 80 mV limit at some zero-crossing code
+TROUGH_RANGE_MV = (230.0, 950.0)
+
 # limits of a qualifying setting
 OPEN_CURRENT_UA = 30.0
 VC_AT_SWITCH_MV = 80.0
 SUPPLY_NA = 300.0
 
-# peak detector levels V_L(k) = 0.15 V x 2^(k/2), k = 0 to 7
-LEVEL_BASE = 0.15
+# peak detector levels V_L(k) = 0.25 V x 2^(k/4), k = 0 to 7
+LEVEL_BASE = 0.25
 READINGS = range(8)
+# the generator's level cases: a common error, and each level moved on its own by up to 3%
+LEVEL_MOVE = 0.03
+LEVEL_DRAWS = (1, 2, 3)
 
 RUN_STATUSES = ("ok", "timeouts", "all_timeouts", "not_n_cycles")
 FAILED_STATUSES = ("no_event", "calibration_failed", "error")
@@ -54,10 +65,13 @@ N_FIELDS = ["power_uw", "corner", "n_reso", "zcd_code", "osc_code", "delay_code"
             "windows_ended_by_done", "timeouts", "status", "limits"]
 CHOICE_FIELDS = ["power_uw", "n_reso", "worst_efficiency_pct", "worst_corner", "zcd_code", "osc_code",
                  "delay_code", "status"]
-TABLE_FIELDS = ["n_reso", "power_uw", "emf_mv", "trough_mv", "band", "zcd_code", "osc_code", "delay_code",
-                *(f"next_{reading}" for reading in READINGS)]
-CHECK_FIELDS = ["corner", "level", "power_uw", "emf_mv", "reversals", "settle_events", "settled", "timeouts",
-                "n_sequence", "status"]
+FIELD_POINT_FIELDS = ["field_mv", *POINT_FIELDS[1:]]
+SETTING_FIELDS = ["n_reso", "zcd_code", "osc_code", "delay_code"]
+FIELD_CHOICE_FIELDS = ["field_mv", *SETTING_FIELDS, "worst_efficiency_pct", "worst_corner", "searched_n", "status"]
+TABLE_FIELDS = ["n_reso", "own_field_mv", "own_trough_mv", "band", "reading", "reading_field_mv", "next_n",
+                "zcd_code", "osc_code", "delay_code", "codes_for", "code_field_mv", "codes_from_mv"]
+CHECK_FIELDS = ["corner", "levels", "power_uw", "emf_mv", "reversals", "settle_events", "settled", "timeouts",
+                "not_done", "n_sequence", "status"]
 
 
 class SweepError(Exception):
@@ -100,7 +114,7 @@ def typical(corner):
     return corner.startswith("tt")
 
 
-def classify(returncode, output, n_reso, corner):
+def classify(returncode, output, n_reso, corner, events=EVENTS):
     """Status, limits missed and figures of one fixed-setting run."""
     point = {"status": "error", "limits": []}
     if returncode != 0:
@@ -114,14 +128,14 @@ def classify(returncode, output, n_reso, corner):
     except tracker_check.CheckError:
         return point
     needed = [name for name in FIGURE_FIELDS + COUNT_FIELDS if name != "trough_mv"]
-    if any(name not in figures for name in needed) or len(records) != EVENTS:
+    if any(name not in figures for name in needed) or len(records) != events:
         return point
-    if figures["windows_ended_by_done"] + figures["timeouts"] != EVENTS:
+    if figures["windows_ended_by_done"] + figures["timeouts"] != events:
         return point
     point.update({name: figures[name] for name in needed})
     # the first event builds up from rest, so the troughs and cycle counts are read after it
-    point["trough_mv"] = sum(record["trough_mv"] for record in records[1:]) / (EVENTS - 1)
-    if figures["timeouts"] == EVENTS:
+    point["trough_mv"] = sum(record["trough_mv"] for record in records[1:]) / (events - 1)
+    if figures["timeouts"] == events:
         point["status"] = "all_timeouts"
     elif figures["timeouts"] > 0:
         point["status"] = "timeouts"
@@ -147,6 +161,17 @@ def run_point(model, params, power, corner, n_reso, zcd, osc, guess=None):
     result = subprocess.run(["vvp", "-n", str(model), *arguments], capture_output=True, text=True)
     point = classify(result.returncode, result.stdout + result.stderr, n_reso, corner)
     point.update(power_uw=power, corner=corner, n_reso=n_reso, zcd_code=zcd, osc_code=osc, delay_code=DELAY_CODE)
+    return point
+
+
+def run_field_point(model, params, field, corner, n_reso, zcd, osc, guess=None):
+    """One window at a fixed field (EMF in mV), no calibration."""
+    arguments = [f"+params={params}", f"+emf_mv={field:.6g}", f"+n_reso={n_reso}", f"+zcd_code={zcd}",
+                 f"+osc_code={osc}", f"+delay_code={DELAY_CODE}", f"+events={FIELD_EVENTS}", "+records",
+                 *tracker_check.STEPS]
+    result = subprocess.run(["vvp", "-n", str(model), *arguments], capture_output=True, text=True)
+    point = classify(result.returncode, result.stdout + result.stderr, n_reso, corner, FIELD_EVENTS)
+    point.update(field_mv=field, corner=corner, n_reso=n_reso, zcd_code=zcd, osc_code=osc, delay_code=DELAY_CODE)
     return point
 
 
@@ -180,10 +205,11 @@ def rank(assessment):
     return qualifies, -shortcomings, worst
 
 
-def by_setting(points, power):
+def by_setting(points, value, key="power_uw"):
+    """The points at one power (or one field, key field_mv), by setting and corner."""
     settings = {}
     for point in points:
-        if point["power_uw"] == power:
+        if point.get(key) == value:
             settings.setdefault(setting_of(point), {})[point["corner"]] = point
     return settings
 
@@ -200,30 +226,30 @@ def best_setting(settings, corners, only_qualifying):
     return best
 
 
-def choose(points):
-    """At each power, the qualifying setting with the highest worst-corner efficiency, or None."""
+def choose(points, key="power_uw"):
+    """At each power (or field), the qualifying setting with the highest worst-corner efficiency, or None."""
     corners = sorted({point["corner"] for point in points})
     choices = {}
-    for power in sorted({point["power_uw"] for point in points}):
-        best = best_setting(by_setting(points, power), corners, only_qualifying=True)
+    for value in sorted({point[key] for point in points}):
+        best = best_setting(by_setting(points, value, key), corners, only_qualifying=True)
         if best is None:
-            choices[power] = None
+            choices[value] = None
             continue
         (n_reso, zcd, osc, delay), (_, _, worst, worst_corner) = best
-        choices[power] = {"n_reso": n_reso, "zcd_code": zcd, "osc_code": osc, "delay_code": delay,
+        choices[value] = {"n_reso": n_reso, "zcd_code": zcd, "osc_code": osc, "delay_code": delay,
                           "worst_efficiency_pct": worst, "worst_corner": worst_corner}
     return choices
 
 
-def closest(points, power):
-    """The setting that misses the fewest limits, for a power where none meets them all, with
-    what it misses."""
+def closest(points, value, key="power_uw"):
+    """The setting that misses the fewest limits, for a power (or field) where none meets them
+    all, with what it misses."""
     corners = sorted({point["corner"] for point in points})
-    best = best_setting(by_setting(points, power), corners, only_qualifying=False)
+    best = best_setting(by_setting(points, value, key), corners, only_qualifying=False)
     if best is None:
         return None
     (n_reso, zcd, osc, delay), (_, _, worst, worst_corner) = best
-    at_corners = by_setting(points, power)[best[0]]
+    at_corners = by_setting(points, value, key)[best[0]]
     missed = [f"{point['status']} at {corner}" for corner, point in sorted(at_corners.items()) if point["status"] != "ok"]
     missed += [f"{limit} at {corner}" for corner, point in sorted(at_corners.items()) for limit in point["limits"]]
     missed += [f"no run at {corner}" for corner in corners if corner not in at_corners]
@@ -231,11 +257,11 @@ def closest(points, power):
             "worst_efficiency_pct": worst, "worst_corner": worst_corner, "missed": missed}
 
 
-def candidates(points, power, corners, count=CANDIDATES):
+def candidates(points, value, corners, count=CANDIDATES, key="power_uw"):
     """The N that run cleanly at every corner with the best worst-corner efficiency, whatever the
     limits that depend on the codes."""
     ranked = []
-    for setting, at_corners in by_setting(points, power).items():
+    for setting, at_corners in by_setting(points, value, key).items():
         clean = all(at_corners.get(c, {}).get("status") == "ok" for c in corners)
         worst = min((at_corners[c].get("efficiency_pct") for c in corners if c in at_corners
                      and at_corners[c].get("efficiency_pct") is not None), default=-math.inf)
@@ -254,118 +280,97 @@ def neighbours(codes, code):
 
 
 class Search:
-    """Runs of the model, each setting at every corner, kept by (power, corner, setting)."""
+    """Runs of the model, each setting at every corner, kept by (power, corner, setting), or by
+    (field, corner, setting) for fixed-field runs."""
 
-    def __init__(self, model, corners, jobs):
-        self.model, self.corners, self.jobs = model, corners, jobs
+    def __init__(self, model, corners, jobs, key="power_uw"):
+        self.model, self.corners, self.jobs, self.key = model, corners, jobs, key
         self.points = {}
 
     def run(self, settings):
         todo = {}
-        for power, n_reso, zcd, osc in settings:
+        for value, n_reso, zcd, osc in settings:
             for corner in sorted(self.corners):
-                key = (power, corner, n_reso, zcd, osc)
+                key = (value, corner, n_reso, zcd, osc)
                 if key not in self.points and key not in todo:
-                    todo[key] = self.guess(power, corner, n_reso)
+                    todo[key] = self.guess(value, corner, n_reso)
+        runner = run_point if self.key == "power_uw" else run_field_point
 
         def one(key):
-            power, corner, n_reso, zcd, osc = key
-            return run_point(self.model, self.corners[corner], power, corner, n_reso, zcd, osc, guess=todo[key])
+            value, corner, n_reso, zcd, osc = key
+            return runner(self.model, self.corners[corner], value, corner, n_reso, zcd, osc, guess=todo[key])
 
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
             for key, point in zip(todo, pool.map(one, todo)):
                 self.points[key] = point
         return len(todo)
 
-    def guess(self, power, corner, n_reso):
+    def guess(self, value, corner, n_reso):
         """EMF of an earlier run at the same power, corner and N, to start the calibration."""
+        if self.key != "power_uw":
+            return None
         for (p, c, n, *_), point in self.points.items():
-            if (p, c, n) == (power, corner, n_reso) and point.get("emf_mv"):
+            if (p, c, n) == (value, corner, n_reso) and point.get("emf_mv"):
                 return point["emf_mv"]
         return None
 
-    def best_code(self, power, n_reso, settings):
-        at = {s: a for s, a in by_setting(self.points.values(), power).items() if s in settings}
+    def best_code(self, value, n_reso, settings):
+        at = {s: a for s, a in by_setting(self.points.values(), value, self.key).items() if s in settings}
         best = best_setting(at, sorted(self.corners), only_qualifying=False)
         return best[0]
 
 
-def search(model, corners, jobs, report=print):
-    """Every N at middle codes, then the zero-crossing and ring codes of the best few N."""
+def search(model, corners, jobs, report=print, key="power_uw", values=POWERS, n_lists=None):
+    """Every N at middle codes, then the zero-crossing and ring codes of the best few N.
+
+    The settings table searches at each power. The tracker's search runs the same stages at each
+    field (key field_mv), over the N listed for it in n_lists."""
     zcd_codes, osc_codes = codes_at_every_corner(corners)
     zcd_middle = zcd_codes[len(zcd_codes) // 2]
     osc_middle = min(osc_codes, key=lambda code: (abs(code - 8), code))
-    runs = Search(model, corners, jobs)
+    runs = Search(model, corners, jobs, key)
     started = time.monotonic()
+    where = "power" if key == "power_uw" else "field"
+    n_lists = n_lists or {v: list(N_RANGE) for v in values}
 
-    count = runs.run([(p, n, zcd_middle, osc_middle) for p in POWERS for n in N_RANGE])
-    report(f"every N at zero-crossing code {zcd_middle}, ring code {osc_middle}: {count} runs, "
+    count = runs.run([(v, n, zcd_middle, osc_middle) for v in values for n in n_lists[v]])
+    report(f"every N at each {where}, zero-crossing code {zcd_middle}, ring code {osc_middle}: {count} runs, "
            f"{time.monotonic() - started:.0f} s")
-    chosen_n = {p: candidates(runs.points.values(), p, sorted(corners)) for p in POWERS}
+    chosen_n = {v: candidates(runs.points.values(), v, sorted(corners), key=key) for v in values}
 
     # zero-crossing codes on a coarse grid, then beside the best
     grid = sorted(set(zcd_codes[::2]) | {zcd_codes[-1]})
-    count = runs.run([(p, n, z, osc_middle) for p in POWERS for n in chosen_n[p] for z in grid])
+    count = runs.run([(v, n, z, osc_middle) for v in values for n in chosen_n[v] for z in grid])
     best_zcd = {}
-    for p in POWERS:
-        for n in chosen_n[p]:
-            best_zcd[p, n] = runs.best_code(p, n, {(n, z, osc_middle, DELAY_CODE) for z in grid})[1]
-    count += runs.run([(p, n, z, osc_middle) for (p, n), best in best_zcd.items() for z in neighbours(zcd_codes, best)])
-    for (p, n) in best_zcd:
-        best_zcd[p, n] = runs.best_code(p, n, {(n, z, osc_middle, DELAY_CODE) for z in zcd_codes})[1]
-    report(f"zero-crossing codes: {count} runs, {time.monotonic() - started:.0f} s")
+    for v in values:
+        for n in chosen_n[v]:
+            best_zcd[v, n] = runs.best_code(v, n, {(n, z, osc_middle, DELAY_CODE) for z in grid})[1]
+    count += runs.run([(v, n, z, osc_middle) for (v, n), best in best_zcd.items() for z in neighbours(zcd_codes, best)])
+    for (v, n) in best_zcd:
+        best_zcd[v, n] = runs.best_code(v, n, {(n, z, osc_middle, DELAY_CODE) for z in zcd_codes})[1]
+    report(f"zero-crossing codes at each {where}: {count} runs, {time.monotonic() - started:.0f} s")
 
     # ring codes at that zero-crossing code, then the zero-crossing codes beside it again
-    count = runs.run([(p, n, best_zcd[p, n], o) for (p, n) in best_zcd for o in osc_codes])
-    best_osc = {(p, n): runs.best_code(p, n, {(n, best_zcd[p, n], o, DELAY_CODE) for o in osc_codes})[2]
-                for (p, n) in best_zcd}
-    count += runs.run([(p, n, z, best_osc[p, n]) for (p, n) in best_zcd for z in neighbours(zcd_codes, best_zcd[p, n])])
-    report(f"ring codes: {count} runs, {time.monotonic() - started:.0f} s")
-    return list(runs.points.values()), (zcd_codes, osc_codes)
-
-
-def trough_curve(points, n_reso):
-    """(EMF, V_N) in mV at N, from every run at N that ran cleanly. V_N follows the field, not the
-    P_IN at that N, which grows with N at a given field."""
-    pairs = sorted((point["emf_mv"], point["trough_mv"]) for point in points
-                   if point["n_reso"] == n_reso and point["status"] == "ok" and point.get("trough_mv"))
-    return pairs
-
-
-def trough_at(curve, emf):
-    """V_N at a field, log-log between the runs' fields and in proportion to the field beyond them."""
-    if not curve:
-        raise SweepError("no trough measured")
-    if emf <= curve[0][0]:
-        return curve[0][1] * emf / curve[0][0]
-    if emf >= curve[-1][0]:
-        return curve[-1][1] * emf / curve[-1][0]
-    for (e0, v0), (e1, v1) in zip(curve, curve[1:]):
-        if e0 <= emf <= e1:
-            share = math.log(emf / e0) / math.log(e1 / e0) if e1 > e0 else 0.0
-            return math.exp(math.log(v0) + share * math.log(v1 / v0))
-    raise SweepError(f"no trough at {emf} mV")
-
-
-def field_at(curve, trough_mv):
-    """The field at which V_N reaches a depth, by bisection in log EMF."""
-    low, high = math.log(1e-2), math.log(1e4)
-    for _ in range(100):
-        middle = (low + high) / 2
-        if trough_at(curve, math.exp(middle)) < trough_mv:
-            low = middle
-        else:
-            high = middle
-    return math.exp((low + high) / 2)
+    count = runs.run([(v, n, best_zcd[v, n], o) for (v, n) in best_zcd for o in osc_codes])
+    best_osc = {(v, n): runs.best_code(v, n, {(n, best_zcd[v, n], o, DELAY_CODE) for o in osc_codes})[2]
+                for (v, n) in best_zcd}
+    count += runs.run([(v, n, z, best_osc[v, n]) for (v, n) in best_zcd for z in neighbours(zcd_codes, best_zcd[v, n])])
+    report(f"ring codes at each {where}: {count} runs, {time.monotonic() - started:.0f} s")
+    return list(runs.points.values()), (zcd_codes, osc_codes), chosen_n
 
 
 def level_mv(k):
-    return 1e3 * LEVEL_BASE * 2 ** (k / 2)
+    return 1e3 * LEVEL_BASE * 2 ** (k / 4)
+
+
+def reading_of(trough_mv):
+    """The search's reading of a trough at the nominal levels. Level 0 is never compared."""
+    return max([k for k in READINGS if k > 0 and trough_mv >= level_mv(k)], default=0)
 
 
 def band_of(trough_mv):
-    """Lower reading of the two-reading band centred on V_N."""
-    return min(6, max(0, round(2 * math.log2(trough_mv / level_mv(0))) - 1))
+    """Lower reading of the two-reading band centred on V_N, whose centre is level b + 1."""
+    return min(6, max(0, round(4 * math.log2(trough_mv / level_mv(0))) - 1))
 
 
 def geometric_mean(values):
@@ -373,121 +378,234 @@ def geometric_mean(values):
     return math.exp(sum(math.log(v) for v in values) / len(values))
 
 
-def log_linear(anchors, name):
-    """A quantity given at some N, log-linear in N between them and beyond them, for N = 1 to 15.
-    It must fall as N rises."""
-    anchors = sorted(anchors.items())
-    if len(anchors) < 2:
-        raise SweepError(f"the table gives fewer than two N, so the {name} of the others is unknown")
-    for (n0, v0), (n1, v1) in zip(anchors, anchors[1:]):
-        if not v1 < v0:
-            raise SweepError(f"the table's {name} does not fall as N rises (N = {n0} at {v0:.4g}, N = {n1} at {v1:.4g})")
-    result = {}
+def trough_fit(points, n_reso):
+    """V_N against the field at N, a line in log-log through every clean run at N (both in mV).
+    V_N follows the field, not the P_IN at that N, which grows with N at a given field."""
+    pairs = [(math.log(p["emf_mv"]), math.log(p["trough_mv"])) for p in points
+             if p["n_reso"] == n_reso and p["status"] == "ok" and p.get("emf_mv") and p.get("trough_mv")]
+    if len({x for x, _ in pairs}) < 2:
+        raise SweepError(f"fewer than two fields with a clean run at N = {n_reso} give its trough")
+    mean_x = sum(x for x, _ in pairs) / len(pairs)
+    mean_y = sum(y for _, y in pairs) / len(pairs)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in pairs) / sum((x - mean_x) ** 2 for x, _ in pairs)
+    if not slope > 0:
+        raise SweepError(f"the trough at N = {n_reso} does not grow with the field")
+    return mean_y - slope * mean_x, slope
+
+
+def trough_at(fit, emf_mv):
+    intercept, slope = fit
+    return math.exp(intercept + slope * math.log(emf_mv))
+
+
+def field_at(fit, trough_mv):
+    intercept, slope = fit
+    return math.exp((math.log(trough_mv) - intercept) / slope)
+
+
+def setting(choice):
+    return choice["n_reso"], choice["zcd_code"], choice["osc_code"], choice["delay_code"]
+
+
+def row_fields(choices, points):
+    """EMF of each table power's row setting at each corner, in mV."""
+    fields = {}
+    for power, choice in choices.items():
+        for point in points:
+            if point["power_uw"] == power and setting_of(point) == setting(choice) and point.get("emf_mv"):
+                fields.setdefault(power, {})[point["corner"]] = point["emf_mv"]
+        if power not in fields:
+            raise SweepError(f"no field for the setting at {power:g} uW")
+    return fields
+
+
+def field_grid(choices, points):
+    """The fields of the tracker's search in mV: each table power's own field (its row's setting,
+    a geometric mean over the corners) and the geometric means between neighbouring powers."""
+    own = [geometric_mean(at.values()) for _, at in sorted(row_fields(choices, points).items())]
+    grid = own + [math.sqrt(a * b) for a, b in zip(own, own[1:])]
+    return sorted(round(field, 3) for field in grid)
+
+
+def plausible_n(fits, grid):
+    """At each field, the N whose trough lets it run N cycles and meet the switch limit at some
+    code. An N plausible nowhere is run at the field where its trough comes closest, so every N
+    has codes of its own."""
+    low, high = TROUGH_RANGE_MV
+    lists = {field: [n for n in N_RANGE if low <= trough_at(fits[n], field) <= high] for field in grid}
     for n in N_RANGE:
-        pair = next(((a, b) for a, b in zip(anchors, anchors[1:]) if a[0] <= n <= b[0]), None)
+        if not any(n in listed for listed in lists.values()):
+            field = nearest(grid, field_at(fits[n], math.sqrt(low * high)))
+            lists[field] = sorted(lists[field] + [n])
+    return lists
+
+
+def nearest(values, value):
+    return min(values, key=lambda v: (abs(math.log(v / value)), v))
+
+
+def field_choices(field_points):
+    """The best setting at each field, or the closest to every limit where none meets them."""
+    choices = choose(field_points, key="field_mv")
+    for field, choice in choices.items():
+        if choice is None:
+            choices[field] = closest(field_points, field, key="field_mv")
+        else:
+            choice["missed"] = []
+    return choices
+
+
+def own_fields(chosen, searched, field_points, corners):
+    """The field where each N is chosen (a geometric mean over those fields), or else where it
+    ranks closest to the chosen setting among the fields that searched its codes, or else
+    log-linear in N between those."""
+    own = {}
+    for n in N_RANGE:
+        fields = [f for f, m in chosen.items() if m == n]
+        if fields:
+            own[n] = geometric_mean(fields)
+    for n in N_RANGE:
+        if n in own:
+            continue
+        gaps = []
+        for field, listed in searched.items():
+            if n not in listed:
+                continue
+            settings = by_setting(field_points, field, "field_mv")
+            best = best_setting(settings, corners, False)[1]
+            here = best_setting({s: a for s, a in settings.items() if s[0] == n}, corners, False)[1]
+            gaps.append(((rank(best)[0] - rank(here)[0], rank(best)[1] - rank(here)[1], rank(best)[2] - rank(here)[2]),
+                         field))
+        if gaps:
+            own[n] = min(gaps)[1]
+    anchors = sorted(own.items())
+    if len(anchors) < 2:
+        raise SweepError("fewer than two N have a field of their own")
+    for n in N_RANGE:
+        if n in own:
+            continue
+        pair = next(((a, b) for a, b in zip(anchors, anchors[1:]) if a[0] < n < b[0]), None)
         if pair is None:
             pair = anchors[:2] if n < anchors[0][0] else anchors[-2:]
-        (n0, v0), (n1, v1) = pair
-        result[n] = math.exp(math.log(v0) + (n - n0) * math.log(v1 / v0) / (n1 - n0))
-    return result
+        (n0, f0), (n1, f1) = pair
+        own[n] = math.exp(math.log(f0) + (n - n0) * math.log(f1 / f0) / (n1 - n0))
+    return own
 
 
-def anchors_of(choices, value):
-    """Per N that the table gives, the geometric mean of a value over the powers that give it."""
-    grouped = {}
-    for power, choice in choices.items():
-        grouped.setdefault(choice["n_reso"], []).append(value(power, choice))
-    return {n: geometric_mean(values) for n, values in grouped.items()}
+def codes_at(field_points, searched, corners, n, field):
+    """The best codes at N for a field: those of the nearest field that searched N's codes, or of
+    the nearest field with any run at N."""
+    fields = [f for f, listed in searched.items() if n in listed]
+    if not fields:
+        fields = sorted({p["field_mv"] for p in field_points if p["n_reso"] == n})
+    if not fields:
+        return None
+    where = nearest(fields, field)
+    best = best_setting({s: a for s, a in by_setting(field_points, where, "field_mv").items() if s[0] == n},
+                        corners, False)
+    return best[0][1:], where
 
 
-def powers_of_n(choices):
-    """P_IN that the table gives each N from 1 to 15."""
-    return log_linear(anchors_of(choices, lambda power, choice: power), "P_IN")
+def build_table(choices, points, field_points, searched):
+    """The tracker's table: for each N its own field, the band of two readings centred on V_N
+    there, and for each reading the next N and the codes.
 
-
-def fields_of_n(choices, points):
-    """Field (EMF in mV) at which the table gives each N from 1 to 15: that of its rows' own
-    settings, over the corners."""
-    def field(power, choice):
-        setting = (choice["n_reso"], choice["zcd_code"], choice["osc_code"], choice["delay_code"])
-        values = [p["emf_mv"] for p in points if p["power_uw"] == power and setting_of(p) == setting
-                  and p.get("emf_mv")]
-        if not values:
-            raise SweepError(f"no field for the setting at {power:g} uW")
-        return geometric_mean(values)
-    return log_linear(anchors_of(choices, field), "field")
-
-
-def rises(choices):
-    """Each step up in P_IN at which the chosen N rises, which leaves the tracker's table without
-    one N for each field."""
-    rows = sorted((power, choice["n_reso"]) for power, choice in choices.items())
-    return [f"the chosen N rises from {n0} at {p0:g} uW to {n1} at {p1:g} uW"
-            for (p0, n0), (p1, n1) in zip(rows, rows[1:]) if n1 > n0]
-
-
-def codes_of_n(choices):
-    """Codes at each N: the row's own, the larger of the two neighbouring rows' between them
-    (the faster comparator and clock of the higher power), the nearest row's beyond."""
-    rows = {}
-    for power, choice in sorted(choices.items()):
-        codes = (choice["zcd_code"], choice["osc_code"], choice["delay_code"])
-        rows[choice["n_reso"]] = tuple(max(a, b) for a, b in zip(rows.get(choice["n_reso"], codes), codes))
-    result = {}
-    for n in N_RANGE:
-        if n in rows:
-            result[n] = rows[n]
-            continue
-        below = [m for m in rows if m < n]
-        above = [m for m in rows if m > n]
-        if below and above:
-            result[n] = tuple(max(a, b) for a, b in zip(rows[max(below)], rows[min(above)]))
-        else:
-            result[n] = rows[max(below)] if below else rows[min(above)]
-    return result
-
-
-def build_table(choices, points):
-    """The tracker's table: for each N its field, V_N there, band, codes and the next N of each
-    reading, the N whose field is nearest the one the reading implies.
-
-    A reading above the band implies the weakest field it allows (its lower level), and one below
-    the band the strongest (its upper level), so a fall never overshoots by more than the levels'
-    error, and a fall that stops short is finished by the next search."""
+    A reading implies a field at its N. Below the band N rises by one. Above it N falls to the
+    setting chosen at the weakest field the reading allows (its lower level), so a fall never
+    overshoots by more than the levels' error, and one that stops short is finished by the next
+    search. The codes are the best at N for the reading's own field while N holds, and for the
+    fields of the readings that lead to N from another N otherwise."""
     if DEFAULT_POWER not in choices:
         raise SweepError(f"no row at {DEFAULT_POWER:g} uW for the defaults")
-    power = powers_of_n(choices)
-    field = fields_of_n(choices, points)
-    codes = codes_of_n(choices)
+    corners = sorted({p["corner"] for p in field_points})
+    fits = {n: trough_fit(points + field_points, n) for n in N_RANGE}
+    fields = field_choices(field_points)
+    grid = sorted(fields)
+    chosen = {f: c["n_reso"] for f, c in fields.items()}
+    own = own_fields(chosen, searched, field_points, corners)
+
     rows = {}
     for n in N_RANGE:
-        curve = trough_curve(points, n)
-        if not curve:
-            raise SweepError(f"no clean run at N = {n} gives its trough")
-        trough = trough_at(curve, field[n])
+        trough = trough_at(fits[n], own[n])
         band = band_of(trough)
-        following = []
+        entries = []
         for reading in READINGS:
+            implied = field_at(fits[n], level_mv(reading + 0.5))
             if band <= reading <= band + 1:
-                following.append(n)
-                continue
-            implied = field_at(curve, level_mv(reading if reading > band + 1 else reading + 1))
-            nearest = min(N_RANGE, key=lambda m: (abs(math.log(field[m] / implied)), m))
-            following.append(max(1, min(nearest, n - 1)) if reading > band + 1 else min(15, max(nearest, n + 1)))
-        zcd, osc, delay = codes[n]
-        rows[n] = {"n_reso": n, "power_uw": power[n], "emf_mv": field[n], "trough_mv": trough, "band": band,
-                   "zcd_code": zcd, "osc_code": osc, "delay_code": delay, "next": following}
-    return {"default": choices[DEFAULT_POWER]["n_reso"], "rows": rows,
-            "powers": {p: choices[p] for p in sorted(choices)}}
+                following = n
+            elif reading < band:
+                following = min(15, n + 1)
+            else:
+                following = max(1, min(chosen[nearest(grid, field_at(fits[n], level_mv(reading)))], n - 1))
+            entries.append({"reading": reading, "field_mv": implied, "next": following})
+        rows[n] = {"n_reso": n, "emf_mv": own[n], "trough_mv": trough, "band": band, "entries": entries}
+
+    # readings that lead to each N from another, with the field each implies there
+    arrivals = {}
+    for n, row in rows.items():
+        for entry in row["entries"]:
+            if entry["next"] != n:
+                reading = entry["reading"]
+                weakest = field_at(fits[n], level_mv(reading)) if reading > row["band"] + 1 else entry["field_mv"]
+                arrivals.setdefault((entry["next"], reading), []).append(weakest)
+    for n, row in rows.items():
+        for entry in row["entries"]:
+            held = row["band"] <= entry["reading"] <= row["band"] + 1
+            origin = arrivals.get((n, entry["reading"]))
+            entry["codes_for"] = "held" if held or not origin else "arrival"
+            entry["code_field_mv"] = entry["field_mv"] if held or not origin else geometric_mean(origin)
+            found = codes_at(field_points, searched, corners, n, entry["code_field_mv"])
+            if found is None:
+                raise SweepError(f"no fixed-field run at N = {n}")
+            (entry["zcd_code"], entry["osc_code"], entry["delay_code"]), entry["codes_from_mv"] = found
+
+    # reset holds the 2 uW row, read at its own field
+    default = choices[DEFAULT_POWER]
+    default_field = geometric_mean(row_fields(choices, points)[DEFAULT_POWER].values())
+    default_reading = reading_of(trough_at(fits[default["n_reso"]], default_field))
+    entry = rows[default["n_reso"]]["entries"][default_reading]
+    entry.update(zcd_code=default["zcd_code"], osc_code=default["osc_code"], delay_code=default["delay_code"],
+                 codes_for="reset", code_field_mv=default_field, codes_from_mv=default_field)
+    return {"default": default["n_reso"], "default_reading": default_reading, "rows": rows, "fields": fields,
+            "powers": {p: {**choices[p], "emf_mv": geometric_mean(row_fields(choices, points)[p].values())}
+                       for p in sorted(choices)}}
+
+
+def table_rows(table):
+    """table.csv, a row for each N and reading."""
+    rows = []
+    for n, row in sorted(table["rows"].items()):
+        for entry in row["entries"]:
+            rows.append({"n_reso": n, "own_field_mv": f"{row['emf_mv']:.2f}", "own_trough_mv": f"{row['trough_mv']:.1f}",
+                         "band": f"{row['band']}-{row['band'] + 1}", "reading": entry["reading"],
+                         "reading_field_mv": f"{entry['field_mv']:.2f}", "next_n": entry["next"],
+                         **{name: entry[name] for name in ("zcd_code", "osc_code", "delay_code", "codes_for")},
+                         "code_field_mv": f"{entry['code_field_mv']:.2f}", "codes_from_mv": f"{entry['codes_from_mv']:.2f}"})
+    return rows
+
+
+def field_rises(fields):
+    """Each step up in field at which the chosen N rises."""
+    rows = sorted((field, choice["n_reso"]) for field, choice in fields.items())
+    return [f"the chosen N rises from {n0} at {f0:g} mV to {n1} at {f1:g} mV"
+            for (f0, n0), (f1, n1) in zip(rows, rows[1:]) if n1 > n0]
+
+
+def joined(values):
+    return ",".join(str(v) for v in values)
 
 
 def listing(table):
     """The table as the model lists it with +table, the digest's input."""
-    lines = [f"table_n n_reso={n} band={row['band']} zcd_code={row['zcd_code']} osc_code={row['osc_code']} "
-             f"delay_code={row['delay_code']} next={','.join(str(k) for k in row['next'])}"
-             for n, row in sorted(table["rows"].items())]
+    lines = []
+    for n, row in sorted(table["rows"].items()):
+        entries = row["entries"]
+        lines.append(f"table_n n_reso={n} band={row['band']} next={joined(e['next'] for e in entries)} "
+                     f"zcd_code={joined(e['zcd_code'] for e in entries)} osc_code={joined(e['osc_code'] for e in entries)} "
+                     f"delay_code={joined(e['delay_code'] for e in entries)}")
     lines += [f"table_power power_uw={power:.4g} n_reso={row['n_reso']} zcd_code={row['zcd_code']} "
-              f"osc_code={row['osc_code']} delay_code={row['delay_code']}" for power, row in table["powers"].items()]
+              f"osc_code={row['osc_code']} delay_code={row['delay_code']} emf_mv={row['emf_mv']:.4g}"
+              for power, row in table["powers"].items()]
     return lines
 
 
@@ -498,65 +616,87 @@ def case_function(name, kind, argument, arms):
     return lines
 
 
+def reading_function(name, rows, field):
+    lines = [f"function automatic int {name}(input int n, input int reading);", "    int value [8];", "    case (n)"]
+    lines += [f"        {n:2}: value = '{{{', '.join(f'{e[field]:2}' for e in row['entries'])}}};"
+              for n, row in sorted(rows.items())]
+    lines += ["        default: value = '{0, 0, 0, 0, 0, 0, 0, 0};", "    endcase", "    return value[reading];",
+              "endfunction", ""]
+    return lines
+
+
 def table_text(table, header, source):
     rows = table["rows"]
     powers = list(table["powers"].items())
     lines = [f"// {line}" for line in header]
-    lines += ["//", "// N   P_IN uW  EMF mV  V_N mV  band  zcd  osc  delay  next N for readings 0 to 7"]
-    lines += [f"// {n:2}  {row['power_uw']:7.3f}  {row['emf_mv']:6.1f}  {row['trough_mv']:6.1f}  {row['band']:2}-{row['band'] + 1}  "
-              f"{row['zcd_code']:3}  {row['osc_code']:3}  {row['delay_code']:5}  "
-              + " ".join(f"{k:2}" for k in row["next"]) for n, row in sorted(rows.items())]
+    lines += ["//", "// N  field mV  V_N mV  band  next N, zero-crossing and ring codes for readings 0 to 7"]
+    for n, row in sorted(rows.items()):
+        entries = row["entries"]
+        columns = ["   ".join(" ".join(f"{e[name]:2}" for e in entries) for name in ("next", "zcd_code", "osc_code"))]
+        lines.append(f"// {n:2}  {row['emf_mv']:7.2f}  {row['trough_mv']:6.1f}  {row['band']}-{row['band'] + 1}   "
+                     + columns[0])
     lines += ["", f'localparam string TABLE_SOURCE = "{source}";',
               f'localparam string TABLE_DIGEST = "{tracker_check.table_digest(listing(table))}";',
               f"localparam int TABLE_DEFAULT_N = {table['default']};",
+              f"localparam int TABLE_DEFAULT_READING = {table['default_reading']};",
               f"localparam int TABLE_POWERS = {len(powers)};", ""]
     lines += ["// lower reading of the hold band"]
     lines += case_function("table_band", "int", "n", [(n, row["band"]) for n, row in sorted(rows.items())])
-    for field, name in (("zcd_code", "table_zcd"), ("osc_code", "table_osc"), ("delay_code", "table_delay")):
-        lines += case_function(name, "int", "n", [(n, row[field]) for n, row in sorted(rows.items())])
-    lines += ["function automatic int table_next(input int n, input int reading);", "    int next [8];",
-              "    case (n)"]
-    lines += [f"        {n:2}: next = '{{{', '.join(f'{k:2}' for k in row['next'])}}};" for n, row in sorted(rows.items())]
-    lines += ["        default: next = '{0, 0, 0, 0, 0, 0, 0, 0};", "    endcase", "    return next[reading];",
-              "endfunction", "", "// the rows chosen at each power"]
+    lines += ["// by N and reading, readings 0 to 7 from the left"]
+    for field, name in (("next", "table_next"), ("zcd_code", "table_zcd"), ("osc_code", "table_osc"),
+                        ("delay_code", "table_delay")):
+        lines += reading_function(name, rows, field)
+    lines += ["// the rows chosen at each power"]
     lines += case_function("table_power_uw", "real", "row", [(k, f"{p:g}") for k, (p, _) in enumerate(powers)])
     for field, name in (("n_reso", "table_power_n"), ("zcd_code", "table_power_zcd"), ("osc_code", "table_power_osc"),
                         ("delay_code", "table_power_delay")):
         lines += case_function(name, "int", "row", [(k, row[field]) for k, (_, row) in enumerate(powers)])
+    lines += case_function("table_power_emf_mv", "real", "row",
+                           [(k, f"{row['emf_mv']:.4g}") for k, (_, row) in enumerate(powers)])
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
-def check_table(table, choices, points, corners, jobs, model=MODEL):
+def level_cases():
+    """(common error, each level's own error or None, name) of the generator's check."""
+    cases = [(level, None, f"{level:g}") for level in tracker_check.LEVELS]
+    for index, seed in enumerate(LEVEL_DRAWS):
+        draw = random.Random(seed)
+        moves = [round(draw.uniform(-LEVEL_MOVE, LEVEL_MOVE), 4) for _ in READINGS]
+        level = tracker_check.LEVELS[index % len(tracker_check.LEVELS)]
+        cases.append((level, moves, f"{level:g} draw {seed}"))
+    return cases
+
+
+def check_table(choices, points, corners, jobs, model=MODEL):
     """Auto runs from reset at every table power and between them, at every corner with the
-    levels at -10%, 0 and +10%. Any change of N that reverses the one before fails the table."""
+    levels at -10%, 0 and +10% and with each level moved on its own. Any change of N that
+    reverses the one before fails the table."""
     runs = []
     for corner in sorted(corners):
-        emf = {}
-        for power, choice in choices.items():
-            point = next(p for p in points if p["power_uw"] == power and p["corner"] == corner
-                         and setting_of(p) == (choice["n_reso"], choice["zcd_code"], choice["osc_code"],
-                                               choice["delay_code"]))
-            emf[power] = point["emf_mv"]
+        emf = {power: at[corner] for power, at in row_fields(choices, points).items() if corner in at}
         fields = [(power, emf[power]) for power in sorted(emf)]
         fields += [(math.sqrt(a * b), math.sqrt(emf[a] * emf[b])) for a, b in zip(sorted(emf), sorted(emf)[1:])]
-        runs += [(corner, level, power, value) for level in tracker_check.LEVELS for power, value in sorted(fields)]
+        runs += [(corner, case, power, value) for case in level_cases() for power, value in sorted(fields)]
 
     def run(item):
-        corner, level, power, emf = item
-        row = {"corner": corner, "level": f"{level:g}", "power_uw": f"{power:.3g}", "emf_mv": f"{emf:.5g}"}
+        corner, (level, moves, name), power, emf = item
+        row = {"corner": corner, "levels": name, "power_uw": f"{power:.3g}", "emf_mv": f"{emf:.5g}"}
+        arguments = [f"+params={corners[corner]}", "+auto", f"+emf_mv={emf:.6g}", f"+level_error={level:g}",
+                     f"+events={CHECK_EVENTS}", *tracker_check.STEPS]
+        if moves:
+            arguments.append(f"+level_moves={joined(moves)}")
         try:
-            _, records = tracker_check.run_model([f"+params={corners[corner]}", "+auto", f"+emf_mv={emf:.6g}",
-                                                  f"+level_error={level:g}", f"+events={CHECK_EVENTS}",
-                                                  *tracker_check.STEPS], model=model)
+            _, records = tracker_check.run_model(arguments, model=model)
             if len(records) != CHECK_EVENTS:
                 raise tracker_check.CheckError(f"{len(records)} records")
         except tracker_check.CheckError as error:
-            row.update(reversals="", settle_events="", settled="", timeouts="", n_sequence="", status=f"error: {error}")
+            row.update(reversals="", settle_events="", settled="", timeouts="", not_done="", n_sequence="",
+                       status=f"error: {error}")
             return row
         settle, settled = tracker_check.settling(records)
         count = tracker_check.reversals(records)
         row.update(reversals=count, settle_events=settle, settled=int(settled),
-                   timeouts=sum(r["timeout"] for r in records),
+                   timeouts=sum(r["timeout"] for r in records), not_done=sum(1 - r["done"] for r in records),
                    n_sequence=" ".join(str(r["n_reso"]) for r in records),
                    status="ok" if count == 0 else "reverses")
         return row
@@ -608,8 +748,8 @@ def write_csv(path, fields, rows, header):
         writer.writerows(rows)
 
 
-def point_row(point):
-    row = {name: point.get(name, "") for name in POINT_FIELDS}
+def point_row(point, fields=POINT_FIELDS):
+    row = {name: point.get(name, "") for name in fields}
     row["limits"] = ";".join(point["limits"])
     for name in FIGURE_FIELDS:
         if point.get(name) is not None:
@@ -620,19 +760,22 @@ def point_row(point):
     return row
 
 
-def read_points(path):
-    """Rows of a points.csv, every field present and typed."""
+def read_points(path, fields=POINT_FIELDS):
+    """Rows of a points.csv (or field_points.csv, fields FIELD_POINT_FIELDS), every field present
+    and typed."""
     lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
     reader = csv.DictReader(lines)
-    if reader.fieldnames != POINT_FIELDS:
-        raise SweepError(f"{path}: columns {reader.fieldnames}, expected {POINT_FIELDS}")
+    if reader.fieldnames != fields:
+        raise SweepError(f"{path}: columns {reader.fieldnames}, expected {fields}")
     points = []
     for number, row in enumerate(reader, start=2):
-        if None in row or any(row[name] is None for name in POINT_FIELDS):
+        if None in row or any(row[name] is None for name in fields):
             raise SweepError(f"{path} row {number}: wrong number of fields")
         try:
-            point = {"power_uw": float(row["power_uw"]), "corner": row["corner"], "status": row["status"],
+            point = {fields[0]: float(row[fields[0]]), "corner": row["corner"], "status": row["status"],
                      "limits": [limit for limit in row["limits"].split(";") if limit]}
+            if fields[0] == "field_mv":
+                point["power_uw"] = None
             for name in ("n_reso", "zcd_code", "osc_code", "delay_code"):
                 point[name] = int(row[name])
             if row["status"] in RUN_STATUSES:
@@ -708,7 +851,7 @@ def main():
     corners = corner_files(args.params)
     commit = commit_state()
     header = provenance(corners, commit)
-    points, codes = search(MODEL, corners, args.jobs)
+    points, codes, _ = search(MODEL, corners, args.jobs)
     args.out.mkdir(parents=True, exist_ok=True)
     points_path = args.out / "points.csv"
     write_csv(points_path, POINT_FIELDS, [point_row(p) for p in sorted(
@@ -741,29 +884,47 @@ def main():
         print(f"{row['power_uw']} uW: N = {row['n_reso']}, zero-crossing code {row['zcd_code']}, "
               f"ring code {row['osc_code']} ({row['status']})")
 
-    problems += rises(choices)
-    table = build_table(choices, points)
-    write_csv(args.out / "table.csv", TABLE_FIELDS,
-              [{**{name: row[name] for name in TABLE_FIELDS if not name.startswith("next_")},
-                "power_uw": f"{row['power_uw']:.4g}", "emf_mv": f"{row['emf_mv']:.2f}",
-                "trough_mv": f"{row['trough_mv']:.1f}",
-                **{f"next_{k}": row["next"][k] for k in READINGS}} for row in table["rows"].values()], header)
+    # the tracker's table, chosen per field
+    fits = {n: trough_fit(points, n) for n in N_RANGE}
+    grid = field_grid(choices, points)
+    found, _, searched = search(MODEL, corners, args.jobs, key="field_mv", values=grid,
+                                n_lists=plausible_n(fits, grid))
+    field_path = args.out / "field_points.csv"
+    write_csv(field_path, FIELD_POINT_FIELDS, [point_row(p, FIELD_POINT_FIELDS) for p in sorted(
+        found, key=lambda p: (p["field_mv"], p["corner"], setting_of(p)))], header)
+    field_points = read_points(field_path, FIELD_POINT_FIELDS)
+    table = build_table(choices, points, field_points, searched)
+    field_rows = []
+    for field, choice in sorted(table["fields"].items()):
+        status = "ok" if not choice["missed"] else "no setting meets every limit, closest: " + "; ".join(choice["missed"])
+        if choice["missed"]:
+            problems.append(f"no setting meets every limit at {field:g} mV")
+        field_rows.append({"field_mv": f"{field:g}", **{name: choice[name] for name in SETTING_FIELDS},
+                           "worst_efficiency_pct": f"{choice['worst_efficiency_pct']:.3f}",
+                           "worst_corner": choice["worst_corner"], "searched_n": " ".join(map(str, searched[field])),
+                           "status": status})
+    write_csv(args.out / "field_choice.csv", FIELD_CHOICE_FIELDS, field_rows, header)
+    for row in field_rows:
+        print(f"{row['field_mv']} mV: N = {row['n_reso']}, zero-crossing code {row['zcd_code']}, "
+              f"ring code {row['osc_code']} ({row['status']})")
+    problems += field_rises(table["fields"])
+    write_csv(args.out / "table.csv", TABLE_FIELDS, table_rows(table), header)
     TABLE.write_text(table_text(table, ["generated by tools/sweep.py (make sweep), do not edit", *header,
                                         f"codes searched: zero-crossing {codes[0]}, ring {codes[1]}, delay {DELAY_CODE}",
-                                        "levels V_L(k) = 150 mV x 2^(k/2); band b holds readings b and b + 1"],
+                                        "levels V_L(k) = 250 mV x 2^(k/4); band b holds readings b and b + 1"],
                                 f"tools/sweep.py on commit {commit}"))
     subprocess.run(["make", "-s", "model"], cwd=ROOT, check=True)
     built = tracker_check.built_table(MODEL, TABLE)
     if built["digest"] != tracker_check.table_digest(listing(table)):
         raise SweepError("the rebuilt model lists another table than the one written")
 
-    checks = check_table(table, choices, points, corners, args.jobs)
+    checks = check_table(choices, points, corners, args.jobs)
     write_csv(args.out / "table_check.csv", CHECK_FIELDS, checks, header)
     print(f"sweep and table check: {time.monotonic() - started:.0f} s with {args.jobs} jobs")
     failed = [row for row in checks if row["status"] != "ok"]
     if failed:
-        problems.append(f"{len(failed)} of {len(checks)} table checks failed, first: {failed[0]['corner']} level "
-                        f"{failed[0]['level']} at {failed[0]['power_uw']} uW ({failed[0]['status']}), "
+        problems.append(f"{len(failed)} of {len(checks)} table checks failed, first: {failed[0]['corner']} levels "
+                        f"{failed[0]['levels']} at {failed[0]['power_uw']} uW ({failed[0]['status']}), "
                         "see doc/sweep/table_check.csv")
     if problems:
         raise SweepError(", ".join(problems))

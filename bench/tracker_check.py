@@ -2,12 +2,11 @@
 """The tracker on the timed model at one corner, from the default settings.
 
 With the peak detector's levels at -10%, 0 and +10%, the model runs in auto mode at 1, 1.4, 2, 2.8
-and 4 uW from reset, and through a step from 1 to 4 uW and back. The field's EMF is fixed at the
-value that gives each P_IN with the table's own setting for that power, found by a calibrated
-fixed-setting run. The reference efficiency at that power is that run's, over its event records
-after the first, taken as the tracker's are. (The run's window figure starts at its first switch,
-so it counts the charging after the build-up from rest without that build-up, and reads up to about
-half a point higher.)
+and 4 uW from reset, and through a step from 1 to 4 uW and back, whose first stretch is the run
+from reset at 1 uW. The field's EMF is fixed at the value that gives each P_IN with the table's own
+setting for that power, found by a calibrated fixed-setting run started from the table's EMF. The
+reference efficiency at that power is that run's, over its event records after the first, taken as
+the tracker's are.
 
 A segment is a stretch of a run at one field, from reset or from the first event after a step.
 It is settled at event s, the last of its events whose N differs from the N that the segment ends
@@ -53,9 +52,10 @@ RECORD_FIELDS = {
     "below": int, "reading": int, "timeout": int, "done": int, "periods": float, "trough_mv": float,
     "vc_switch_mv": float, "open_ua": float, "received_pj": float, "battery_pj": float, "net_pj": float,
 }
-TABLE_ROW = re.compile(r"table_n n_reso=(\d+) band=(\d+) zcd_code=(\d+) osc_code=(\d+) delay_code=(\d+) "
-                       r"next=(\d+(?:,\d+){7})")
-TABLE_POWER = re.compile(r"table_power power_uw=(\S+) n_reso=(\d+) zcd_code=(\d+) osc_code=(\d+) delay_code=(\d+)")
+EIGHT = r"(\d+(?:,\d+){7})"
+TABLE_ROW = re.compile(rf"table_n n_reso=(\d+) band=(\d+) next={EIGHT} zcd_code={EIGHT} osc_code={EIGHT} delay_code={EIGHT}")
+TABLE_POWER = re.compile(r"table_power power_uw=(\S+) n_reso=(\d+) zcd_code=(\d+) osc_code=(\d+) delay_code=(\d+) "
+                         r"emf_mv=(\S+)")
 FIGURE = re.compile(r"([a-z_0-9]+) = (\S+)")
 FIGURES = ["settle_reset_events", "settle_step_up_events", "settle_step_down_events", "step_timeouts",
            "reversals", "windows_not_done", "efficiency_shortfall_pp"]
@@ -137,7 +137,7 @@ def read_table(text):
     """The tracker's table from the model's '+table' listing, checked against its own digest."""
     source = re.search(r"^table_source (.+)$", text, re.M)
     digest = re.search(r"^table_digest (\S+)$", text, re.M)
-    default = re.search(r"^table_default n_reso=(\d+)$", text, re.M)
+    default = re.search(r"^table_default n_reso=(\d+) reading=(\d+)$", text, re.M)
     if not (source and digest and default):
         raise CheckError("the model's table listing has no source, digest or default")
     lines = table_lines(text)
@@ -147,19 +147,23 @@ def read_table(text):
     for line in lines:
         match = TABLE_ROW.fullmatch(line)
         if match:
-            n, band, zcd, osc, delay = (int(value) for value in match.groups()[:5])
-            rows[n] = {"band": band, "zcd_code": zcd, "osc_code": osc, "delay_code": delay,
-                       "next": [int(value) for value in match.group(6).split(",")]}
+            n, band = int(match.group(1)), int(match.group(2))
+            rows[n] = {"band": band, **{name: [int(value) for value in match.group(k).split(",")]
+                                        for k, name in enumerate(("next", "zcd_code", "osc_code", "delay_code"), start=3)}}
             continue
         match = TABLE_POWER.fullmatch(line)
         if not match:
             raise CheckError(f"unreadable table line: {line}")
-        powers[float(match.group(1))] = {"n_reso": int(match.group(2)), "zcd_code": int(match.group(3)),
-                                         "osc_code": int(match.group(4)), "delay_code": int(match.group(5))}
+        try:
+            power, emf = float(match.group(1)), float(match.group(6))
+        except ValueError as error:
+            raise CheckError(f"unreadable table line: {line}") from error
+        powers[power] = {"n_reso": int(match.group(2)), "zcd_code": int(match.group(3)),
+                         "osc_code": int(match.group(4)), "delay_code": int(match.group(5)), "emf_mv": emf}
     if sorted(rows) != list(range(1, 16)):
         raise CheckError(f"the table holds N = {sorted(rows)}, not 1 to 15")
     return {"source": source.group(1), "digest": digest.group(1), "default": int(default.group(1)),
-            "rows": rows, "powers": powers}
+            "default_reading": int(default.group(2)), "rows": rows, "powers": powers}
 
 
 def built_table(model=MODEL, table_file=TABLE):
@@ -266,8 +270,8 @@ def reference_runs(table, params, folder, jobs):
             raise CheckError(f"the table has no row at {power:g} uW")
         figures, records = run_model([f"+params={params}", f"+power={power:g}e-6", f"+n_reso={row['n_reso']}",
                                       f"+zcd_code={row['zcd_code']}", f"+osc_code={row['osc_code']}",
-                                      f"+delay_code={row['delay_code']}", f"+events={AFTER_SETTLING + 1}",
-                                      "+records", *STEPS],
+                                      f"+delay_code={row['delay_code']}", f"+emf_guess_mv={row['emf_mv']:g}",
+                                      f"+events={AFTER_SETTLING + 1}", "+records", *STEPS],
                                      folder / f"reference_{power_name(power)}.log")
         for name in ("emf_mv", "efficiency_pct", "p_in_uw"):
             if name not in figures:
@@ -288,7 +292,8 @@ def auto_runs(params, references, folder, jobs):
     runs = []
     low, high = STEP_POWERS
     for level in LEVELS:
-        for power in POWERS:
+        # the step run starts from reset at its low power, so that power has no run of its own
+        for power in (p for p in POWERS if p != low):
             runs.append((level, f"reset_{power_name(power)}", [("reset", power, 1, SEGMENT_EVENTS)],
                          [f"+emf_mv={references[power]['emf_mv']:.6g}", f"+events={SEGMENT_EVENTS}"]))
         runs.append((level, "step", [("reset", low, 1, SEGMENT_EVENTS),
@@ -375,10 +380,10 @@ def check(corner, folder, params_dir, jobs):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--params", type=Path, default=PARAMS, help="folder of the corners' parameter files")
-    parser.add_argument("--jobs", type=int, default=1, help="model runs at once, 1 to 3")
+    parser.add_argument("--jobs", type=int, default=1, help="model runs at once, 1 to 4")
     args = parser.parse_args()
-    if not 1 <= args.jobs <= 3:
-        raise CheckError("--jobs is 1 to 3")
+    if not 1 <= args.jobs <= 4:
+        raise CheckError("--jobs is 1 to 4")
     corner = os.environ["SIGNOFF_CORNER"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     figures = check(corner, folder, args.params, args.jobs)

@@ -125,18 +125,38 @@ def test_case_without_a_step_segment_fails():
 
 
 def listing(n_rows=15, digest=None):
-    lines = [f"table_n n_reso={n} band=2 zcd_code=8 osc_code=8 delay_code=2 next={','.join(['1'] * 8)}"
-             for n in range(1, n_rows + 1)]
-    lines.append("table_power power_uw=2 n_reso=5 zcd_code=8 osc_code=8 delay_code=2")
+    eight = ",".join(["1"] * 8)
+    lines = [f"table_n n_reso={n} band=2 next={eight} zcd_code={','.join(['6'] * 4 + ['11'] * 4)} osc_code={eight} "
+             f"delay_code={','.join(['2'] * 8)}" for n in range(1, n_rows + 1)]
+    lines.append("table_power power_uw=2 n_reso=5 zcd_code=8 osc_code=8 delay_code=2 emf_mv=38.61")
     digest = digest or check.table_digest(lines)
     return "\n".join(["table_source tools/sweep.py on commit 0000000", f"table_digest {digest}",
-                      "table_default n_reso=5", *lines]) + "\n"
+                      "table_default n_reso=5 reading=3", *lines]) + "\n"
 
 
 def test_table_listing():
     table = check.read_table(listing())
-    assert table["default"] == 5 and sorted(table["rows"]) == list(range(1, 16))
-    assert table["powers"][2.0]["n_reso"] == 5
+    assert table["default"] == 5 and table["default_reading"] == 3 and sorted(table["rows"]) == list(range(1, 16))
+    assert table["rows"][4]["zcd_code"] == [6, 6, 6, 6, 11, 11, 11, 11] and table["rows"][4]["next"] == [1] * 8
+    assert table["powers"][2.0] == {"n_reso": 5, "zcd_code": 8, "osc_code": 8, "delay_code": 2, "emf_mv": 38.61}
+
+
+def relisted(text):
+    """A listing edited after its digest, with the digest made to match again."""
+    lines = [line for line in text.splitlines() if line.startswith(("table_n ", "table_power "))]
+    return text.replace(text.split("\n")[1], f"table_digest {check.table_digest(lines)}")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("table_default n_reso=5 reading=3\n", ""),
+    lambda text: text.replace("n_reso=5 reading=3", "n_reso=5"),
+    lambda text: relisted(text.replace(" emf_mv=38.61", "")),
+    lambda text: relisted(text.replace(" emf_mv=38.61", " emf_mv=38.6.1")),
+    lambda text: relisted(text.replace("zcd_code=6,6,6,6,11,11,11,11", "zcd_code=6,6,6,6,11,11,11", 1)),
+])
+def test_garbled_table_listing_fails(edit):
+    with pytest.raises(check.CheckError):
+        check.read_table(edit(listing()))
 
 
 def test_table_listing_wrong_digest_or_rows_fails():
@@ -144,8 +164,6 @@ def test_table_listing_wrong_digest_or_rows_fails():
         check.read_table(listing(digest="0123456789abcdef"))
     with pytest.raises(check.CheckError):
         check.read_table(listing(n_rows=14))
-    with pytest.raises(check.CheckError):
-        check.read_table(listing().replace("table_default n_reso=5\n", ""))
 
 
 def test_power_names():

@@ -92,7 +92,7 @@ def step_plot(path, events, header):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--params", type=Path, default=sweep.PARAMS)
-    parser.add_argument("--jobs", type=int, default=3, help="model runs at once, 1 to 3")
+    parser.add_argument("--jobs", type=int, default=3, help="model runs at once, 1 to 4")
     parser.add_argument("--out", type=Path, default=OUT)
     args = parser.parse_args()
 

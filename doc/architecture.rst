@@ -245,10 +245,11 @@ the odd level between, and the three answers give the reading r from 0 to 7, mea
 < V_L(r + 1) (r = 0 below 0.297 V, r = 7 at or above 0.841 V). Level 0 is not used by the search. A
 search takes three events and a new one starts at once.
 
-**Rule.** The table has a row for every N from 1 to 15. Each row holds the codes for that N, a hold
-band of two readings, {b_N, b_N + 1}, centred on that N's own V_N in the field where the table
-chooses it (or the nearest field where it is a candidate), and for each reading outside the band the
-N that the table chooses for the field that the reading implies at this N.
+**Rule.** The table has a row for every N from 1 to 15. Each row holds a hold band of two readings,
+{b_N, b_N + 1}, centred on that N's own V_N in the field where the table aims at it, and for each
+reading the next N and the codes. A reading implies a field at its N, and the table aims at the
+setting that the settings table gives the power which that field delivers (the row whose own field
+is nearest, the stronger of two equally near).
 
 - A reading inside the band holds N.
 - Below the band, N rises by one.
@@ -260,21 +261,26 @@ N that the table chooses for the field that the reading implies at this N.
   the pins and starts a new search, so no bit of an older search is used.
 - With no field, or a field too weak to arm, nothing fires and nothing is searched.
 
-The codes follow N from the table. N and the codes are taken once an event, while switch 1 closes
+The codes are looked up by N and the last reading, so one N can serve two neighbouring rows of the
+settings table with their own codes. N and the codes are taken once an event, while switch 1 closes
 after charging, and the sequencer fires at the first counted edge with count >= N, so a change of N,
 or of ``auto``, in mid-count never skips an event.
 
 **Table.** ``make sweep`` runs the model over N from 1 to 15, the zero-crossing code and the ring
 code, at P_IN from 0.7 to 5.6 uW in steps of a factor sqrt(2), at every corner with a parameter
-file. The delay code stays at 2, the only one the datasheet allows. At each power it chooses the
-setting with the highest efficiency at the worst corner among those whose every window ends by
-``done``, whose events run exactly N cycles, whose coil current at switch 2's opening stays within
-+/-30 uA and whose abs(V_C) at the switch stays within 80 mV. An event whose trough before the N-th
-edge does not pass the deep arm level runs N + 1 cycles, so the same check keeps every chosen row
-clear of the arm level. It writes the table as a generated SystemVerilog include,
-``model/rigtank_table.svh``, whose first lines name its generator and the run that gave the block
-parameters. The generator checks in the model, at every corner with the levels at -10%, 0 and +10%
-and with each level moved by +/-3% on its own, that no reading sends N back and forth.
+file. The delay code stays at 2, the only one the datasheet allows, and the ring codes start at 8,
+because a window can leave V_BAT / L (T_clk + decision + opening) in the coil, 35.6 uA at ff and 3.0 V
+with code 6 against 30.5 uA with code 8. At each power it chooses the setting with the highest
+efficiency at the worst corner, ranked by the typical corner within 0.1 point, among those whose
+every window ends by ``done``, whose events run exactly N cycles, whose coil current at switch 2's
+opening stays within +/-30 uA and whose abs(V_C) at the switch stays within 80 mV (65 mV at 2 uW,
+80 mV less the comparator's offset budget). An event whose trough before the N-th edge does not
+pass the deep arm level runs N + 1 cycles, so the same check keeps every chosen row clear of the
+arm level. It then runs the fixed fields of those rows and the fields between them, and writes the
+tracker's table as a generated SystemVerilog include, ``model/rigtank_table.svh``, whose first
+lines name its generator and the run that gave the block parameters. The generator checks in the
+model, at every corner with the levels at -10%, 0 and +10% and with each level moved by +/-3% on
+its own, that no reading sends N back and forth.
 
 **Budgets and checks.** These are the project's own rows, run by the ``tracker_check`` bench on the
 model at every corner with the levels at -10%, 0 and +10%.

@@ -248,16 +248,42 @@ def field_point(field, corner, n, efficiency, zcd=6, osc=8, status="ok", limits=
     return result
 
 
-def test_field_choice_by_worst_corner_in_both_orders():
-    runs = [field_point(30.0, "tt", 9, 40.0), field_point(30.0, "ff", 9, 20.0),
-            field_point(30.0, "tt", 11, 30.0), field_point(30.0, "ff", 11, 25.0)]
+def test_field_choice_follows_the_nearest_table_row_in_both_orders():
+    choices = {1.0: {"n_reso": 9, "zcd_code": 4, "osc_code": 8, "delay_code": 2},
+               2.0: {"n_reso": 5, "zcd_code": 8, "osc_code": 8, "delay_code": 2}}
+    rows = [point(1.0, c, 9, 20.0, zcd=4, emf=25.0) for c in ("tt", "ff")]
+    rows += [point(2.0, c, 5, 30.0, zcd=8, emf=36.0) for c in ("tt", "ff")]
+    runs = [field_point(f, c, n, 20.0, zcd=z) for f in (25.0, 28.0, 30.0, 36.0) for c in ("tt", "ff")
+            for n, z in ((9, 4), (5, 8))]
     for order in (runs, runs[::-1]):
-        choice = sweep.field_choices(order)[30.0]
-        assert (choice["n_reso"], choice["worst_efficiency_pct"], choice["missed"]) == (11, 25.0, [])
-    runs[3] = field_point(30.0, "ff", 11, 25.0, limits=["vc_at_switch"])
-    assert sweep.field_choices(runs)[30.0]["n_reso"] == 9
-    only = sweep.field_choices([runs[2], runs[3]])[30.0]
-    assert only["n_reso"] == 11 and only["missed"] == ["vc_at_switch at ff"]
+        fields = sweep.field_choices(order, choices, rows)
+        assert [fields[f]["n_reso"] for f in (25.0, 28.0, 36.0)] == [9, 9, 5]
+        # equally near both rows: the stronger field's row, the shorter build-up
+        assert fields[30.0]["n_reso"] == 5 and fields[30.0]["power_uw"] == 2.0
+        assert fields[25.0]["missed"] == []
+    missing = sweep.field_choices([r for r in runs if r["n_reso"] == 5], choices, rows)
+    assert missing[25.0]["n_reso"] == 9 and missing[25.0]["missed"]
+
+
+def test_ties_at_the_worst_corner_go_to_the_typical_corner():
+    close = {(6, 8, 8, 2): {"tt": point(2, "tt", 6, 36.3), "ff": point(2, "ff", 6, 19.04)},
+             (5, 8, 8, 2): {"tt": point(2, "tt", 5, 37.6), "ff": point(2, "ff", 5, 19.03)}}
+    assert sweep.best_setting(close, ["ff", "tt"], True)[0] == (5, 8, 8, 2)
+    assert sweep.best_setting(dict(reversed(close.items())), ["ff", "tt"], True)[0] == (5, 8, 8, 2)
+    apart = {(6, 8, 8, 2): {"tt": point(2, "tt", 6, 36.3), "ff": point(2, "ff", 6, 19.5)},
+             (5, 8, 8, 2): {"tt": point(2, "tt", 5, 37.6), "ff": point(2, "ff", 5, 19.0)}}
+    assert sweep.best_setting(apart, ["ff", "tt"], True)[0] == (6, 8, 8, 2)
+    assert sweep.best_setting(dict(reversed(apart.items())), ["ff", "tt"], True)[0] == (6, 8, 8, 2)
+
+
+def test_slow_ring_codes_are_not_searched(tmp_path):
+    text = "".join(f"ring_freq_mhz_code{c} 20\nring_energy_pj_per_cycle_code{c} 1\n" for c in (4, 6, 8, 10))
+    text += "".join(f"zcd_delay_ns_code{c} 400\nzcd_supply_na_code{c} 100\n" for c in (4, 8))
+    (tmp_path / "tt.txt").write_text(text)
+    assert sweep.codes_at_every_corner({"tt": tmp_path / "tt.txt"}) == ([4, 8], [8, 10])
+    (tmp_path / "ff.txt").write_text(text.replace("code8 ", "code5 ").replace("code10 ", "code6 "))
+    with pytest.raises(sweep.SweepError):
+        sweep.codes_at_every_corner({"tt": tmp_path / "tt.txt", "ff": tmp_path / "ff.txt"})
 
 
 def test_field_rises_are_named():
@@ -301,10 +327,12 @@ def table_inputs():
 def test_table_known_answer():
     rows, points, runs, searched = table_inputs()
     table = sweep.build_table(rows, points, runs, searched)
+    # each field takes the row of the nearest table power (25, 43 and 62 mV)
     assert {field: c["n_reso"] for field, c in table["fields"].items()} == {
-        20.0: 15, 25.0: 12, 30.0: 10, 36.0: 8, 43.0: 7, 52.0: 6, 62.0: 5}
-    assert table["rows"][10]["emf_mv"] == pytest.approx(30.0)
-    assert table["rows"][10]["band"] == sweep.band_of(30.0 * 30.0 * (1 - math.exp(-10 / 9.7)))
+        20.0: 12, 25.0: 12, 30.0: 12, 36.0: 7, 43.0: 7, 52.0: 5, 62.0: 5}
+    own = (20.0 * 25.0 * 30.0) ** (1 / 3)
+    assert table["rows"][12]["emf_mv"] == pytest.approx(own)
+    assert table["rows"][12]["band"] == sweep.band_of(own * 30.0 * (1 - math.exp(-12 / 9.7)))
     # reset holds the 2 uW row's N and codes at the reading of its own field
     assert table["default"] == 7
     trough = 43.0 * 30.0 * (1 - math.exp(-7 / 9.7))

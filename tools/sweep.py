@@ -43,6 +43,14 @@ TROUGH_RANGE_MV = (230.0, 950.0)
 OPEN_CURRENT_UA = 30.0
 VC_AT_SWITCH_MV = 80.0
 SUPPLY_NA = 300.0
+# at the power of the specification's abs(V_C) row, 80 mV less the comparator's 15 mV offset budget
+ROW_POWER_UW = 2.0
+VC_AT_SWITCH_ROW_MV = 65.0
+# A window leaves up to V_BAT / L (T_clk + decision + opening) in the coil, 35.6 uA at ff and
+# 3.0 V with ring code 6 and 30.5 uA with code 8, so slower ring codes are not searched.
+LOWEST_RING_CODE = 8
+# settings this close at the worst corner are ranked by the typical corner
+TIE_POINTS = 0.1
 
 # peak detector levels V_L(k) = 0.25 V x 2^(k/4), k = 0 to 7
 LEVEL_BASE = 0.25
@@ -105,6 +113,7 @@ def codes_at_every_corner(corners):
         here_zcd, here_osc = carried_codes(Path(path).read_text())
         zcd = here_zcd if zcd is None else zcd & here_zcd
         osc = here_osc if osc is None else osc & here_osc
+    osc = {code for code in osc or () if code >= LOWEST_RING_CODE}
     if not zcd or not osc:
         raise SweepError("no zero-crossing or ring code has figures at every corner")
     return sorted(zcd), sorted(osc)
@@ -161,6 +170,9 @@ def run_point(model, params, power, corner, n_reso, zcd, osc, guess=None):
     result = subprocess.run(["vvp", "-n", str(model), *arguments], capture_output=True, text=True)
     point = classify(result.returncode, result.stdout + result.stderr, n_reso, corner)
     point.update(power_uw=power, corner=corner, n_reso=n_reso, zcd_code=zcd, osc_code=osc, delay_code=DELAY_CODE)
+    if (power == ROW_POWER_UW and point.get("vc_at_switch_mv") is not None
+            and point["vc_at_switch_mv"] > VC_AT_SWITCH_ROW_MV and "vc_at_switch" not in point["limits"]):
+        point["limits"].append("vc_at_switch")
     return point
 
 
@@ -214,6 +226,23 @@ def by_setting(points, value, key="power_uw"):
     return settings
 
 
+def typical_efficiency(at_corners):
+    point = next((p for corner, p in at_corners.items() if typical(corner)), None)
+    efficiency = None if point is None else point.get("efficiency_pct")
+    return -math.inf if efficiency is None else efficiency
+
+
+def outranks(candidate, best):
+    """Whether (assessment, typical efficiency) candidate ranks above best."""
+    (qualifies, shortcomings, worst, _), typical_here = candidate
+    (best_qualifies, best_shortcomings, best_worst, _), best_typical = best
+    if (qualifies, -shortcomings) != (best_qualifies, -best_shortcomings):
+        return (qualifies, -shortcomings) > (best_qualifies, -best_shortcomings)
+    if math.isfinite(worst) and math.isfinite(best_worst) and abs(worst - best_worst) <= TIE_POINTS:
+        return typical_here > best_typical
+    return worst > best_worst
+
+
 def best_setting(settings, corners, only_qualifying):
     """Setting of the highest rank, the first in (N, codes) order among equals."""
     best = None
@@ -221,9 +250,10 @@ def best_setting(settings, corners, only_qualifying):
         assessment = assess(settings[setting], corners)
         if only_qualifying and not assessment[0]:
             continue
-        if best is None or rank(assessment) > rank(best[1]):
-            best = (setting, assessment)
-    return best
+        here = (assessment, typical_efficiency(settings[setting]))
+        if best is None or outranks(here, best[2]):
+            best = (setting, assessment, here)
+    return None if best is None else best[:2]
 
 
 def choose(points, key="power_uw"):
@@ -444,15 +474,26 @@ def nearest(values, value):
     return min(values, key=lambda v: (abs(math.log(v / value)), v))
 
 
-def field_choices(field_points):
-    """The best setting at each field, or the closest to every limit where none meets them."""
-    choices = choose(field_points, key="field_mv")
-    for field, choice in choices.items():
-        if choice is None:
-            choices[field] = closest(field_points, field, key="field_mv")
-        else:
-            choice["missed"] = []
-    return choices
+def field_choices(field_points, choices, points):
+    """At each field, the settings table's row whose own field is nearest, the stronger of two
+    equally near.
+
+    The tracker aims at the setting that the settings table gives the power which that field
+    delivers at it. A setting chosen afresh at each field by its worst corner took the longest N
+    that ff favours, several points below the table at ss and tt, and N spans the tracker could
+    not climb within 16 events."""
+    own = {power: geometric_mean(at.values()) for power, at in row_fields(choices, points).items()}
+    corners = sorted({p["corner"] for p in field_points})
+    result = {}
+    for field in sorted({p["field_mv"] for p in field_points}):
+        power = min(own, key=lambda p: (abs(math.log(own[p] / field)), -p))
+        choice = {name: choices[power][name] for name in ("n_reso", "zcd_code", "osc_code", "delay_code")}
+        at_corners = by_setting(field_points, field, "field_mv").get(setting(choice), {})
+        qualifies, _, worst, worst_corner = assess(at_corners, corners)
+        choice.update(power_uw=power, worst_efficiency_pct=worst, worst_corner=worst_corner,
+                      missed=[] if qualifies else [f"the {power:g} uW row's setting misses a limit or a corner at this field"])
+        result[field] = choice
+    return result
 
 
 def own_fields(chosen, searched, field_points, corners):
@@ -519,7 +560,7 @@ def build_table(choices, points, field_points, searched):
         raise SweepError(f"no row at {DEFAULT_POWER:g} uW for the defaults")
     corners = sorted({p["corner"] for p in field_points})
     fits = {n: trough_fit(points + field_points, n) for n in N_RANGE}
-    fields = field_choices(field_points)
+    fields = field_choices(field_points, choices, points)
     grid = sorted(fields)
     chosen = {f: c["n_reso"] for f, c in fields.items()}
     own = own_fields(chosen, searched, field_points, corners)
@@ -838,12 +879,12 @@ def plot(path, points, choices, header):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=3, help="model runs at once, 1 to 4")
+    parser.add_argument("--jobs", type=int, default=3, help="model runs at once, 1 to 8")
     parser.add_argument("--params", type=Path, default=PARAMS)
     parser.add_argument("--out", type=Path, default=OUT)
     args = parser.parse_args()
-    if not 1 <= args.jobs <= 4:
-        raise SweepError("--jobs is 1 to 4")
+    if not 1 <= args.jobs <= 8:
+        raise SweepError("--jobs is 1 to 8")
     if not MODEL.exists():
         raise SweepError(f"{MODEL} is missing, run make model")
 

@@ -146,11 +146,17 @@ about 1.3 us at N = 12, so every N up to 12 stays within 1.5 us at 1 and 2 uW.
 Settings against received power
 -------------------------------
 
-N is chosen by the model's sweep (``make sweep``) as the N with the highest efficiency at the
-worst corner, among those whose every window ends by ``done`` and whose events run exactly N
-cycles. The sweep uses the block parameters that the model bench wrote at each corner in the
-clean-clone sign-off of 96aafaa (``model/params``), ten events, and the codes below. Efficiencies
-are the model's, tt / ss / ff (``doc/sweep/choice.csv`` and ``efficiency_vs_n.csv``).
+The settings are chosen by the model's search (``make sweep``) over N from 1 to 15, the
+zero-crossing code and the ring code, at each power and every corner. At each power the table
+holds the setting with the highest efficiency at the worst corner (within 0.1 point, the best at the
+typical corner), among those whose every window ends by ``done``, whose events run exactly N
+cycles, whose coil current at switch 2's opening stays within +/-30 uA and whose abs(V_C) at the
+switch stays within 80 mV (65 mV at 2 uW, so that the comparator's offset fits under the
+specification's 80 mV). Ring codes start at 8, because a slower clock can leave more than 30 uA in
+the coil at 3.0 V. The delay code stays at 2. The search used the block parameters of
+``make params`` on d19427a (``model/params``), ten events a run, and its records are
+``doc/sweep/choice.csv`` and ``points.csv`` (made with the tools of commit 555616e). Figures are the
+model's, tt / ss / ff.
 
 .. list-table::
    :header-rows: 1
@@ -161,78 +167,74 @@ are the model's, tt / ss / ff (``doc/sweep/choice.csv`` and ``efficiency_vs_n.cs
      - ``osc_code``
      - ``delay_code``
      - efficiency, model
-   * - 1 uW
+     - abs(V_C) at the switch, model
+   * - 0.7 uW
      - 9
-     - 2
+     - 3
      - 8
      - 2
-     - 21.0 / 27.7 / 5.2%
+     - -26.5 / 14.0 / 2.9%
+     - 70 / 76 / 61 mV
+   * - 1 uW
+     - 7
+     - 4
+     - 8
+     - 2
+     - 18.0 / 28.2 / -6.6%
+     - 66 / 70 / 59 mV
+   * - 1.4 uW
+     - 6
+     - 4
+     - 8
+     - 2
+     - 30.3 / 39.0 / 9.4%
+     - 76 / 78 / 65 mV
    * - 2 uW
      - 5
      - 8
      - 8
      - 2
-     - 40.1 / 47.3 / 24.1%
-   * - 4 uW
+     - 37.6 / 45.9 / 19.0%
+     - 57 / 59 / 51 mV
+   * - 2.8 uW
      - 4
-     - 4
+     - 6
      - 8
      - 2
-     - 56.5 / 60.9 / 45.2%
+     - 47.7 / 55.1 / 32.1%
+     - 74 / 78 / 65 mV
+   * - 4 uW
+     - 4
+     - 8
+     - 8
+     - 2
+     - 53.7 / 59.4 / 41.1%
+     - 73 / 76 / 65 mV
+   * - 5.6 uW
+     - 3
+     - 8
+     - 8
+     - 2
+     - 60.2 / 65.6 / 48.9%
+     - 77 / 79 / 67 mV
 
 Near the best N the curves are flat, and the choice trades the typical corner against the fast
-one. The sign-off rows run at the table's settings, and every characteristic below is at them.
-Before the rows moved there from the settings in force before the sweep (N = 3 at 2 and 4 uW,
-N = 4 at 1 uW), the transistors were run once by hand at the table's N (``signoff sim`` with the
-charge benches, extracted drawn blocks) against the sign-off of 96aafaa at the earlier N:
-
-.. list-table::
-   :header-rows: 1
-
-   * - run
-     - table's N, transistors
-     - earlier N, transistors (sign-off of 96aafaa)
-     - model, table's N against earlier N
-   * - 4 uW, tt
-     - N = 4: 55.8%
-     - N = 3: 57.9%
-     - 56.5% against 58.6%
-   * - 4 uW, ff
-     - N = 4: 43.8%
-     - N = 3: 42.9%
-     - 45.2% against 44.0%
-   * - 2 uW, tt
-     - N = 5: 38.0%
-     - N = 3: 39.3%
-     - 40.1% against 41.0%
-   * - 2 uW, ff, 3.0 V
-     - N = 5: 19.4%
-     - N = 3: 14.6%
-     - 24.1% against 17.5%
-   * - 2 uW, ff, 2.5 V
-     - N = 5: 27.7%
-     - N = 3: 27.4%
-     -
-   * - 1 uW, tt
-     - N = 9: 16.2%
-     - N = 4: 19.4%
-     - 21.0% against 24.1%
-
-The transistors agree with the model on the direction at every point run: the table's N raises
-the fast corner and lowers the typical one. At the table's N the model reads 0.7 to 4.7 points
-above the transistors, the most at 1 uW (4.8 points at N = 9) and at 2 uW and ff, against 0.7 to
-1.0 points at N = 3 and 4 uW. The model's error grows with N, so the table's choice at 1 uW rests
-on the model alone at ff, where no transistor run was made.
+one, where the sequencer's leakage (72.5 nW, Liberty estimate) is 7% of 1 uW and the model reads
+net energy below zero at 1 uW and under. The sign-off rows run at the 1, 2 and 4 uW rows. Against
+the settings before the search (zero-crossing code 4 at 4 uW, N = 9 and code 2 at 1 uW), the 4 uW
+row's code 8 lowers abs(V_C) at the switch from 90 to 108 mV to 64 to 76 mV (transistors) at a cost
+of about one point of efficiency, and the 2 uW row is unchanged.
 
 Electrical characteristics
 --------------------------
 
-Figures are from the clean-clone sign-off of commit 9271cd5 (``.ci/run``), at the corners
+Figures are from the clean-clone sign-off of commit 555616e (``.ci/run``), at the corners
 tt_27C_1v80 (V_BAT 2.5 V), ss_0C_1v62 (2.25 V) and ff_70C_1v98 (3.0 V). Min and max are the
 extremes over the three corners and typical is tt. Whole-receiver figures come from transistors,
 with switch 1, switch 2, the switch driver with its level shifter and the V_BAT detector simulated
 from their extracted layouts and the other blocks from their schematics, at the settings of the
-table above (N = 4, 5 and 9 at 4, 2 and 1 uW).
+table above (N = 4, 5 and 7 at 4, 2 and 1 uW, zero-crossing code 8, 8 and 4, ring code 8). Each
+window's ten events are counted with their own build-ups, under a field held through each build-up.
 
 .. list-table::
    :header-rows: 1
@@ -245,51 +247,57 @@ table above (N = 4, 5 and 9 at 4, 2 and 1 uW).
      - source
    * - efficiency
      - P_IN 4 uW, ten events
-     - 41.3%
-     - 54.2%
-     - 57.4%
+     - 40.1%
+     - 53.4%
+     - 58.6%
      - charge_4u, extracted
    * - battery energy, ten events
      - P_IN 4 uW
-     - 1652 pJ
-     - 1951 pJ
-     - 2018 pJ
+     - 1677 pJ
+     - 1985 pJ
+     - 2105 pJ
      - charge_4u, extracted
    * - 1.8 V supply current
      - P_IN 4 uW
-     - 145 nA
-     - 155 nA
-     - 212 nA
+     - 186 nA
+     - 195 nA
+     - 251 nA
      - charge_4u, extracted
    * - efficiency
      - P_IN 2 uW, corner's V_BAT
-     - 17.0%
-     - 35.8%
-     - 42.0%
+     - 17.7%
+     - 36.9%
+     - 44.4%
      - charge_2u, extracted
    * - net energy, ten events
      - P_IN 2 uW, V_BAT 2.5 V
-     - 506 pJ
-     - 715 pJ
-     - 783 pJ
+     - 520 pJ
+     - 736 pJ
+     - 842 pJ
      - charge_2u, extracted
    * - abs(V_C) at the switch into charging
      - P_IN 2 uW
-     - 52 mV
-     - 60 mV
-     - 62 mV
+     - 53 mV
+     - 61 mV
+     - 64 mV
      - charge_2u, extracted
+   * - abs(V_C) at the switch into charging
+     - P_IN 4 uW
+     - 63 mV
+     - 72 mV
+     - 75 mV
+     - charge_4u, extracted
    * - net energy, ten events
      - P_IN 1 uW, typical only
      - 
-     - 257 pJ (14.3%)
+     - 222 pJ (15.9%)
      - 
      - charge_1u, extracted
    * - coil current when switch 2 opens
      - P_IN 2 and 4 uW
-     - -21.3 uA
-     - -7.3 to -20.4 uA
-     - -7.2 uA
+     - -24.5 uA
+     - -7.7 to -19.2 uA
+     - -7.6 uA
      - charge_2u and charge_4u, extracted
    * - battery drain, no field
      - 70 C, V_BAT 3.0 V
@@ -377,14 +385,14 @@ table above (N = 4, 5 and 9 at 4, 2 and 1 uW).
      - charge_timer, schematic
    * - model less transistors, efficiency
      - P_IN 4 uW
-     - +1.79 pp
-     - +1.79 pp
-     - +3.81 pp
+     - +0.39 pp
+     - +0.39 pp
+     - +0.82 pp
      - model bench, model and extracted
 
-Efficiency and net energy in this run read 1.7 to 2.2 points low, because the bench's level
-control built the first event of each window at about 6% less field (design notes, calibration).
-Typical is left blank where the run's report gives only the extremes.
+Typical is left blank where the run's report gives only the extremes. Before the search moved
+the 4 uW row from zero-crossing code 4 to code 8, that row read 54.2, 57.4 and 41.3% (tt, ss, ff)
+with abs(V_C) at the switch of 90 to 108 mV (clean-clone sign-off of 9271cd5).
 
 The sequencer is 32 standard cells of sky130_fd_sc_hd (6 flip-flops). Through the kit's stock
 OpenROAD flow it routes with no violation, and its worst setup and hold slack over the slow and
@@ -400,7 +408,8 @@ detector cycles, the sequencer, the zero-crossing detector and other static curr
 transistor receiver gives the total alone, as its energy balance (the energy from the field and
 the 1.8 V supply less the battery's gain, the coil and battery resistances and the change in
 stored energy). The sequencer, simulated as logic, is outside that balance, so it is taken out
-of the model's control term for the comparison. Both are from the model bench of the same run.
+of the model's control term for the comparison. Both are from the model bench of the same run, at
+the 4 uW row's settings. The zero-crossing code 8 adds about 5 pJ an event of control against code 4.
 
 .. list-table::
    :header-rows: 1
@@ -410,25 +419,25 @@ of the model's control term for the comparison. Both are from the model bench of
      - ss
      - ff
    * - conduction, model
-     - 28.3
-     - 29.8
-     - 27.9
+     - 27.5
+     - 28.9
+     - 27.1
    * - switching, model
      - 10.9
      - 7.7
      - 14.2
    * - control less the sequencer, model
-     - 52.9
-     - 38.9
-     - 83.6
+     - 58.3
+     - 43.9
+     - 89.2
    * - total, model
-     - 92.1
-     - 76.4
-     - 125.7
+     - 96.7
+     - 80.5
+     - 130.5
    * - total, transistors (energy balance over ten events, divided by ten)
-     - 91.5
-     - 76.8
-     - 125.2
+     - 96.7
+     - 81.7
+     - 131.0
    * - sequencer (Liberty estimate, in both)
      - 5.5
      - 4.1
@@ -442,17 +451,23 @@ Curves
 
 .. figure:: sweep/efficiency_vs_n.png
 
-   Efficiency against N at 1, 2 and 4 uW at each corner, from the model with the block parameters
-   of the clean-clone sign-off of 96aafaa (``make sweep``, ``doc/sweep/efficiency_vs_n.csv``).
-   A cross marks a point whose events ran more cycles than N, or that the charge timer ended.
+   Efficiency at the worst corner against N at each power from 0.7 to 5.6 uW, each N at its best
+   codes, from the model with the block parameters of ``make params`` on d19427a (``make sweep``
+   with the tools of commit 555616e, ``doc/sweep/efficiency_vs_n.csv``). A square marks the chosen
+   setting, a cross a setting that misses a limit at some corner.
 
 .. figure:: datasheet/efficiency_vs_power.png
 
    Efficiency against P_IN at each corner. Dots and squares are transistors from the clean-clone
-   sign-off of 96aafaa (extracted drawn blocks), at the corner's V_BAT and at 2.5 V, at the N in
-   force then (3 at 2 and 4 uW, 4 at 1 uW); lines are the model at the N of the settings table
-   (``tools/efficiency_vs_power.py``, ``doc/datasheet/efficiency_vs_power.csv``). The plot was
-   not redrawn from the later run, whose run folder was not kept.
+   sign-off of 555616e (extracted drawn blocks), at the corner's V_BAT and at 2.5 V, at the
+   settings table's rows; lines are the model at the settings table's rows
+   (``tools/efficiency_vs_power.py``, ``doc/datasheet/efficiency_vs_power.csv``).
+
+.. figure:: tracker/step.png
+
+   The tracker on the model (``make tracker``): N and each event's efficiency from reset at 1 uW,
+   through a step to 4 uW at event 31 and back at event 61, at each corner with the levels at their
+   nominal values. The tracker is settled in the model alone, and its circuits are not built.
 
 Layout
 ------
@@ -467,13 +482,18 @@ Layout
 Unmet and open items
 --------------------
 
-Every limit of the specification is met in the sign-off run quoted above, at every corner, with
-one project row open. The V_BAT detector decides with ``lx`` up to 1.7, 1.5 and 2.4 mV above
+Every limit of the specification is met in the sign-off run quoted above, at every corner. One
+row of the receiver is open. The V_BAT detector decides with ``lx`` up to 1.7, 1.5 and 2.4 mV above
 ``vbat`` (tt, ss, ff) at its deciding clock edge in two of four clock phases (detector_early_done,
 none allowed), which leaves a few uA flowing into the battery when switch 2 opens. Four variants
 of its tail and input pair did not cure it.
 
-Three further items are open and listed in ``signoff/pending``, which CI prints:
+The automatic settings are not yet a mode of the IP. Their rule is settled in the model, where
+three of the tracker's rows are not met (settling from reset, reversals of N at a fixed field, and
+efficiency after settling, 12.5 to 14.8 points below the settings table's own), with three tables
+recorded in the design notes.
+
+Two further items are open and listed in ``signoff/pending``, which CI prints:
 
 * at the range crossings of process, supply, temperature and passives, run by hand on the
   schematic, the charge timer leaves 1.5 to 2.3 us (1.19 us with slow transistors and low
@@ -483,9 +503,7 @@ Three further items are open and listed in ``signoff/pending``, which CI prints:
 * with the V_BAT detector 10 mV late (about its 3 sigma offset) the coil current left when switch 2
   opens reached -43 to -55 uA (run by hand at N = 3), beyond the +/-30 uA that the nominal rows
   hold, while efficiency moved by at most 1.2 points. No fixed skew of the detector holds +/-30 uA at
-  both 3 sigma ends without a trim;
-* the charge benches' efficiency reads 1.7 to 2.2 points low because of their field control
-  (electrical characteristics above).
+  both 3 sigma ends without a trim.
 
 The V_BAT detector takes 1.2 to 4.5 pJ a clock cycle (see the loss budget), against 0.35 pJ in the
 plan's budget. It is the largest control term, and every row is met with it.

@@ -1389,3 +1389,55 @@ comparator's offset budget of the Budgets section, and to 80 mV at the other pow
 **Ties.** Near the best N the worst corner's curve is flat: at 2 uW N = 5 and N = 6 with codes 8
 and 8 differ by 0.01 point at ff, while N = 5 is 1.3 points better at tt and 2.2 at ss. Settings
 within 0.1 point at the worst corner are ranked by the typical corner.
+
+Automatic settings
+------------------
+
+The tracker's rule and table were settled on the model with the block parameters of
+``model/params`` (``make sweep``, ``make tracker``; model figures, no transistor run). The check
+holds, at every corner with the levels at -10%, 0 and +10%: settling within 16 events from reset
+and after a step from 1 to 4 uW and back, no time-out, no reversal of N at a fixed field, and
+efficiency after settling within 2 points of the settings table's own setting in the same field.
+Three tables were built and none met the efficiency check (worst over the level cases):
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - settling from reset, step up, step down
+     - time-outs, reversals
+     - efficiency against the table
+   * - levels 0.15 V x 2^(k/2), one code set an N, rows keyed on the settings table's powers
+     - 3, 3, 15 events
+     - 0, 0
+     - -7.7 (ss) to -17.5 (ff) points at 1 uW
+   * - levels 0.25 V x 2^(k/4), codes by N and reading, each field's setting chosen afresh by the worst corner
+     - not settled in 30, 9 to 12, not settled in 30
+     - 2 (ss) and 3 (tt) after the step up, 0
+     - -7.6 to -9.1 points
+   * - as the second, each field aimed at the nearest settings-table row
+     - 6 (ff), not settled in 30 (ss, tt), 3 to 6, 9
+     - 0, 1 (ff) to 6 (ss)
+     - -12.5 to -14.8 points
+
+*First table.* At 1 uW the band of two readings, a factor 4 in P_IN, covered N = 8, which held with
+zero-crossing code 8, while the table's own 1 uW setting was N = 9 with code 4. One code set an N
+could not serve both 1 and 1.4 uW. This is the fault A1 of the design review.
+
+*Second table.* Ranked by the worst corner, the best setting at each field is the one ff favours,
+where the sequencer's leakage (72.5 nW, Liberty estimate) rewards long build-ups: N = 15 at the 1
+uW field, 0.3 / 19.6 / 14.5% (ff, ss, tt) against the settings table's N = 10 at -2.9 / 24.9 /
+17.6%. Rising by one a three-event search, N needed 24 to 30 events to climb there, and with N = 15
+held at 1 uW a step to 4 uW rang the tank to 1.55 V, whose first windows outlasted the charge timer.
+Falls stopped short, because the highest reading, 0.841 V, lies inside the bands of N = 4 to 6.
+
+*Third table.* Each field takes the settings table's row whose own field is nearest, so N stays
+within the table's span (N = 3 to 9), and the steps settle in 3 to 9 events with no time-out. At 1
+uW the tracker settles on the table's N = 7, but with the codes that the field runs rank best at
+N = 7 by the worst corner, not the row's own, and reads 4.5% against 18.1% at tt (15.5 against 28.0%
+at ss, -22.0 against -7.3% at ff). From reset at 2.8 uW with the levels at 0, N moves back and
+forth between 4 and 5 at ss (6 reversals) and tt (5), because the two fields that the readings at
+N = 4 and N = 5 imply there map to each other's rows.
+
+The efficiency, settling-from-reset and reversal rows stay in ``signoff/pending`` with these
+records. The table committed with them is the third.

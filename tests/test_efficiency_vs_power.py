@@ -47,3 +47,13 @@ def test_model_points_take_the_chosen_n(tmp_path):
         "4,3,58.0,tt,4,8,2,ok\n2,4,45.0,tt,8,8,2,ok\n")
     points = plot.model_points(tmp_path / "efficiency_vs_n.csv", tmp_path / "choice.csv")
     assert sorted(points) == [(2.0, "tt", 45.0), (4.0, "tt", 58.0)]
+
+
+def test_model_points_take_the_chosen_codes(tmp_path):
+    (tmp_path / "efficiency_vs_n.csv").write_text(
+        "# header\npower_uw,corner,n_reso,zcd_code,osc_code,efficiency_pct,status\n"
+        "4,tt,4,4,8,56.0,ok\n4,tt,4,8,8,53.0,ok\n4,tt,4,8,10,52.0,ok\n")
+    (tmp_path / "choice.csv").write_text(
+        "# header\npower_uw,n_reso,worst_efficiency_pct,worst_corner,zcd_code,osc_code,delay_code,status\n"
+        "4,4,53.0,tt,8,8,2,ok\n")
+    assert plot.model_points(tmp_path / "efficiency_vs_n.csv", tmp_path / "choice.csv") == [(4.0, "tt", 53.0)]

@@ -363,8 +363,11 @@ def test_table_codes_follow_the_reading():
     row = table["rows"][8]
     held = [e for e in row["entries"] if e["codes_for"] == "held"]
     assert held and all(e["zcd_code"] == (11 if e["codes_from_mv"] > 35.0 else 6) for e in held)
-    # N = 12 holds about 25 mV, where code 6 wins
-    assert all(e["zcd_code"] == 6 for e in table["rows"][12]["entries"] if e["codes_for"] == "held")
+    # N = 12 is the 1 uW row's N, and about its field the row's own codes stand, not the field's best
+    near_row = [e for e in table["rows"][12]["entries"] if e["codes_for"] == "row"]
+    assert near_row and all((e["zcd_code"], e["osc_code"]) == (rows[1.0]["zcd_code"], rows[1.0]["osc_code"])
+                            for e in near_row)
+    assert rows[1.0]["zcd_code"] != 6
 
 
 def test_table_without_default_power_or_runs_fails():

@@ -52,17 +52,20 @@ def transistor_points(spec):
 
 
 def model_points(path, choice):
-    """(power, corner, efficiency) of the model at the N chosen for each power."""
+    """(power, corner, efficiency) of the model at the setting chosen for each power."""
     chosen = {}
     with open(choice) as handle:
         for row in csv.DictReader(line for line in handle if not line.startswith("#")):
             if row["status"] == "ok":
-                chosen[float(row["power_uw"])] = int(row["n_reso"])
+                chosen[float(row["power_uw"])] = (int(row["n_reso"]), row["zcd_code"], row["osc_code"])
     points = []
     with open(path) as handle:
         for row in csv.DictReader(line for line in handle if not line.startswith("#")):
             power = float(row["power_uw"])
-            if chosen.get(power) == int(row["n_reso"]) and row["efficiency_pct"]:
+            if power not in chosen or not row["efficiency_pct"]:
+                continue
+            n_reso, zcd, osc = chosen[power]
+            if int(row["n_reso"]) == n_reso and row.get("zcd_code", zcd) == zcd and row.get("osc_code", osc) == osc:
                 points.append((power, row["corner"], float(row["efficiency_pct"])))
     return points
 

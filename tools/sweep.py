@@ -589,12 +589,22 @@ def build_table(choices, points, field_points, searched):
                 reading = entry["reading"]
                 weakest = field_at(fits[n], level_mv(reading)) if reading > row["band"] + 1 else entry["field_mv"]
                 arrivals.setdefault((entry["next"], reading), []).append(weakest)
+    # where the nearest settings-table row has this N, its own codes, so that the tracker settles on
+    # exactly the table's setting; elsewhere the best codes at N for the field
+    row_own = {power: geometric_mean(at.values()) for power, at in row_fields(choices, points).items()}
     for n, row in rows.items():
         for entry in row["entries"]:
             held = row["band"] <= entry["reading"] <= row["band"] + 1
             origin = arrivals.get((n, entry["reading"]))
             entry["codes_for"] = "held" if held or not origin else "arrival"
             entry["code_field_mv"] = entry["field_mv"] if held or not origin else geometric_mean(origin)
+            power = min(row_own, key=lambda p: (abs(math.log(row_own[p] / entry["code_field_mv"])), -p))
+            if choices[power]["n_reso"] == n:
+                entry["zcd_code"], entry["osc_code"], entry["delay_code"] = (
+                    choices[power]["zcd_code"], choices[power]["osc_code"], choices[power]["delay_code"])
+                entry["codes_from_mv"] = row_own[power]
+                entry["codes_for"] = "row"
+                continue
             found = codes_at(field_points, searched, corners, n, entry["code_field_mv"])
             if found is None:
                 raise SweepError(f"no fixed-field run at N = {n}")

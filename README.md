@@ -37,60 +37,67 @@ failure met so far in [doc/design_notes.rst](doc/design_notes.rst).
 ## Results
 
 Every figure below was printed by `signoff run signoff/rigtank.toml` in a clean clone of commit
-9271cd5, run by `.ci/run` with an empty HOME (33 minutes 26 seconds on 8 cores, over the 30
-minutes aimed at, exit 0, verdict SIGNOFF OPEN with only the row on the pending list failing).
-Switch 1, switch 2, the switch driver with its level shifter and the V_BAT detector were simulated
-from their extracted layouts, and the zero-crossing detector, ring, charge timer and supply monitor
-from their schematics, inside a core whose wiring between blocks is estimated. The charge benches
-use the datasheet's settings: N = 4, 5 and 9 at 4, 2 and 1 uW, zero-crossing code 4, 8 and 2,
-ring code 8 and detector start delay code 2. Their efficiency and net energy read 1.7 to 2.2
-points low because of the bench's field control (listed in `signoff/pending`). The model row
-compares the timed real-number model, fed from block runs at the same corner, with the
-transistors.
+555616e, run by `.ci/run` with an empty HOME (33 minutes 59 seconds on 8 cores and 249 CPU-minutes,
+over the 30 minutes aimed at, exit 0, verdict SIGNOFF OPEN with only the rows on the pending list
+failing). Switch 1, switch 2, the switch driver with its level shifter and the V_BAT detector were
+simulated from their extracted layouts, and the zero-crossing detector, ring, charge timer and
+supply monitor from their schematics, inside a core whose wiring between blocks is estimated. The
+charge benches use the datasheet's settings, chosen by the model's search: N = 4, 5 and 7 at 4, 2
+and 1 uW, zero-crossing code 8, 8 and 4, ring code 8 and detector start delay code 2. Each of their
+ten events is counted with its own build-up, and the field's level is held through each build-up.
+The model row compares the timed real-number model, fed from block runs at the same corner, with
+the transistors.
 
 | row | limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 70 C 1.98 V |
 |---|---|---|---|---|
-| efficiency at 4 uW (charge_4u) | >= 30% | 54.2% | 57.4% | 41.3% |
-| battery energy, 10 events at 4 uW (charge_4u) | > 0 pJ | 1951 pJ | 2018 pJ | 1652 pJ |
-| 1.8 V supply current at 4 uW (charge_4u) | <= 300 nA | 155 nA | | |
-| net energy, 10 events at 2 uW, V_BAT 2.5 V (charge_2u) | > 0 pJ | 715 pJ | 783 pJ | 506 pJ |
-| abs(V_C) at the switch, 2 uW (charge_2u) | <= 80 mV | 60 mV | 62 mV | 52 mV |
+| efficiency at 4 uW (charge_4u) | >= 30% | 53.4% | 58.6% | 40.1% |
+| battery energy, 10 events at 4 uW (charge_4u) | > 0 pJ | 1985 pJ | 2105 pJ | 1677 pJ |
+| 1.8 V supply current at 4 uW (charge_4u) | <= 300 nA | 195 nA | | |
+| net energy, 10 events at 2 uW, V_BAT 2.5 V (charge_2u) | > 0 pJ | 736 pJ | 842 pJ | 520 pJ |
+| abs(V_C) at the switch, 2 uW (charge_2u) | <= 80 mV | 61 mV | 64 mV | 53 mV |
 | battery drain with no field, 70 C, 3.0 V (idle) | <= 10 nA | 0.81 nA | 0.72 nA | 1.35 nA |
 | V_BAT detector offset, mean +/- 3 sigma, 30 samples, extracted (vdet_offset) | +/-10 mV | -7.8 to +9.8 mV | | |
 | battery charge at power-up, attach and vdd loss (powerup) | <= 100 pC | 25.5 to 62.5 pC over the corners | | |
 | ring start to the first full clock edge (ring_start) | <= 100 ns | 5.8 ns | 8.1 ns | 3.9 ns |
-| model less transistors, efficiency at 4 uW (model) | +/-5 pp | +1.79 pp | +3.81 pp | +2.91 pp |
-| sequencer bench, failed checks of 1001 (sequencer_bench) | 0 | 0 | | |
+| model less transistors, efficiency at 4 uW (model) | +/-5 pp | +0.39 pp | +0.63 pp | +0.82 pp |
+| sequencer bench, failed checks of 1320 (sequencer_bench) | 0 | 0 | | |
 | unknown outputs after reset, Icarus (sequencer_reset) | 0 | 0 | | |
 | route violations, stock OpenROAD flow (sequencer_flow) | 0 | 0 | | |
 | worst setup and hold slack, slow and fast, 5% derate (sequencer_flow) | >= 0 ns | 45.80 ns and 0.20 ns | | |
-| net energy at 1 uW, stretch (charge_1u) | > 0 pJ | 257 pJ | | |
-| efficiency at 4 uW, stretch | >= 50% | 54.2% | | |
+| net energy at 1 uW, stretch (charge_1u) | > 0 pJ | 222 pJ | | |
+| efficiency at 4 uW, stretch | >= 50% | 53.4% | | |
 
 The project's own rows, from the same run, include the energy balance of each charge run (the
-loss inside the core, 697 to 1252 pJ, positive at every corner), the coil current left when
-switch 2 opens (-7.2 to -21.3 uA against +/-30 uA), no `done` without a detector clock edge, one
-calibration pass at every corner, switch 1 at most 57 ohm out to +/-1 V of V_C, the close delay
-of switch 2 (2.9 to 6.0 ns against 10 ns), the ring at 18.6 to 20.5 MHz, the start delay at code
-7 (662 to 796 ns), the largest gate voltage on `lx` and `vc` in a stall with vdd absent or in
-reset (at most 3.06 V against 5 V) and the zero-crossing comparator's offset (-11.7 to +5.7 mV, 3
-sigma of 30 samples, against +/-15 mV). Each drawn cell also has its own configuration in
-`signoff/`, which passed DRC, LVS and its row on the extracted netlist in that run: switch 1,
+loss inside the core, 706 to 1310 pJ, positive at every corner), the coil current left when
+switch 2 opens (-7.6 to -24.5 uA against +/-30 uA), abs(V_C) at the switch at 4 uW (64 to 75 mV,
+where it was 90 to 108 mV at the earlier zero-crossing code 4), no `done` without a detector clock
+edge, one calibration pass at every corner, switch 1 at most 57 ohm out to +/-1 V of V_C, the
+close delay of switch 2 (2.9 to 6.0 ns against 10 ns), the ring at 18.6 to 20.5 MHz, the start
+delay at code 7 (662 to 796 ns), the largest gate voltage on `lx` and `vc` in a stall with vdd
+absent or in reset (at most 3.06 V against 5 V) and the zero-crossing comparator's offset (-11.7 to
++5.7 mV, 3 sigma of 30 samples, against +/-15 mV). Each drawn cell also has its own configuration
+in `signoff/`, which passed DRC, LVS and its row on the extracted netlist in that run: switch 1,
 switch 2, the switch driver with its level shifter and the V_BAT detector. Four planted faults were
 caught: a sequencer count off by one, a detector input finger's gate left open in the layout, a
 detector pair shrunk in the schematic alone, and switch 2 drawn with four fingers a device, which
 moves the model's switch 2 resistance.
 
-One row is not met and stands in `signoff/pending` with its best figure: the V_BAT detector
-decides with lx up to 1.7, 1.5 and 2.4 mV above vbat (tt, ss, ff) at its deciding clock edge in two phase cases of
-four (detector_early_done). Four variants are recorded in the design notes. The list also holds
-two cases found outside CI that are not mended, the charge timer at the range crossings of
-process, supply, temperature and passives (three recorded designs) and the coil current left at
-opening with a 10 mV late detector, and the charge benches' low reading of efficiency.
+The automatic settings are settled on the model so far (`tracker_check`, model figures with the
+block parameters of `model/params`): after a step from 1 to 4 uW and back the tracker settles in 3
+to 9 events with no time-out and every window ended by `done`, but three of its rows are not met
+(settling from reset, reversals of N, and efficiency after settling, 12.5 to 14.8 points below the
+settings table's own). They stand in `signoff/pending` with the three recorded tables.
+
+One row of the receiver is not met and stands in `signoff/pending` with its best figure: the V_BAT
+detector decides with lx up to 1.7, 1.5 and 2.4 mV above vbat (tt, ss, ff) at its deciding clock
+edge in two phase cases of four (detector_early_done). Four variants are recorded in the design
+notes. The list also holds two cases found outside CI that are not mended, the charge timer at the
+range crossings of process, supply, temperature and passives (three recorded designs) and the coil
+current left at opening with a 10 mV late detector.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the settings against received power,
-from the model's sweep of N with the block parameters of the same run, and the characteristics
-over the corners.
+from the model's search with the block parameters of `model/params`, and the characteristics over
+the corners.
 
 ## Commands
 

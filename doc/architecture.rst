@@ -262,7 +262,8 @@ is nearest, the stronger of two equally near).
 - With no field, or a field too weak to arm, nothing fires and nothing is searched.
 
 The codes are looked up by N and the last reading, so one N can serve two neighbouring rows of the
-settings table with their own codes. N and the codes are taken once an event, while switch 1 closes
+settings table with their own codes. Where the row a reading aims at has the present N, the entry
+takes that row's codes, so at the table's powers the tracker settles on exactly its setting. N and the codes are taken once an event, while switch 1 closes
 after charging, and the sequencer fires at the first counted edge with count >= N, so a change of N,
 or of ``auto``, in mid-count never skips an event.
 

@@ -489,9 +489,9 @@ none allowed), which leaves a few uA flowing into the battery when switch 2 open
 of its tail and input pair did not cure it.
 
 The automatic settings are not yet a mode of the IP. Their rule is settled in the model, where
-three of the tracker's rows are not met (settling from reset, reversals of N at a fixed field, and
-efficiency after settling, 12.5 to 14.8 points below the settings table's own), with three tables
-recorded in the design notes.
+three of the tracker's rows are not met (settling from reset and reversals of N at 2.8 uW, and
+efficiency after settling, down to 3.5 points below the settings table's own against 2), with four
+tables recorded in the design notes.
 
 Two further items are open and listed in ``signoff/pending``, which CI prints:
 

@@ -1311,13 +1311,24 @@ taken. The drawn blocks' own configurations now run beside the sign-off at nice 
 CI time, as it stands
 ---------------------
 
-The clean-clone ``.ci/run`` of 9271cd5 took 33 min 26 s on 8 cores, over the 30 minutes aimed at.
-Its first eight charge runs ended after about 9.5 minutes, the model bench started at 13 to 16.5
-minutes (its receivers 2.5 minutes later, after its block runs) and charge_1u at 18.3 minutes, and
-the last of these ended at 33 minutes. The ring_start and powerup benches, which the locked rows
-place ahead of the model bench and charge_1u, ran 6 and 4 minutes under that load. What would
-bring it under 30 minutes and was not done: a ring_start and powerup that take a minute, so that
-charge_1u and the model bench start about 5 minutes earlier, or a cheaper window at N = 9.
+The clean-clone ``.ci/run`` of 555616e took 33 min 59 s on 8 cores and 249 CPU-minutes (the run
+of fda09ff, before this work, took 34 min 21 s and 242 CPU-minutes with other work on the
+machine). The work is about 8 cores' worth for the whole run, so the order of the benches can
+save only the tail. Its largest parts, from the run folders of the fda09ff run: the sixteen
+whole-receiver runs, about 160 CPU-minutes (charge_2u six runs, because tt at 2.5 V is run both for
+the corner and for the row at V_BAT 2.5 V, charge_4u three, the model bench's three receivers,
+idle three and charge_1u), then ring_start, ring_osc and vbat_detector at about 15 CPU-minutes
+each, powerup and stall at 11, and the drawn blocks' own configurations at about 25. Inside a
+receiver run, the det_clk cycles of each charging window take about 60% of the time points (about
+310 points a 50 ns cycle, 10 to 12 cycles an event at delay code 2).
+
+Changes in this work: the block runs of the model bench read one zero-crossing code (6 s in place
+of 22 s), the rows at 1 uW moved to N = 7 (from 9), the longest block benches lead the project's
+rows so that they start before the end of the run, and ``chgtol`` at 1e-15 in the block benches
+was measured and not taken (above). None of this brings the run under 30 minutes. What would: a
+start delay that leaves fewer det_clk cycles an event (the rule T1 of the design review, in the
+work on energy an event), or fewer whole-receiver runs. At about 250 CPU-minutes, a machine with 2
+cores would need over two hours.
 
 Efficiency as the charge benches read it
 ----------------------------------------
@@ -1398,7 +1409,7 @@ The tracker's rule and table were settled on the model with the block parameters
 holds, at every corner with the levels at -10%, 0 and +10%: settling within 16 events from reset
 and after a step from 1 to 4 uW and back, no time-out, no reversal of N at a fixed field, and
 efficiency after settling within 2 points of the settings table's own setting in the same field.
-Three tables were built and none met the efficiency check (worst over the level cases):
+Four tables were built and none met every row (worst over the level cases):
 
 .. list-table::
    :header-rows: 1
@@ -1419,6 +1430,10 @@ Three tables were built and none met the efficiency check (worst over the level 
      - 6 (ff), not settled in 30 (ss, tt), 3 to 6, 9
      - 0, 1 (ff) to 6 (ss)
      - -12.5 to -14.8 points
+   * - as the third, with the row's own codes where the row's N holds
+     - 6 (ff), not settled in 30 (ss, tt), 3, 9
+     - 0, 1 (ff) to 5 (tt)
+     - -3.5 (ff), -1.3 (ss), -2.4 (tt) points
 
 *First table.* At 1 uW the band of two readings, a factor 4 in P_IN, covered N = 8, which held with
 zero-crossing code 8, while the table's own 1 uW setting was N = 9 with code 4. One code set an N
@@ -1439,5 +1454,14 @@ at ss, -22.0 against -7.3% at ff). From reset at 2.8 uW with the levels at 0, N 
 forth between 4 and 5 at ss (6 reversals) and tt (5), because the two fields that the readings at
 N = 4 and N = 5 imply there map to each other's rows.
 
+*Fourth table.* Where the settings-table row that a reading aims at has the tracker's present N,
+the entry takes that row's own codes, so at the table's powers the tracker settles on exactly the
+table's setting. The shortfall left is between the rows: -3.5 points at 2.8 uW and ff with the levels
+at -10% (N = 4 where the table has N = 4 with other codes at its own field), -3.1 at 1.4 uW and ff
+at +10%, and -2.4 at 2.8 uW and tt at -10%. From reset at 2.8 uW with the levels at their nominal
+values N still moves between 4 and 5, because the fields that the readings at N = 4 and N = 5
+imply there map to each other's rows.
+
 The efficiency, settling-from-reset and reversal rows stay in ``signoff/pending`` with these
-records. The table committed with them is the third.
+records. The table committed with them is the fourth (``make sweep`` and ``make tracker`` on the
+tree of commit 9b36778).

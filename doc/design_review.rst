@@ -370,7 +370,7 @@ fault as A1 (efficiency 7.7 to 17.5 points short at 1 uW).
    * - A1
      - at a fixed P_IN, V_N hardly moves with N (0.28 V at N = 4 and 0.37 V at N = 9 at 1 uW), so levels a factor 2 in P_IN apart with two-level bands give N = 9 at 1 uW and N = 5 at 2 uW the same band, and N settles by its history: from reset at 1 uW it holds at N = 5, 6.4 to 7.5 points below the table's setting
      - serious
-     - levels a factor sqrt(2) in P_IN apart (0.25 V x 2^(k/4)), two neighbours within +/-3% of their ratio, and the table chosen for the field that each reading implies at each N
+     - levels a factor sqrt(2) in P_IN apart (0.25 V x 2^(k/4)), two neighbours within +/-3% of their ratio, and each reading aimed at the settings-table row nearest the field it implies at its N, with that row's codes where its N holds. Not met yet: the efficiency row reads down to -3.5 points and N still moves between 4 and 5 from reset at 2.8 uW (four tables in the design notes)
      - ``tracker_check`` at every corner with the levels at -10%, 0 and +10% (rows tracker_efficiency and tracker_settle_reset); the generator's check with each level moved on its own
    * - A2
      - a tracker of about 100 cells leaks about 210 nW at ff and 70 C, 21% of P_IN at 1 uW, with ``auto`` high or low, against the 6% budget

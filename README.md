@@ -83,10 +83,12 @@ detector pair shrunk in the schematic alone, and switch 2 drawn with four finger
 moves the model's switch 2 resistance.
 
 The automatic settings are settled on the model so far (`tracker_check`, model figures with the
-block parameters of `model/params`): after a step from 1 to 4 uW and back the tracker settles in 3
-to 9 events with no time-out and every window ended by `done`, but three of its rows are not met
-(settling from reset, reversals of N, and efficiency after settling, 12.5 to 14.8 points below the
-settings table's own). They stand in `signoff/pending` with the three recorded tables.
+block parameters of `model/params`, from `make tracker` on the tree of commit 9b36778): after a
+step from 1 to 4 uW and back the tracker settles in 3 to 9 events with no time-out and every window
+ended by `done`, but three of its rows are not met: settling from reset and reversals of N (N moves
+between 4 and 5 from reset at 2.8 uW at ss and tt), and efficiency after settling (-3.5, -1.3 and
+-2.4 points against the settings table's own at ff, ss and tt, against -2). They stand in
+`signoff/pending` with the four recorded tables.
 
 One row of the receiver is not met and stands in `signoff/pending` with its best figure: the V_BAT
 detector decides with lx up to 1.7, 1.5 and 2.4 mV above vbat (tt, ss, ff) at its deciding clock

@@ -47,6 +47,9 @@ and 1 uW, zero-crossing code 8, 8 and 4, ring code 8 and detector start delay co
 ten events is counted with its own build-up, and the field's level is held through each build-up.
 The model row compares the timed real-number model, fed from block runs at the same corner, with
 the transistors.
+A clean-clone run of 9b36778, which changed the tracker's table alone, took 37 minutes 39 seconds
+(a time-step check of the receiver ran beside it at the lowest priority) and printed the same
+receiver figures, with the tracker rows below.
 
 | row | limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 70 C 1.98 V |
 |---|---|---|---|---|

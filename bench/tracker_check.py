@@ -53,7 +53,7 @@ RECORD_FIELDS = {
     "vc_switch_mv": float, "open_ua": float, "received_pj": float, "battery_pj": float, "net_pj": float,
 }
 EIGHT = r"(\d+(?:,\d+){7})"
-TABLE_ROW = re.compile(rf"table_n n_reso=(\d+) band=(\d+) next={EIGHT} zcd_code={EIGHT} osc_code={EIGHT} delay_code={EIGHT}")
+TABLE_ROW = re.compile(rf"table_n n_reso=(\d+) band=(\d+) top=(\d+) next={EIGHT} zcd_code={EIGHT} osc_code={EIGHT} delay_code={EIGHT}")
 TABLE_POWER = re.compile(r"table_power power_uw=(\S+) n_reso=(\d+) zcd_code=(\d+) osc_code=(\d+) delay_code=(\d+) "
                          r"emf_mv=(\S+)")
 FIGURE = re.compile(r"([a-z_0-9]+) = (\S+)")
@@ -147,9 +147,10 @@ def read_table(text):
     for line in lines:
         match = TABLE_ROW.fullmatch(line)
         if match:
-            n, band = int(match.group(1)), int(match.group(2))
-            rows[n] = {"band": band, **{name: [int(value) for value in match.group(k).split(",")]
-                                        for k, name in enumerate(("next", "zcd_code", "osc_code", "delay_code"), start=3)}}
+            n, band, top = int(match.group(1)), int(match.group(2)), int(match.group(3))
+            rows[n] = {"band": band, "top": top, **{name: [int(value) for value in match.group(k).split(",")]
+                                                    for k, name in enumerate(("next", "zcd_code", "osc_code",
+                                                                              "delay_code"), start=4)}}
             continue
         match = TABLE_POWER.fullmatch(line)
         if not match:

@@ -312,8 +312,8 @@ module rigtank_model;
                 osc = {osc, (r > 0) ? "," : "", $sformatf("%0d", tracker.table_osc(n, r))};
                 delay = {delay, (r > 0) ? "," : "", $sformatf("%0d", tracker.table_delay(n, r))};
             end
-            $display("table_n n_reso=%0d band=%0d next=%s zcd_code=%s osc_code=%s delay_code=%s",
-                     n, tracker.table_band(n), next, zcd, osc, delay);
+            $display("table_n n_reso=%0d band=%0d top=%0d next=%s zcd_code=%s osc_code=%s delay_code=%s",
+                     n, tracker.table_band(n), tracker.table_top(n), next, zcd, osc, delay);
         end
         for (int row = 0; row < tracker.TABLE_POWERS; row++)
             $display("table_power power_uw=%0.4g n_reso=%0d zcd_code=%0d osc_code=%0d delay_code=%0d emf_mv=%0.4g",

@@ -62,11 +62,11 @@ module rigtank_track (
             timed_out = 1'b0;
         end
 
-    // auto rising takes over the N in use from the pins, with the upper reading of its band
+    // auto rising takes over the N in use from the pins, with the highest reading of its band
     always @(posedge auto)
         if (rst_n === 1'b1) begin
             n = clamped(n_pin);
-            reading = table_band(n) + 1;
+            reading = table_top(n);
             restart();
             completed = -1;
             timed_out = 1'b0;
@@ -92,7 +92,7 @@ module rigtank_track (
                     reading = answers;
                     completed = answers;
                     if (reading < table_band(n)) change_to(n + 1);
-                    else if (reading > table_band(n) + 1) change_to(table_next(n, reading));
+                    else if (reading > table_top(n)) change_to(table_next(n, reading));
                     else restart();
                 end
             end

@@ -205,7 +205,7 @@ def test_auto_search_reads_three_levels(model):
         if following is not None:
             if reading < row["band"]:
                 assert following["n_reso"] == min(15, record["n_reso"] + 1)
-            elif reading > row["band"] + 1:
+            elif reading > row["top"]:
                 assert following["n_reso"] == row["next"][reading]
             else:
                 assert following["n_reso"] == record["n_reso"]
@@ -228,8 +228,8 @@ def test_auto_rising_takes_n_from_the_pins(model):
     assert code == 0, output
     events = records(output)
     assert all((r["n_reso"], r["zcd_code"], r["pk_code"], r["reading"]) == (9, 4, 4, -1) for r in events[:3])
-    # a new search at the pins' N, with the codes of the upper reading of its band
-    upper = rows[9]["band"] + 1
+    # a new search at the pins' N, with the codes of the highest reading of its band
+    upper = rows[9]["top"]
     assert (events[3]["n_reso"], events[3]["pk_code"]) == (9, 4)
     assert (events[3]["zcd_code"], events[3]["osc_code"]) == (rows[9]["zcd_code"][upper], rows[9]["osc_code"][upper])
     assert [r["reading"] for r in events[3:6]][:2] == [-1, -1]

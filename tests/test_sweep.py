@@ -187,14 +187,6 @@ def test_levels_and_readings_known_answer():
     assert sweep.reading_of(499.9) == 3 and sweep.reading_of(500.1) == 4 and sweep.reading_of(2000.0) == 7
 
 
-def test_band_centred_on_the_trough():
-    # level 3 (420 mV) is the centre of the band of readings 2 and 3
-    assert sweep.band_of(420.0) == 2
-    assert sweep.band_of(520.0) == 3 and sweep.band_of(560.0) == 4
-    assert sweep.band_of(100.0) == 0
-    assert sweep.band_of(3000.0) == 6
-
-
 def test_trough_fit_known_answer():
     points = [point(1.0, "tt", 5, 20.0, emf=e, trough=12.0 * e ** 1.1) for e in (20.0, 30.0, 45.0)]
     fit = sweep.trough_fit(points + [point(1.0, "ss", 6, 20.0, emf=10.0, trough=1.0)], 5)
@@ -332,7 +324,13 @@ def test_table_known_answer():
         20.0: 12, 25.0: 12, 30.0: 12, 36.0: 7, 43.0: 7, 52.0: 5, 62.0: 5}
     own = (20.0 * 25.0 * 30.0) ** (1 / 3)
     assert table["rows"][12]["emf_mv"] == pytest.approx(own)
-    assert table["rows"][12]["band"] == sweep.band_of(own * 30.0 * (1 - math.exp(-12 / 9.7)))
+    # at N = 7 a field of 1 mV gives a 15.42 mV trough, so levels 5, 6 and 7 lie at 38.6, 45.9 and
+    # 54.5 mV of field; N = 7 falls below the first above N = 8's own field (35.84 mV) times the
+    # margin for 10% level error and 3% level moves, and rises at the first above its own strongest
+    # table field (43 mV) times that margin
+    margin = (1 + sweep.LEVEL_MOVE) / (1 - sweep.LEVEL_ERROR)
+    assert table["rows"][8]["emf_mv"] * margin == pytest.approx(41.0, abs=0.05)
+    assert (table["rows"][7]["band"], table["rows"][7]["top"]) == (6, 6)
     # reset holds the 2 uW row's N and codes at the reading of its own field
     assert table["default"] == 7
     trough = 43.0 * 30.0 * (1 - math.exp(-7 / 9.7))
@@ -350,7 +348,7 @@ def test_table_rule_directions():
             assert 1 <= following <= 15
             if reading < row["band"]:
                 assert following == min(15, n + 1)
-            elif reading > row["band"] + 1:
+            elif reading > row["top"]:
                 assert following < n or n == 1
             else:
                 assert following == n
@@ -412,3 +410,16 @@ def test_field_points_round_trip(tmp_path):
     path.write_text(path.read_text().replace("30.0,tt", "thirty,tt"))
     with pytest.raises(sweep.SweepError):
         sweep.read_points(path, sweep.FIELD_POINT_FIELDS)
+
+
+def test_neighbours_overlap_by_the_hysteresis():
+    rows, points, runs, searched = table_inputs()
+    table = sweep.build_table(rows, points, runs, searched)
+    fits = {n: sweep.trough_fit(points + runs, n) for n in sweep.N_RANGE}
+    for n in range(1, 15):
+        low, high = table["rows"][n], table["rows"][n + 1]
+        if high["top"] == sweep.READINGS[-1]:
+            continue
+        falls = sweep.field_at(fits[n], sweep.level_mv(low["band"]))
+        rises = sweep.field_at(fits[n + 1], sweep.level_mv(high["top"] + 1))
+        assert rises >= falls * sweep.HYSTERESIS * 0.999, n

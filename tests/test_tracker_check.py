@@ -126,7 +126,7 @@ def test_case_without_a_step_segment_fails():
 
 def listing(n_rows=15, digest=None):
     eight = ",".join(["1"] * 8)
-    lines = [f"table_n n_reso={n} band=2 next={eight} zcd_code={','.join(['6'] * 4 + ['11'] * 4)} osc_code={eight} "
+    lines = [f"table_n n_reso={n} band=2 top=3 next={eight} zcd_code={','.join(['6'] * 4 + ['11'] * 4)} osc_code={eight} "
              f"delay_code={','.join(['2'] * 8)}" for n in range(1, n_rows + 1)]
     lines.append("table_power power_uw=2 n_reso=5 zcd_code=8 osc_code=8 delay_code=2 emf_mv=38.61")
     digest = digest or check.table_digest(lines)

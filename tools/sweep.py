@@ -55,6 +55,10 @@ TIE_POINTS = 0.1
 # peak detector levels V_L(k) = 0.25 V x 2^(k/4), k = 0 to 7
 LEVEL_BASE = 0.25
 READINGS = range(8)
+# least ratio between the field where N + 1 rises to N and the field where N falls to N + 1
+HYSTERESIS = 1.12
+# the peak detector's level error that the table must bear
+LEVEL_ERROR = 0.1
 # the generator's level cases: a common error, and each level moved on its own by up to 3%
 LEVEL_MOVE = 0.03
 LEVEL_DRAWS = (1, 2, 3)
@@ -398,9 +402,46 @@ def reading_of(trough_mv):
     return max([k for k in READINGS if k > 0 and trough_mv >= level_mv(k)], default=0)
 
 
-def band_of(trough_mv):
-    """Lower reading of the two-reading band centred on V_N, whose centre is level b + 1."""
-    return min(6, max(0, round(4 * math.log2(trough_mv / level_mv(0))) - 1))
+def hold_bands(fits, own, table_fields, default_n):
+    """Hold band (lowest and highest reading held) of each N, and the field below which N rises
+    from N + 1 to N ... its rise and fall fields.
+
+    N falls to N + 1 below its fall field and N + 1 rises to N at or above its rise field, each a
+    level's field at that N, and the rise field is at least HYSTERESIS times the fall field. At a
+    given field V_N grows by about one level from N to N + 1, so bands of two readings throughout
+    left no hysteresis between neighbours, and a field where both readings sent N away hunted.
+
+    The strongest field where the settings table runs N + 1 must stay at N + 1 with the levels
+    10% high or low, because at a fixed field one cycle fewer loses far more than one more. Above
+    the default N that bounds the rise field, which leaves the search from reset free to reach the
+    lower N of stronger fields; at and below it, the fall field."""
+    margin = (1 + LEVEL_MOVE) / (1 - LEVEL_ERROR)
+    fall, rise = {}, {}
+    for n in N_RANGE[:-1]:
+        strongest = max(table_fields.get(n + 1, [own[n + 1]]))
+        lower = [field_at(fits[n], level_mv(k)) for k in READINGS if k > 0]
+        upper = [field_at(fits[n + 1], level_mv(k)) for k in READINGS if k > 0]
+        if n + 1 <= default_n:
+            rise[n + 1] = next((f for f in upper if f > strongest * margin), upper[-1])
+            fall[n] = max((f for f in lower if f * HYSTERESIS <= rise[n + 1]), default=lower[0])
+            rise[n + 1] = next((f for f in upper if f >= max(rise[n + 1], fall[n] * HYSTERESIS)), math.inf)
+        else:
+            fall[n] = next((f for f in lower if f > strongest * margin), lower[-1])
+            rise[n + 1] = next((f for f in upper if f >= fall[n] * HYSTERESIS), math.inf)
+    bands = {}
+    for n in N_RANGE:
+        low = 0 if n not in fall else 1 + [round(field_at(fits[n], level_mv(k)), 9) for k in READINGS if k > 0].index(round(fall[n], 9))
+        high = READINGS[-1] if n not in rise or math.isinf(rise[n]) else \
+            [round(field_at(fits[n], level_mv(k)), 9) for k in READINGS if k > 0].index(round(rise[n], 9))
+        if low > high:
+            raise SweepError(f"N = {n} holds no reading (band {low} to {high})")
+        bands[n] = (low, high)
+    return bands, rise
+
+
+def n_for_field(rise, field):
+    """The highest N that holds a field from above: the largest N whose rise field exceeds it."""
+    return max((n for n in N_RANGE if field < rise.get(n, math.inf)), default=N_RANGE[0])
 
 
 def geometric_mean(values):
@@ -496,29 +537,14 @@ def field_choices(field_points, choices, points):
     return result
 
 
-def own_fields(chosen, searched, field_points, corners):
-    """The field where each N is chosen (a geometric mean over those fields), or else where it
-    ranks closest to the chosen setting among the fields that searched its codes, or else
-    log-linear in N between those."""
+def own_fields(chosen):
+    """The field where each N is chosen (a geometric mean over those fields), and log-linear in N
+    between and beyond those, so that own fields fall as N rises."""
     own = {}
     for n in N_RANGE:
         fields = [f for f, m in chosen.items() if m == n]
         if fields:
             own[n] = geometric_mean(fields)
-    for n in N_RANGE:
-        if n in own:
-            continue
-        gaps = []
-        for field, listed in searched.items():
-            if n not in listed:
-                continue
-            settings = by_setting(field_points, field, "field_mv")
-            best = best_setting(settings, corners, False)[1]
-            here = best_setting({s: a for s, a in settings.items() if s[0] == n}, corners, False)[1]
-            gaps.append(((rank(best)[0] - rank(here)[0], rank(best)[1] - rank(here)[1], rank(best)[2] - rank(here)[2]),
-                         field))
-        if gaps:
-            own[n] = min(gaps)[1]
     anchors = sorted(own.items())
     if len(anchors) < 2:
         raise SweepError("fewer than two N have a field of their own")
@@ -548,38 +574,41 @@ def codes_at(field_points, searched, corners, n, field):
 
 
 def build_table(choices, points, field_points, searched):
-    """The tracker's table: for each N its own field, the band of two readings centred on V_N
-    there, and for each reading the next N and the codes.
+    """The tracker's table: for each N its own field, its hold band and, for each reading, the
+    next N and the codes.
 
-    A reading implies a field at its N. Below the band N rises by one. Above it N falls to the
-    setting chosen at the weakest field the reading allows (its lower level), so a fall never
-    overshoots by more than the levels' error, and one that stops short is finished by the next
-    search. The codes are the best at N for the reading's own field while N holds, and for the
-    fields of the readings that lead to N from another N otherwise."""
+    A reading implies a field at its N. Below the band N rises by one. Above it N falls to the N
+    of the weakest field the reading allows, so a fall never overshoots by more than the levels'
+    error, and one that stops short is finished by the next search. The codes are the best at N
+    for the reading's own field while N holds, and for the fields of the readings that lead to N
+    from another N otherwise."""
     if DEFAULT_POWER not in choices:
         raise SweepError(f"no row at {DEFAULT_POWER:g} uW for the defaults")
     corners = sorted({p["corner"] for p in field_points})
     fits = {n: trough_fit(points + field_points, n) for n in N_RANGE}
     fields = field_choices(field_points, choices, points)
-    grid = sorted(fields)
     chosen = {f: c["n_reso"] for f, c in fields.items()}
-    own = own_fields(chosen, searched, field_points, corners)
+    own = own_fields(chosen)
+    table_fields = {}
+    for power, at in row_fields(choices, points).items():
+        table_fields.setdefault(choices[power]["n_reso"], []).append(geometric_mean(at.values()))
+    bands, rise = hold_bands(fits, own, table_fields, choices[DEFAULT_POWER]["n_reso"])
 
     rows = {}
     for n in N_RANGE:
-        trough = trough_at(fits[n], own[n])
-        band = band_of(trough)
+        low, high = bands[n]
         entries = []
         for reading in READINGS:
             implied = field_at(fits[n], level_mv(reading + 0.5))
-            if band <= reading <= band + 1:
+            if low <= reading <= high:
                 following = n
-            elif reading < band:
+            elif reading < low:
                 following = min(15, n + 1)
             else:
-                following = max(1, min(chosen[nearest(grid, field_at(fits[n], level_mv(reading)))], n - 1))
+                following = max(1, min(n_for_field(rise, field_at(fits[n], level_mv(reading))), n - 1))
             entries.append({"reading": reading, "field_mv": implied, "next": following})
-        rows[n] = {"n_reso": n, "emf_mv": own[n], "trough_mv": trough, "band": band, "entries": entries}
+        rows[n] = {"n_reso": n, "emf_mv": own[n], "trough_mv": trough_at(fits[n], own[n]), "band": low,
+                   "top": high, "entries": entries}
 
     # readings that lead to each N from another, with the field each implies there
     arrivals = {}
@@ -587,14 +616,14 @@ def build_table(choices, points, field_points, searched):
         for entry in row["entries"]:
             if entry["next"] != n:
                 reading = entry["reading"]
-                weakest = field_at(fits[n], level_mv(reading)) if reading > row["band"] + 1 else entry["field_mv"]
+                weakest = field_at(fits[n], level_mv(reading)) if reading > row["top"] else entry["field_mv"]
                 arrivals.setdefault((entry["next"], reading), []).append(weakest)
     # where the nearest settings-table row has this N, its own codes, so that the tracker settles on
     # exactly the table's setting; elsewhere the best codes at N for the field
     row_own = {power: geometric_mean(at.values()) for power, at in row_fields(choices, points).items()}
     for n, row in rows.items():
         for entry in row["entries"]:
-            held = row["band"] <= entry["reading"] <= row["band"] + 1
+            held = row["band"] <= entry["reading"] <= row["top"]
             origin = arrivals.get((n, entry["reading"]))
             entry["codes_for"] = "held" if held or not origin else "arrival"
             entry["code_field_mv"] = entry["field_mv"] if held or not origin else geometric_mean(origin)
@@ -622,13 +651,54 @@ def build_table(choices, points, field_points, searched):
                        for p in sorted(choices)}}
 
 
+def entry_codes(table, corners, jobs, model=MODEL, report=print):
+    """The codes of every entry that no settings-table row gives: the best at N for the entry's
+    own field over the corners, from fixed-field runs at each zero-crossing code with the settings
+    table's ring code.
+
+    Codes taken from the nearest field that had searched N's codes came from fields far from the
+    entry's own where N is rarely chosen, and ran N = 8 at 1 uW with zero-crossing code 11, seven
+    points below the settings table."""
+    zcd_codes, _ = codes_at_every_corner(corners)
+    rings = [row["osc_code"] for row in table["powers"].values()]
+    ring = max(set(rings), key=rings.count)
+    work = {}
+    for n, row in table["rows"].items():
+        for entry in row["entries"]:
+            if entry["codes_for"] not in ("row", "reset"):
+                work.setdefault((n, round(entry["code_field_mv"], 3)), []).append(entry)
+    runs = [(n, field, zcd, corner) for (n, field) in sorted(work) for zcd in zcd_codes for corner in sorted(corners)]
+    started = time.monotonic()
+
+    def run(item):
+        n, field, zcd, corner = item
+        return item, run_field_point(model, corners[corner], field, corner, n, zcd, ring)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = dict(pool.map(run, runs))
+    for (n, field), entries in work.items():
+        settings = {}
+        for zcd in zcd_codes:
+            for corner in corners:
+                point = done[n, field, zcd, corner]
+                settings.setdefault(setting_of(point), {})[corner] = point
+        best = best_setting(settings, sorted(corners), False)
+        if best is None:
+            raise SweepError(f"no run at N = {n} and {field:g} mV")
+        for entry in entries:
+            _, entry["zcd_code"], entry["osc_code"], entry["delay_code"] = best[0]
+            entry["codes_from_mv"] = field
+            entry["codes_for"] += " searched"
+    report(f"codes of {len(work)} table entries: {len(runs)} runs, {time.monotonic() - started:.0f} s")
+
+
 def table_rows(table):
     """table.csv, a row for each N and reading."""
     rows = []
     for n, row in sorted(table["rows"].items()):
         for entry in row["entries"]:
             rows.append({"n_reso": n, "own_field_mv": f"{row['emf_mv']:.2f}", "own_trough_mv": f"{row['trough_mv']:.1f}",
-                         "band": f"{row['band']}-{row['band'] + 1}", "reading": entry["reading"],
+                         "band": f"{row['band']}-{row['top']}", "reading": entry["reading"],
                          "reading_field_mv": f"{entry['field_mv']:.2f}", "next_n": entry["next"],
                          **{name: entry[name] for name in ("zcd_code", "osc_code", "delay_code", "codes_for")},
                          "code_field_mv": f"{entry['code_field_mv']:.2f}", "codes_from_mv": f"{entry['codes_from_mv']:.2f}"})
@@ -651,7 +721,7 @@ def listing(table):
     lines = []
     for n, row in sorted(table["rows"].items()):
         entries = row["entries"]
-        lines.append(f"table_n n_reso={n} band={row['band']} next={joined(e['next'] for e in entries)} "
+        lines.append(f"table_n n_reso={n} band={row['band']} top={row['top']} next={joined(e['next'] for e in entries)} "
                      f"zcd_code={joined(e['zcd_code'] for e in entries)} osc_code={joined(e['osc_code'] for e in entries)} "
                      f"delay_code={joined(e['delay_code'] for e in entries)}")
     lines += [f"table_power power_uw={power:.4g} n_reso={row['n_reso']} zcd_code={row['zcd_code']} "
@@ -684,15 +754,16 @@ def table_text(table, header, source):
     for n, row in sorted(rows.items()):
         entries = row["entries"]
         columns = ["   ".join(" ".join(f"{e[name]:2}" for e in entries) for name in ("next", "zcd_code", "osc_code"))]
-        lines.append(f"// {n:2}  {row['emf_mv']:7.2f}  {row['trough_mv']:6.1f}  {row['band']}-{row['band'] + 1}   "
+        lines.append(f"// {n:2}  {row['emf_mv']:7.2f}  {row['trough_mv']:6.1f}  {row['band']}-{row['top']}   "
                      + columns[0])
     lines += ["", f'localparam string TABLE_SOURCE = "{source}";',
               f'localparam string TABLE_DIGEST = "{tracker_check.table_digest(listing(table))}";',
               f"localparam int TABLE_DEFAULT_N = {table['default']};",
               f"localparam int TABLE_DEFAULT_READING = {table['default_reading']};",
               f"localparam int TABLE_POWERS = {len(powers)};", ""]
-    lines += ["// lower reading of the hold band"]
+    lines += ["// lowest and highest reading of the hold band"]
     lines += case_function("table_band", "int", "n", [(n, row["band"]) for n, row in sorted(rows.items())])
+    lines += case_function("table_top", "int", "n", [(n, row["top"]) for n, row in sorted(rows.items())])
     lines += ["// by N and reading, readings 0 to 7 from the left"]
     for field, name in (("next", "table_next"), ("zcd_code", "table_zcd"), ("osc_code", "table_osc"),
                         ("delay_code", "table_delay")):
@@ -945,6 +1016,7 @@ def main():
         found, key=lambda p: (p["field_mv"], p["corner"], setting_of(p)))], header)
     field_points = read_points(field_path, FIELD_POINT_FIELDS)
     table = build_table(choices, points, field_points, searched)
+    entry_codes(table, corners, args.jobs)
     field_rows = []
     for field, choice in sorted(table["fields"].items()):
         status = "ok" if not choice["missed"] else "no setting meets every limit, closest: " + "; ".join(choice["missed"])
@@ -962,7 +1034,7 @@ def main():
     write_csv(args.out / "table.csv", TABLE_FIELDS, table_rows(table), header)
     TABLE.write_text(table_text(table, ["generated by tools/sweep.py (make sweep), do not edit", *header,
                                         f"codes searched: zero-crossing {codes[0]}, ring {codes[1]}, delay {DELAY_CODE}",
-                                        "levels V_L(k) = 250 mV x 2^(k/4); band b holds readings b and b + 1"],
+                                        "levels V_L(k) = 250 mV x 2^(k/4); N holds the readings of its band"],
                                 f"tools/sweep.py on commit {commit}"))
     subprocess.run(["make", "-s", "model"], cwd=ROOT, check=True)
     built = tracker_check.built_table(MODEL, TABLE)

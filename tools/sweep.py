@@ -573,6 +573,21 @@ def codes_at(field_points, searched, corners, n, field):
     return best[0][1:], where
 
 
+def row_settings_at_fields(found, choices, corners, grid, jobs, model=MODEL):
+    """Fixed-field runs of every settings-table row's setting at every field where the search did
+    not run it, so that the setting a field is aimed at is judged on runs, not on runs missing."""
+    have = {(p["field_mv"], setting_of(p), p["corner"]) for p in found}
+    runs = sorted({(field, setting(choice), corner) for field in grid for choice in choices.values()
+                   for corner in corners} - have)
+
+    def run(item):
+        field, (n_reso, zcd, osc, _), corner = item
+        return run_field_point(model, corners[corner], field, corner, n_reso, zcd, osc)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(run, runs))
+
+
 def build_table(choices, points, field_points, searched):
     """The tracker's table: for each N its own field, its hold band and, for each reading, the
     next N and the codes.
@@ -1011,6 +1026,7 @@ def main():
     grid = field_grid(choices, points)
     found, _, searched = search(MODEL, corners, args.jobs, key="field_mv", values=grid,
                                 n_lists=plausible_n(fits, grid))
+    found += row_settings_at_fields(found, choices, corners, grid, args.jobs)
     field_path = args.out / "field_points.csv"
     write_csv(field_path, FIELD_POINT_FIELDS, [point_row(p, FIELD_POINT_FIELDS) for p in sorted(
         found, key=lambda p: (p["field_mv"], p["corner"], setting_of(p)))], header)

@@ -245,27 +245,45 @@ the odd level between, and the three answers give the reading r from 0 to 7, mea
 < V_L(r + 1) (r = 0 below 0.297 V, r = 7 at or above 0.841 V). Level 0 is not used by the search. A
 search takes three events and a new one starts at once.
 
-**Rule.** The table has a row for every N from 1 to 15. Each row holds a hold band of two readings,
-{b_N, b_N + 1}, centred on that N's own V_N in the field where the table aims at it, and for each
-reading the next N and the codes. A reading implies a field at its N, and the table aims at the
-setting that the settings table gives the power which that field delivers (the row whose own field
-is nearest, the stronger of two equally near).
+**Rule.** The table has a row for every N from 1 to 15. Each row holds a hold band of readings,
+from b_N to t_N, and for each reading the next N and the codes. A reading implies a field at its N.
 
 - A reading inside the band holds N.
 - Below the band, N rises by one.
-- Above the band, N falls to the table's N for that reading, as many steps as it asks.
+- Above the band, N falls to the highest N that would hold the weakest field the reading allows,
+  as many steps as it asks.
 - A time-out lowers N by one at once.
 - Every change of N restarts the search, because a reading belongs to the N it was taken at.
 - N stays within 1 to 15. Reset returns N and the codes to the defaults, the table's 2 uW row.
 - With ``auto`` low the tracker does not search. When ``auto`` rises, it takes the N in use from
-  the pins and starts a new search, so no bit of an older search is used.
+  the pins, with the reading at the top of its band, and starts a new search, so no bit of an
+  older search is used.
 - With no field, or a field too weak to arm, nothing fires and nothing is searched.
 
-The codes are looked up by N and the last reading, so one N can serve two neighbouring rows of the
-settings table with their own codes. Where the row a reading aims at has the present N, the entry
-takes that row's codes, so at the table's powers the tracker settles on exactly its setting. N and the codes are taken once an event, while switch 1 closes
-after charging, and the sequencer fires at the first counted edge with count >= N, so a change of N,
-or of ``auto``, in mid-count never skips an event.
+**Hold bands.** At a given field V_N grows by about one level from N to N + 1 (a factor 1.2, the
+levels' own ratio), so bands of two readings centred on each N's own trough leave no overlap
+between neighbours, and a field between them sends N back and forth. The bands are therefore set
+from two fields for each pair of neighbours: below the fall field N gives way to N + 1, and at or
+above the rise field N + 1 gives way to N. Each is the field of a level at that N, and the rise
+field is at least 1.12 times the fall field, so every field between them holds whichever N it
+finds. A time-out, the charge timer ending a window that ``done`` did not end, moves N to N - 1,
+whose band holds that field, because the rise field of N is at least 1.12 times the fall field of
+N - 1. The
+strongest field at which the settings table runs N + 1 must stay at N + 1 with the levels 10% high
+or low and moved 3% on their own, because at a fixed field an event of one cycle fewer loses far
+more than one of one cycle more. For the pairs above the default row this bounds the rise field,
+which leaves the search from reset free to reach the lower N of stronger fields; at and below it,
+the fall field. An N that the settings table does not use takes the field log-linear in N between
+its neighbours'.
+
+**Codes.** The codes are looked up by N and the last reading, so one N can serve two neighbouring
+rows of the settings table with their own codes. Where the settings-table row nearest the field a
+reading implies has the present N, the entry takes that row's codes, so where the tracker settles
+on the table's N at the table's power it runs exactly the table's setting. Every other entry takes the codes that rank best over the
+corners in fixed-field runs at N in that field, over every zero-crossing code with the settings
+table's ring code. N and the codes are taken once an event, while switch 1 closes after charging,
+and the sequencer fires at the first counted edge with count >= N, so a change of N, or of
+``auto``, in mid-count never skips an event.
 
 **Table.** ``make sweep`` runs the model over N from 1 to 15, the zero-crossing code and the ring
 code, at P_IN from 0.7 to 5.6 uW in steps of a factor sqrt(2), at every corner with a parameter
@@ -281,7 +299,7 @@ arm level. It then runs the fixed fields of those rows and the fields between th
 tracker's table as a generated SystemVerilog include, ``model/rigtank_table.svh``, whose first
 lines name its generator and the run that gave the block parameters. The generator checks in the
 model, at every corner with the levels at -10%, 0 and +10% and with each level moved by +/-3% on
-its own, that no reading sends N back and forth.
+its own, that no reading sends N back and forth at the table's fields and between them.
 
 **Budgets and checks.** These are the project's own rows, run by the ``tracker_check`` bench on the
 model at every corner with the levels at -10%, 0 and +10%.

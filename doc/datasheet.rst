@@ -155,8 +155,8 @@ switch stays within 80 mV (65 mV at 2 uW, so that the comparator's offset fits u
 specification's 80 mV). Ring codes start at 8, because a slower clock can leave more than 30 uA in
 the coil at 3.0 V. The delay code stays at 2. The search used the block parameters of
 ``make params`` on d19427a (``model/params``), ten events a run, and its records are
-``doc/sweep/choice.csv`` and ``points.csv`` (made with the tools of commit 555616e). Figures are the
-model's, tt / ss / ff.
+``doc/sweep/choice.csv`` and ``points.csv`` (``make sweep`` on commit 477a581, which chose the same
+table as the tools of commit 555616e). Figures are the model's, tt / ss / ff.
 
 .. list-table::
    :header-rows: 1
@@ -453,7 +453,7 @@ Curves
 
    Efficiency at the worst corner against N at each power from 0.7 to 5.6 uW, each N at its best
    codes, from the model with the block parameters of ``make params`` on d19427a (``make sweep``
-   with the tools of commit 555616e, ``doc/sweep/efficiency_vs_n.csv``). A square marks the chosen
+   on commit 477a581, ``doc/sweep/efficiency_vs_n.csv``). A square marks the chosen
    setting, a cross a setting that misses a limit at some corner.
 
 .. figure:: datasheet/efficiency_vs_power.png
@@ -465,7 +465,7 @@ Curves
 
 .. figure:: tracker/step.png
 
-   The tracker on the model (``make tracker``): N and each event's efficiency from reset at 1 uW,
+   The tracker on the model (``make tracker`` on commit 477a581): N and each event's efficiency from reset at 1 uW,
    through a step to 4 uW at event 31 and back at event 61, at each corner with the levels at their
    nominal values. The tracker is settled in the model alone, and its circuits are not built.
 
@@ -489,9 +489,9 @@ none allowed), which leaves a few uA flowing into the battery when switch 2 open
 of its tail and input pair did not cure it.
 
 The automatic settings are not yet a mode of the IP. Their rule is settled in the model, where
-three of the tracker's rows are not met (settling from reset and reversals of N at 2.8 uW, and
-efficiency after settling, down to 3.5 points below the settings table's own against 2), with four
-tables recorded in the design notes.
+the tracker settles within 12 events with no time-out and no reversal of N, and its efficiency
+after settling misses the settings table's own by up to 3.5 points against 2 (at 2.8 uW and ff,
+with the levels 10% low), with five tables recorded in the design notes.
 
 Two further items are open and listed in ``signoff/pending``, which CI prints:
 

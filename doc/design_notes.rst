@@ -1370,6 +1370,35 @@ at 4 uW and tt, because the first event, longer than the others from reset, driv
 Started at the first switch at a loop gain of 1.0, it read -0.20% at 4 uW and tt and -0.90% and
 -0.65% at 2 uW and ff (54.59%, and 26.27% at 2.5 V), and the benches use that.
 
+*Step check of the held-field deck.* The window pass of charge_4u at tt from the clean-clone
+sign-off of 9b36778 (extracted drawn blocks, 100 ns step limit in resonance) was rerun by hand
+with only the step limit changed to 20 ns (82 713 time points against 46 929, 987 s on one core).
+Efficiency read 53.456% against 53.448%, battery energy 1984.95 against 1985.26 pJ, abs(V_C) at
+the switch 71.86 against 71.71 mV, the coil current left at switch 2's opening -18.50 to -7.70 uA
+against -18.51 to -7.68 uA, and the energy balance 966.2 against 966.9 pJ, with the same ten
+windows ended by ``done`` and 12 det_clk cycles an event. The deck's figures do not move with the
+step.
+
+Time-step tolerance of the whole receiver
+-----------------------------------------
+
+With the sequencer's code models in the deck, ngspice sets its truncation-error tolerance
+``trtol`` to 1 in place of the usual 7 (its log prints "Reducing trtol to 1 for xspice 'A'
+devices"), which ``set xtrtol`` overrides. That tolerance, not the step limit, sets most of the
+points in the det_clk cycles. On three events of charge_4u at tt (runs by hand from the window
+deck of the 9b36778 sign-off) ``xtrtol`` at 2, 4 and 7 took 156, 121 and 90 s against 191 s, and
+at 7 the zero-crossing output dropped and rose again within 42 ns as V_C passed the arm level,
+so the sequencer counted an extra edge and the first event came a cycle early.
+
+At 4, every whole-receiver run of the sign-off but the model bench was repeated (``signoff sim``,
+13 runs, extracted drawn blocks) and compared with the runs of the 9b36778 sign-off. Efficiency
+stayed within 0.3 point and the idle drain within 0.5%, but three runs (charge_4u at tt, charge_2u
+at ss and tt at 2.5 V) counted such an extra edge in one to three events, which then ran N - 1
+cycles, and abs(V_C) at the switch scattered from event to event (19 to 64 mV in one run at 2 uW
+and ss, where trtol 1 reads 56 to 62 mV), because the zero-crossing comparator's slow decision
+moved by up to 250 ns. The receiver keeps ngspice's tolerance of 1. Whether the extra edge can
+also come from noise in silicon, as V_C passes the arm level, was not studied.
+
 Charge tolerance of the block benches
 -------------------------------------
 
@@ -1409,7 +1438,7 @@ The tracker's rule and table were settled on the model with the block parameters
 holds, at every corner with the levels at -10%, 0 and +10%: settling within 16 events from reset
 and after a step from 1 to 4 uW and back, no time-out, no reversal of N at a fixed field, and
 efficiency after settling within 2 points of the settings table's own setting in the same field.
-Four tables were built and none met every row (worst over the level cases):
+Five tables were built and none met every row (worst over the level cases):
 
 .. list-table::
    :header-rows: 1
@@ -1434,6 +1463,10 @@ Four tables were built and none met every row (worst over the level cases):
      - 6 (ff), not settled in 30 (ss, tt), 3, 9
      - 0, 1 (ff) to 5 (tt)
      - -3.5 (ff), -1.3 (ss), -2.4 (tt) points
+   * - as the fourth, with hold bands from rise and fall fields and each other entry's codes searched at its field
+     - 9, 6, 12 events
+     - 0, 0
+     - -3.5 (ff), -2.1 (ss), -2.4 (tt) points
 
 *First table.* At 1 uW the band of two readings, a factor 4 in P_IN, covered N = 8, which held with
 zero-crossing code 8, while the table's own 1 uW setting was N = 9 with code 4. One code set an N
@@ -1462,6 +1495,86 @@ at +10%, and -2.4 at 2.8 uW and tt at -10%. From reset at 2.8 uW with the levels
 values N still moves between 4 and 5, because the fields that the readings at N = 4 and N = 5
 imply there map to each other's rows.
 
-The efficiency, settling-from-reset and reversal rows stay in ``signoff/pending`` with these
-records. The table committed with them is the fourth (``make sweep`` and ``make tracker`` on the
-tree of commit 9b36778).
+*Fifth table.* At a given field V_N grows by about one level from N to N + 1, so two-reading bands
+centred on each N's own trough left the fall of N and the rise of N + 1 at nearly the same field:
+at N = 4 and 5 the rise field lay 4% below the fall field, and at 2.8 uW, whose field sits there,
+N moved back and forth. The bands now come from a fall and a rise field for each pair of
+neighbours, each a level's field at its N, with the rise at least 1.12 times the fall. The
+strongest field where the settings table runs N + 1 stays at N + 1 with the levels 10% high or low
+and moved 3% on their own, because at a fixed field an event of one cycle fewer costs far more
+than one of one cycle more (at the 1.4 uW field and ff, N = 5 reads -7.4% where N = 6 reads 1.6%
+and N = 7 13.2%). The own field of an N that the settings table does not use is log-linear in N
+between its neighbours, where the fourth table had put N = 8's at 43.9 mV, above N = 5's. Codes
+that no row gives were taken from the nearest field that had searched that N, which gave N = 8
+code 11 at every reading. Each such entry is now searched at its own field over every
+zero-crossing code (2328 fixed-field runs). With the bands alone, the tracker settled at N = 8 at 1
+uW with code 11 and read 7 points below the table.
+
+The check's settling, time-out, reversal and window rows are met at every corner with the fifth
+table (9 events from reset, 6 after the step up and 12 after the step down), and the generator's
+own check finds no reversal in its 234 runs. Efficiency after settling still misses by up to 3.5
+points, at 2.8 uW. The settings table runs N = 4 at both 2.8 and 4 uW, with zero-crossing codes 6
+and 8. The two fields are 1.18 times apart, one level step, and with the levels 10% low the 2.8 uW
+trough gives the reading that the 4 uW trough gives at nominal levels, so the tracker takes code
+8 there, which costs 2.3 to 3.5 points at ff and 2.4 at tt. Code 6 serves 2.8 uW but leaves abs(V_C)
+at the switch at 88 to 92 mV at 4 uW (ss, tt), over the 80 mV the search holds, and no code between
+6 and 8 has block parameters. At 1.4 uW and ss the field holds at N = 7 where the table has N = 6,
+-2.1 points.
+
+In the generator's check, reset at the 0.7 uW field climbs one N a search from the default N = 5
+to N = 10 to 12 and takes 15 to 30 events, and between the table's fields (20.5, 33.8, 54.3 and
+68.6 mV) and at the 5.6 uW field the settings-table row a field is aimed at exceeds one of the
+search's limits at one corner (abs(V_C) up to 90 mV at 68.6 mV and ss), so ``make sweep`` exits
+non-zero on its records.
+
+The efficiency row stays in ``signoff/pending`` with these records. The table committed with them
+is the fifth (``make sweep`` and ``make tracker`` on commit 477a581).
+
+Peak detector
+-------------
+
+No design has yet met the peak detector's budgets together. Its levels must hold within 10% at
+every corner with iref as the only reference, it may take 15 nA from vdd while enabled, and it
+must decide within about 15 us of ``enable``. The attempts kept a diode of their own on iref, whose
+10 nA counted against the 15 nA. In the core the reference is one node shared by the blocks'
+mirrors, so a detector that only mirrors it would leave the whole budget to its comparator and
+levels, which the attempts did not try. Two designs were simulated and a third was costed by hand. The figures below
+come from hand runs of schematic decks outside the sign-off configuration (ngspice with the kit's
+corner files, tt at 27 C, ss at 0 C with high res and cap, ff at 70 C with low res and cap), and
+no cell, bench or row was committed.
+
+**Level string in the source of the vc device.** The arm comparator's technique trips where half
+the tail current times the string's resistance equals -vc. With 5 nA left beside iref, the string
+carries 2.5 nA at the trip, and the top level (0.841 V) needs about 340 Mohm of xhigh_po. A string
+of 202 Mohm in twelve pieces, fed by a 5 nA step at tt, reached 50% of its final drop after 35 us,
+90% after 131 us and 99% after 190 us. The settling time grows as the square of the resistance, so
+a string that settles within the event needs about 40 nA at the top level. With a fixed reference
+current the levels also follow the poly, whose drop at 5 nA read +15.0% at ss and -15.0% at ff. The
+5 V pfet on vc also runs out of headroom. At 1 nA (W 1 um, L 20 um) its V_SG is 0.89, 0.98 and
+0.78 V at tt, ss and ff, which puts its source at -0.06 V at ff for a trip at -0.84 V.
+
+**Followers and a static string.** The second design shifted vc and vss up by matched stacks of
+four 5 V pfets (W 0.42 um, L 20 um each, V_SG 1.06, 1.14 and 0.96 V at 2 nA), hung a string of
+constant current below the replica's source and compared the shifted vc with the tap that
+``pk_code`` selects. The string current was the sum of a copy of iref and a delta-V_GS current
+through a resistor of the same poly, weighted so that the poly's corner and the temperature offset
+each other at the specification's corners. One weighting gave the level 4 drop as 291.6, 287.7 and
+299.9 mV at tt, ss and ff (-1.3% and +2.8%). Its operating point took 56 nA from vdd at tt with
+about 10 nA in the string. The string, opened at both ends while disabled so that it kept its
+charge between events, still needed tens of microseconds at the first enable. With about 19 nA in
+the string, its top stood at 0.74 V 12 us after that enable and at 1.10 V 77 us after it, still
+rising. Narrow mirror legs were a trap on the way. A 0.42 um pfet at L 4 um carried 13.3 nA beside
+a 2 um master at 10.6 nA, so every leg of the second design is 2 um wide and scaled in length.
+
+**Capacitive levels.** A capacitor divider follows its ends at once, but about 0.1 pC a level must
+come through branches of a few nA, which takes tens of microseconds, and a level below vss on the
+comparator's reference gate needs a switch that neither forward-biases nor turns on at -0.84 V.
+This design was not built.
+
+A level set by a current needs a resistor of V_L / I, and at a few nA that resistor is too slow for
+the event. A static string that settles within about 10 us has about 46 Mohm and 18 nA at the top
+level. A block of about 60 nA while enabled would cost about 12 nW at 1 uW and N = 9 (enabled one
+cycle in nine), 1.2% of P_IN, within the tracker's 3% at typical.
+
+The budget stays at 15 nA, and the block, its bench and its rows stand in ``signoff/pending`` as
+not built.

@@ -402,3 +402,62 @@ fault as A1 (efficiency 7.7 to 17.5 points short at 1 uW).
      - minor
      - the Arming section now gives the troughs at the table's settings and at N = 4 and 1 uW. An event whose trough misses the deep level runs N + 1 cycles, which the sweep's check refuses for every chosen setting, and the tracker corrects it at its next search
      - ``make sweep`` (exactly N cycles an event at every chosen setting); ``tracker_check`` after the step down
+
+Review of the hold bands
+------------------------
+
+The Automatic settings section, as changed for the fifth table (hold bands from rise and fall
+fields, entry codes searched at their fields), was read by one reviewer that had no part in it and
+saw only the specification and that section. The cases were worked by hand and with a linear tank
+model of the reviewer's own (V_N within 5% of the section's figures), with bands the reviewer
+derived from the section's rule, so the counts below are the reviewer's estimates unless the last
+column names a run. Nothing was changed in the rule for these findings in this work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - a step from 4 to 1 uW that lands after the first bit of a search gives a mixed reading inside N = 4's band, and rising one N a search then takes 17 to 20 events to settle; from reset at the 0.7 uW field the climb from N = 5 is as slow
+     - serious
+     - proposed: a rise that goes at once to the lowest N that holds the strongest field the reading allows. Not taken, because T2 keeps rises to one a search and the rule in logic follows the model. In the model the step back to 1 uW settles in 12 events at every corner and level case, and reset at 0.7 uW takes 15 to 30 events (the generator's check), so the weak end stays open
+     - ``tracker_check`` (settle_step_down_events 12); the generator's check at 0.7 uW, not a row
+   * - B2
+     - after a step from 1 to 4 uW, N stays at 8 or 9 for up to five events, with a trough of about 1.06 V and a window of about 1.5 us at 2.25 V, near the charge timer's minimum
+     - serious
+     - proposed: compare each trough with a high level and fall at once. Not taken: the model's step shows no time-out and every window ended by ``done`` at every corner and level case, and the transistor check of the step comes with the circuits
+     - ``tracker_check`` (step_timeouts 0, windows_not_done 0); the automatic-mode bench on transistors is not built
+   * - B3
+     - the time-out's cause and what follows a repeated one are not stated, and a time-out near the top of a band could send N back and forth
+     - serious
+     - the section now defines a time-out as the charge timer ending a window that ``done`` did not end, and shows that N - 1 holds the field it falls in (rise field of N at least 1.12 times the fall field of N - 1)
+     - ``tracker_check`` (reversals 0, counted with time-outs)
+   * - B4
+     - "the tracker settles on exactly the table's setting" cannot hold at every power, because the margin that keeps N + 1 at its strongest field moves the thresholds by a level at some pairs
+     - serious
+     - the claim now holds only where the tracker settles on the table's N at the table's power. In the model it settles at N = 8 at 1 uW (the table's N is 7) and at N = 7 or 8 at 1.4 uW with the levels at 0 or +10% (the table's N is 6)
+     - ``tracker_check`` efficiency row, in ``signoff/pending``
+   * - B5
+     - the codes drive the blocks through each event, so a look-up powered only at its decision needs about eight more always-on flip-flops, about 30 cells in all against the 26 the 6% budget leaves at ff and 70 C
+     - serious
+     - open for the tracker's logic: the codes are combinational from N and the reading, and the leakage of the synthesised look-up is to be taken into the budget
+     - not built
+   * - B6
+     - the bound V_BAT / L (T_clk + decision + opening) is 30.5 uA at ff and 3.0 V with ring code 8, over the +/-30 uA that the search holds
+     - minor
+     - none: the bound is the worst clock phase, the search refuses every setting whose events leave more than 30 uA in the model, and the charge benches read -7.6 to -24.5 uA
+     - ``make sweep``; the charge benches' coil current at opening
+   * - B7
+     - the error model differs between the section, the generator and the check: the check moves the levels together only, neighbours may drift by 3% each, and the comparator's 10 mV offset (3.4% of the lowest level) is in neither
+     - minor
+     - open: the generator's check moves each level by up to 3% on its own, and the offset is not modelled
+     - the generator's check (``make sweep``)
+   * - B8
+     - after a change of N, the codes are looked up with the reading taken at the old N until the next search ends; N = 0 on the pins; a reset with ``auto`` low; no settling check at 0.7 and 5.6 uW
+     - minor
+     - the stale reading is open (its codes serve three events). N from the pins is clamped to 1 to 15. Reset returns the tracker's own N, which only ``auto`` high selects. The generator's check runs 0.7 and 5.6 uW
+     - the model's rule; the generator's check

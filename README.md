@@ -86,12 +86,13 @@ detector pair shrunk in the schematic alone, and switch 2 drawn with four finger
 moves the model's switch 2 resistance.
 
 The automatic settings are settled on the model so far (`tracker_check`, model figures with the
-block parameters of `model/params`, from `make tracker` on the tree of commit 9b36778): after a
-step from 1 to 4 uW and back the tracker settles in 3 to 9 events with no time-out and every window
-ended by `done`, but three of its rows are not met: settling from reset and reversals of N (N moves
-between 4 and 5 from reset at 2.8 uW at ss and tt), and efficiency after settling (-3.5, -1.3 and
--2.4 points against the settings table's own at ff, ss and tt, against -2). They stand in
-`signoff/pending` with the four recorded tables.
+block parameters of `model/params`, from `make tracker` on commit 477a581). From reset at 1, 1.4, 2,
+2.8 and 4 uW the tracker settles within 9 events, after a step from 1 to 4 uW within 6 and after
+the step back within 12, with no time-out, no reversal of N and every window ended by `done`, at
+every corner with the levels at -10%, 0 and +10%. Efficiency after settling is not met: -3.5, -2.1
+and -2.4 points against the settings table's own at ff, ss and tt, against -2, at 2.8 uW, whose
+trough with the levels 10% low reads as the 4 uW one. It stands in `signoff/pending` with five
+recorded tables.
 
 One row of the receiver is not met and stands in `signoff/pending` with its best figure: the V_BAT
 detector decides with lx up to 1.7, 1.5 and 2.4 mV above vbat (tt, ss, ff) at its deciding clock

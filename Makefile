@@ -55,6 +55,26 @@ sequencer_reset: $(SEQ)/reset_tb.vvp
 sequencer_flow:
 	flow/run.sh
 
+# the tracker against the model's rule, and its reset test
+CTRL := build/control
+TRACKER := rtl/rigtank_tracker.sv
+
+.PHONY: tracker_bench tracker_reset
+
+$(CTRL)/tracker_tb.vvp: tb/rigtank_tracker_tb.sv $(TRACKER) model/rigtank_track.sv model/rigtank_table.svh
+	mkdir -p $(CTRL)
+	iverilog -g2012 -I model -o $@ $(filter %.sv,$^)
+
+tracker_bench: $(CTRL)/tracker_tb.vvp
+	vvp -n $<
+
+$(CTRL)/tracker_reset_tb.vvp: tb/rigtank_tracker_reset_tb.sv $(TRACKER) model/rigtank_table.svh
+	mkdir -p $(CTRL)
+	iverilog -g2012 -I model -o $@ $(filter %.sv,$^)
+
+tracker_reset: $(CTRL)/tracker_reset_tb.vvp
+	vvp -n $<
+
 test: sequencer
 	python3 -m pytest -q tests
 

@@ -4,8 +4,8 @@ cd "$(dirname "$0")/.."
 
 root=$PWD
 work=$root/build/flow
-results=$work/results/sky130hd/rigtank_sequencer/base
-reports=$work/reports/sky130hd/rigtank_sequencer/base
+results=$work/results/sky130hd/rigtank_control/base
+reports=$work/reports/sky130hd/rigtank_control/base
 sta=$FLOW_HOME/../tools/install/OpenROAD/bin/sta
 library=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
@@ -16,7 +16,7 @@ export NUM_CORES=${NUM_CORES:-2}
 # the stock flow, with its work under build/flow
 rm -rf "$work"
 mkdir -p "$work"
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/sequencer/config.mk" \
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/control/config.mk" \
         WORK_HOME="$work" finish > "$work/flow.log" 2>&1; then
     tail -n 30 "$work/flow.log" >&2
     echo "run.sh: the flow failed, see $work/flow.log" >&2
@@ -29,9 +29,9 @@ for corner in slow fast; do
         slow) liberty=$library/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
         fast) liberty=$library/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
     esac
-    if ! SEQUENCER_LIBERTY=$liberty SEQUENCER_NETLIST=$results/6_final.v SEQUENCER_SPEF=$results/6_final.spef \
-            SEQUENCER_SDC=$root/flow/sequencer/constraint.sdc \
-            "$sta" -no_init -no_splash -exit flow/sequencer/timing.tcl > "$work/timing_$corner.log" 2>&1; then
+    if ! CONTROL_LIBERTY=$liberty CONTROL_NETLIST=$results/6_final.v CONTROL_SPEF=$results/6_final.spef \
+            CONTROL_SDC=$root/flow/control/constraint.sdc \
+            "$sta" -no_init -no_splash -exit flow/control/timing.tcl > "$work/timing_$corner.log" 2>&1; then
         tail -n 30 "$work/timing_$corner.log" >&2
         echo "run.sh: timing at $corner failed" >&2
         exit 1

@@ -29,6 +29,7 @@ module rigtank_track (
     int   answers = 0;
     int   completed = -1;
     bit   answer = 1'b0;
+    bit   answered = 1'b0;
     bit   timed_out = 1'b0;
     logic running;
 
@@ -59,6 +60,7 @@ module rigtank_track (
             reading = TABLE_DEFAULT_READING;
             restart();
             completed = -1;
+            answered = 1'b0;
             timed_out = 1'b0;
         end
 
@@ -69,12 +71,17 @@ module rigtank_track (
             reading = table_top(n);
             restart();
             completed = -1;
+            answered = 1'b0;
             timed_out = 1'b0;
         end
 
-    // the answer for this trough, taken as its counted edge fires
+    // the answer for this trough, taken as its counted edge fires. A window already under way as
+    // auto rose or reset ended gives no bit.
     always @(posedge charge)
-        if (running) answer = below;
+        if (running) begin
+            answer = below;
+            answered = 1'b1;
+        end
 
     always @(posedge timeout)
         if (running && sw2_on === 1'b1) timed_out = 1'b1;
@@ -85,7 +92,7 @@ module rigtank_track (
             completed = -1;
             if (timed_out) begin
                 change_to(n - 1);
-            end else begin
+            end else if (answered) begin
                 answers = 2 * answers + answer;
                 asked = asked + 1;
                 if (asked == 3) begin

@@ -1,11 +1,12 @@
-read_liberty $::env(SEQUENCER_LIBERTY)
-read_verilog $::env(SEQUENCER_NETLIST)
-link_design rigtank_sequencer
-read_spef $::env(SEQUENCER_SPEF)
+read_liberty $::env(CONTROL_LIBERTY)
+read_verilog $::env(CONTROL_NETLIST)
+link_design rigtank_control
+read_spef $::env(CONTROL_SPEF)
 
-# time the clear arcs too: sw2_on and rst_n release the count's clear through finish
+# time the clear arcs too: sw2_on and rst_n release the count's clear through finish, and the
+# tracker's time-out mark is cleared by sw2_on
 set sta_preset_clear_arcs_enabled 1
-read_sdc $::env(SEQUENCER_SDC)
+read_sdc $::env(CONTROL_SDC)
 
 if {![check_setup -verbose]} {
     error "constraints leave paths untimed"

@@ -1,4 +1,4 @@
-read_sdc $::env(SEQUENCER_SDC)
+read_sdc $::env(CONTROL_SDC)
 repair_timing_helper
 detailed_placement
 check_placement -verbose

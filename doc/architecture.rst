@@ -313,6 +313,81 @@ about 26 cells, so only N, the reading and the search's state (about ten flip-fl
 and the look-up and the rule are powered only at their decision once an event. The tracker's
 leakage, taken from its synthesised netlist, joins the 1.8 V budget.
 
+**Logic.** The tracker's logic, ``rtl/rigtank_tracker.sv``, is event-driven like the sequencer.
+Each register is clocked by the edge of an event and cleared by ``rst_n``, and no clock runs.
+``rtl/rigtank_control.sv`` joins the tracker and the sequencer into one block, in which the
+tracker's ``n_reso`` (the pins' N while ``auto`` is low) is the sequencer's N. The level under test
+is kept as ``pk_code`` itself. Its lowest set bit is the bit under trial, so the search passes
+through 4, then 2 or 6, then an odd level, and the third answer completes the reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - register
+     - bits
+     - clocked by
+     - cleared by (value)
+     - holds
+   * - ``n_held``
+     - 4
+     - ``sw2_on`` falling
+     - ``rst_n`` (``TABLE_DEFAULT_N``)
+     - N after the last decision
+   * - ``reading_held``
+     - 3
+     - ``sw2_on`` falling
+     - ``rst_n`` (``TABLE_DEFAULT_READING``)
+     - the last reading
+   * - ``trial``
+     - 3
+     - ``sw2_on`` falling
+     - ``rst_n`` (4)
+     - ``pk_code``, the answers so far and the bit under trial
+   * - ``seen_mark``
+     - 1
+     - ``sw2_on`` falling
+     - ``rst_n`` (0)
+     - ``restart_mark`` as of the last decision
+   * - ``n_taken``
+     - 4
+     - ``auto`` rising
+     - ``rst_n`` (``TABLE_DEFAULT_N``)
+     - N from the pins, held within 1 to 15
+   * - ``restart_mark``
+     - 1
+     - ``auto`` rising
+     - ``rst_n`` (0)
+     - set unequal to ``seen_mark``
+   * - ``answer``
+     - 1
+     - ``charge`` rising
+     - ``rst_n`` or ``auto`` low (0)
+     - ``below`` at the counted edge
+   * - ``answered``
+     - 1
+     - ``charge`` rising
+     - ``rst_n`` or ``auto`` low (0)
+     - an answer taken since ``auto`` rose or reset ended
+   * - ``timed_out``
+     - 1
+     - ``timeout`` rising
+     - ``rst_n``, ``auto`` low or ``sw2_on`` low (0)
+     - a time-out while switch 2 was closed
+
+Every decision is taken as ``sw2_on`` falls with ``auto`` high. While the two marks differ,
+``auto`` has risen since the last decision, so N is ``n_taken``, the reading is ``table_top(N)`` and
+``pk_code`` is 4. A window that was already under way when ``auto`` rose or reset ended gives no
+bit. The codes and the rule's next N are combinational logic from the generated include, on the N
+and reading in use, and have no registers of their own.
+
+The block goes through the kit's stock OpenROAD flow as one design of 438 cells after synthesis,
+25 of them flip-flops (19 the tracker's), against 32 for the sequencer alone (``sequencer_flow``,
+``signoff sim`` on commit afefddf). Nearly all of the tracker's cells are the table's look-up, which
+is always powered. The Liberty estimate of the block with the mapping of the sequencer's energy
+estimate (336 cells, run by hand on the same commit) is 499 nW of leakage at ff and 70 C, 426 nW
+more than the sequencer alone and 43% of P_IN at 1 uW, so the logic misses the 6% budget above
+until the look-up is powered only at its decisions.
+
 Changes from the first plan
 ---------------------------
 

@@ -1465,3 +1465,82 @@ imply there map to each other's rows.
 The efficiency, settling-from-reset and reversal rows stay in ``signoff/pending`` with these
 records. The table committed with them is the fourth (``make sweep`` and ``make tracker`` on the
 tree of commit 9b36778).
+
+Tracker logic
+-------------
+
+The tracker's logic, ``rtl/rigtank_tracker.sv``, is checked in Icarus against the model's tracker,
+``model/rigtank_track.sv``, with the same inputs. The bench compares all seven outputs after every
+input change through directed cases (a search from reset to each reading, the table's largest fall
+of N, a rise by one and a hold at both band edges from every N, a time-out at every N, pins at 0 and
+15, ``auto`` raised between events and inside a window, reset inside a window, the pins passed
+through with ``auto`` low) and 6000 random steps from a fixed seed. ``make -s tracker_bench`` made
+147756 checks with no failure (``signoff sim`` on commit afefddf, 2.0 s). The planted fault
+``tests/faults/tracker_rise_by_two.patch`` gives 4634 failures. The table's largest fall is 7 steps,
+from N = 15 at reading 7.
+
+The reset test, ``make -s tracker_reset``, reaches 2707 distinct register states (3240 cases: each
+N from the pins, with or without a whole search before, zero to two answers of the next, and eight
+kinds of inputs held through reset, among them a window under way, a time-out marked and ``auto``
+low or raised again). From each it asserts reset, checks every output against the defaults, and
+checks the outputs again through a whole search after release. It found no unknown or wrong output
+in 181489 checks (same run, 5.5 s). Removing the reset of the search level, or of the decision's
+mark, by hand (not committed) gave 24832 and 21066 unknown or wrong outputs.
+
+**An answer from before ``auto`` rose.** Against the model's tracker as it stood, the bench gives
+4636 failures of 147756 checks with the present logic, from the case where ``auto`` rises inside a
+window. The model took the answer left from an earlier window, before ``auto`` fell, as the first
+bit of the new search, and in the same way after a reset released before switch 2 opened, so a bit
+of an older search was used, against the rule. The logic could match it only by keeping that answer
+through reset, unknown after power-up. The model and the logic now take an answer only once one has
+been taken since ``auto`` rose or reset ended (``answered``). The model's own runs never meet the
+case. ``tracker_check`` at tt gave the same event and segment records before and after the change
+(``signoff sim``, run by hand).
+
+**Search level with ``auto`` low.** The first logic marked a fresh N with one register, set while
+``auto`` was low and cleared at the next decision. After ``auto`` rose and fell again with no event
+between, ``pk_code`` showed the older search's level where the model, having restarted, showed 4
+(1044 failures). A mark clocked by ``auto`` rising and a copy of it taken at each decision now
+differ from ``auto`` rising until the next decision.
+
+**Event clocks at the frame's start.** With ``sw2_on``, ``timeout`` and ``auto`` clocked at 0 ns
+like ``zc`` and ``done``, OpenSTA on the synthesised netlist found removal misses between edges
+that never coincide: ``sw2_on`` rising against ``done`` at the clear of ``finish`` (-0.08 ns, ff),
+``auto`` rising against ``charge`` at the answer's clear, and ``sw2_on`` against ``timeout`` at the
+time-out mark's clear (-0.29 ns, ss). The tracker's clocks now keep the chip's order within the
+100 ns frame: switch 2 closes at 20 ns and opens at 70, a time-out rises at 50, and ``auto`` rises
+at 40. With ``auto`` falling at 90, the paths from it to the outputs missed by 12.5 ns at ss, so it
+falls at 60. OpenSTA refuses an input delay on ``sw2_on`` against its own clock (STA-441), and it
+times the race between the time-out mark's clear and its sampling on the same falling edge as a
+clock used as data: 1.32 ns (ss) and 0.39 ns (ff) of hold slack after routing.
+
+**Flow.** The flow takes the sequencer and the tracker as one block, ``rigtank_control``, on a
+100 by 100 um die, because the 438 cells after synthesis (3181 um2) would not fit the sequencer's 50
+by 50 um core. ``charge``, the sequencer's register output, is a clock generated from ``zc``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``sequencer_flow``, ``signoff sim`` on commit afefddf)
+     - value
+   * - cells after synthesis
+     - 438, of which 25 flip-flops
+   * - cells after timing repair, with the 102 tap cells, and utilisation
+     - 456 and 102, 3623 um2, 46%
+   * - route violations
+     - 0
+   * - worst setup slack (ss, ``seen_mark`` to ``zcd_code[3]``)
+     - 3.12 ns
+   * - worst setup slack (ff)
+     - 7.64 ns
+   * - worst hold slack (ss, ``finish`` to the removal check of ``count``)
+     - 0.52 ns
+   * - worst hold slack (ff, the same path)
+     - 0.23 ns
+   * - wall time on two cores
+     - 7 min 4 s
+
+**Leakage over its budget.** The look-up is always powered, so the tracker leaks about 426 nW at ff
+and 70 C (Liberty estimate of the block less the sequencer's 72.5 nW), 43% of P_IN at 1 uW against
+6% for the tracker's peak detector and logic together. Powering the look-up only at its decisions
+is not built, and the tracker's energy is not yet in the model's budget.

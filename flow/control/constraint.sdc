@@ -7,10 +7,10 @@ current_design rigtank_control
 create_clock -name zc -period 100 [get_ports zc]
 create_clock -name done -period 100 [get_ports done]
 
-# The tracker's edges keep their order on the chip within the frame: switch 2 closes 20 ns after
-# the counted zc edge and opens at 70, a time-out rises at 50 while it is closed, and auto rises
-# at 40 and falls at 60, between events. At the frame's start they would meet zc and done on edges that never
-# coincide, as the clear of finish and the answer's clear against their own clocks.
+# The tracker's edges keep their order on the chip within the frame. Switch 2 closes 20 ns after
+# the counted zc edge and opens at 70, a time-out rises at 50 while it is closed, and auto rises at
+# 40 and falls at 60, between events. At the frame's start they would be timed against zc and done
+# on edges that never coincide, such as sw2_on rising against done at the clear of finish.
 create_clock -name sw2_on -period 100 -waveform {20 70} [get_ports sw2_on]
 create_clock -name timeout -period 100 -waveform {50 90} [get_ports timeout]
 create_clock -name auto -period 100 -waveform {40 60} [get_ports auto]

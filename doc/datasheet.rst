@@ -465,7 +465,7 @@ Curves
 
 .. figure:: tracker/step.png
 
-   The tracker on the model (``make tracker`` on commit 477a581): N and each event's efficiency from reset at 1 uW,
+   The tracker on the model (``make tracker`` on commit 16aa25d): N and each event's efficiency from reset at 1 uW,
    through a step to 4 uW at event 31 and back at event 61, at each corner with the levels at their
    nominal values. The tracker is settled in the model alone, and its circuits are not built.
 

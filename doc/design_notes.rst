@@ -1528,7 +1528,9 @@ search's limits at one corner (abs(V_C) up to 90 mV at 68.6 mV and ss), so ``mak
 non-zero on its records.
 
 The efficiency row stays in ``signoff/pending`` with these records. The table committed with them
-is the fifth (``make sweep`` and ``make tracker`` on commit 477a581).
+is the fifth (``make sweep`` on commit 477a581, ``make tracker`` on commit 16aa25d, whose model takes
+an answer only once one has been taken since ``auto`` rose or reset ended and reads the same
+records).
 
 Peak detector
 -------------

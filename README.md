@@ -86,7 +86,7 @@ detector pair shrunk in the schematic alone, and switch 2 drawn with four finger
 moves the model's switch 2 resistance.
 
 The automatic settings are settled on the model so far (`tracker_check`, model figures with the
-block parameters of `model/params`, from `make tracker` on commit 477a581). From reset at 1, 1.4, 2,
+block parameters of `model/params`, from `make tracker` on commit 16aa25d, with the table of `make sweep` on 477a581). From reset at 1, 1.4, 2,
 2.8 and 4 uW the tracker settles within 9 events, after a step from 1 to 4 uW within 6 and after
 the step back within 12, with no time-out, no reversal of N and every window ended by `done`, at
 every corner with the levels at -10%, 0 and +10%. Efficiency after settling is not met: -3.5, -2.1

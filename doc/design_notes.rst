@@ -1396,8 +1396,21 @@ stayed within 0.3 point and the idle drain within 0.5%, but three runs (charge_4
 at ss and tt at 2.5 V) counted such an extra edge in one to three events, which then ran N - 1
 cycles, and abs(V_C) at the switch scattered from event to event (19 to 64 mV in one run at 2 uW
 and ss, where trtol 1 reads 56 to 62 mV), because the zero-crossing comparator's slow decision
-moved by up to 250 ns. The receiver keeps ngspice's tolerance of 1. Whether the extra edge can
-also come from noise in silicon, as V_C passes the arm level, was not studied.
+moved by up to 250 ns. The receiver keeps ngspice's tolerance of 1.
+
+*The extra edge.* The zero-crossing detector's latch is set by the zero comparator while V_C is
+above zero and cleared by the arm comparator while V_C is below the arm level, and both are slow
+(about 10 nA). Set dominates, because at the rising crossing the arm comparator releases only
+about a microsecond later. At the arm crossing the order depends on the amplitude. In a block run
+by hand at tt (zero-crossing code 8, shallow arm level, a 50 kHz sine growing from 0.15 to 0.65 V,
+trtol 1 and 7 alike) the clear came 253 ns after set_n had released at 0.28 V, but at 0.58 V it
+came 770 ns after V_C fell through zero, 21 ns before set_n released. From there on the latch falls
+on the slow release of set_n, which a disturbance of a few mV can turn back, and in the receiver
+at the looser tolerance it did so. A latch in which the clear dominates was tried in the same block
+run: it delayed every rising edge of ``zc`` by about 1.1 us (1355 to 1469 ns against 258 to 560
+ns), because the arm comparator still holds the clear at the rising crossing. A set and a clear
+taken from the comparators' edges rather than their levels would remove the race. It is not built,
+and the case stands in ``signoff/pending``.
 
 Charge tolerance of the block benches
 -------------------------------------

@@ -135,6 +135,10 @@ The tracker's check on the model at every corner, with its records (written to `
 
     make tracker
 
+The tracker's logic against the model's rule, and its reset test, in Icarus:
+
+    make tracker_bench tracker_reset
+
 The tests, as CI runs them (build, unit tests of the measurement code, the layouts, then every
 sign-off configuration):
 
@@ -155,10 +159,10 @@ corners and holds each figure to the specification. Its last line is the verdict
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and `rigtank_core.spice`, which wires them |
-| `rtl/` | the sequencer and its d_cosim wrapper |
+| `rtl/` | the sequencer, its d_cosim wrapper, the tracker's logic and the control block that joins the two |
 | `model/` | the timed real-number model, the model's sequence rule and the parameter files of each corner |
-| `flow/` | the OpenROAD flow script, settings and constraints of the sequencer |
-| `tb/` | the sequencer's self-checking bench and its reset test |
+| `flow/` | the OpenROAD flow script, settings and constraints of the control block (sequencer and tracker) |
+| `tb/` | the self-checking benches and reset tests of the sequencer and the tracker |
 | `bench/` | ngspice decks, the whole-receiver runner and its measurements |
 | `tools/` | the Liberty estimate of the sequencer's energy, the flow's report reader, the sweep and the datasheet's plot |
 | `layout/` | the klayout.db script that draws switch 1, switch 2, the switch driver and the V_BAT detector |

@@ -228,7 +228,8 @@ of about one point of efficiency, and the 2 uW row is unchanged.
 Electrical characteristics
 --------------------------
 
-Figures are from the clean-clone sign-off of commit 555616e (``.ci/run``), at the corners
+Figures are from the clean-clone sign-off of commit 555616e (``.ci/run``), which that of 267c0b1
+repeated to the last digit, at the corners
 tt_27C_1v80 (V_BAT 2.5 V), ss_0C_1v62 (2.25 V) and ff_70C_1v98 (3.0 V). Min and max are the
 extremes over the three corners and typical is tt. Whole-receiver figures come from transistors,
 with switch 1, switch 2, the switch driver with its level shifter and the V_BAT detector simulated
@@ -394,10 +395,12 @@ Typical is left blank where the run's report gives only the extremes. Before the
 the 4 uW row from zero-crossing code 4 to code 8, that row read 54.2, 57.4 and 41.3% (tt, ss, ff)
 with abs(V_C) at the switch of 90 to 108 mV (clean-clone sign-off of 9271cd5).
 
-The sequencer is 32 standard cells of sky130_fd_sc_hd (6 flip-flops). Through the kit's stock
-OpenROAD flow it routes with no violation, and its worst setup and hold slack over the slow and
-fast corners with a 5% derate are 45.80 ns and 0.20 ns (``sequencer_flow``, same run). Its reset
-test in Icarus found no unknown output after reset from 1845 reachable states.
+The sequencer is 32 standard cells of sky130_fd_sc_hd (6 flip-flops). With the tracker's logic it
+goes through the kit's stock OpenROAD flow as one block of 438 cells after synthesis, which routes
+with no violation, and whose worst setup and hold slack over the slow and fast corners with a 5%
+derate are 2.84 ns and 0.22 ns (``sequencer_flow``, clean-clone sign-off of 267c0b1). The
+sequencer's reset test in Icarus found no unknown output after reset from 1845 reachable states,
+and the tracker's none from 2707.
 
 Loss budget at 4 uW
 -------------------

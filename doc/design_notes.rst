@@ -1325,10 +1325,20 @@ receiver run, the det_clk cycles of each charging window take about 60% of the t
 Changes in this work: the block runs of the model bench read one zero-crossing code (6 s in place
 of 22 s), the rows at 1 uW moved to N = 7 (from 9), the longest block benches lead the project's
 rows so that they start before the end of the run, and ``chgtol`` at 1e-15 in the block benches
-was measured and not taken (above). None of this brings the run under 30 minutes. What would: a
-start delay that leaves fewer det_clk cycles an event (the rule T1 of the design review, in the
-work on energy an event), or fewer whole-receiver runs. At about 250 CPU-minutes, a machine with 2
-cores would need over two hours.
+was measured and not taken (above). None of this brought the run under 30 minutes.
+
+The clean-clone ``.ci/run`` of 267c0b1 (the fifth tracker table, the tracker's logic with its
+bench, reset test and the flow on the control block, the receiver unchanged), run with an empty
+HOME and nothing else on the machine, took 29 min 0 s on 8 cores, exit 0. Its run folders add up
+to about 214 minutes of single-core work for the receiver's configuration (the whole-receiver
+runs 136, ring_start 13, vbat_detector 13, ring_osc 11, powerup 9, the flow 8 on two cores) and 43
+for the drawn blocks' own (vdet_offset_drawn 27, switch_driver_timing 15), with the folders of
+runs that shared the cores counted at their wall time. The earlier 34 to 38 minutes were measured
+with other work on the machine. The run holds 30 minutes on 8 cores with about a minute to spare,
+and takes about 230 core-minutes against the 150 aimed at, so a machine with 2 cores would need
+about two hours. The time-step tolerance (above) was the third lever tried on the receiver's
+points and is not usable. What is left is a start delay that leaves fewer det_clk cycles an event
+(the rule T1 of the design review), which waits on the peak detector.
 
 Efficiency as the charge benches read it
 ----------------------------------------

@@ -37,19 +37,16 @@ failure met so far in [doc/design_notes.rst](doc/design_notes.rst).
 ## Results
 
 Every figure below was printed by `signoff run signoff/rigtank.toml` in a clean clone of commit
-555616e, run by `.ci/run` with an empty HOME (33 minutes 59 seconds on 8 cores and 249 CPU-minutes,
-over the 30 minutes aimed at, exit 0, verdict SIGNOFF OPEN with only the rows on the pending list
-failing). Switch 1, switch 2, the switch driver with its level shifter and the V_BAT detector were
+267c0b1, run by `.ci/run` with an empty HOME (29 minutes 0 seconds on 8 cores, about 230
+core-minutes, exit 0, verdict SIGNOFF OPEN with only the rows on the pending list failing).
+Switch 1, switch 2, the switch driver with its level shifter and the V_BAT detector were
 simulated from their extracted layouts, and the zero-crossing detector, ring, charge timer and
 supply monitor from their schematics, inside a core whose wiring between blocks is estimated. The
 charge benches use the datasheet's settings, chosen by the model's search: N = 4, 5 and 7 at 4, 2
 and 1 uW, zero-crossing code 8, 8 and 4, ring code 8 and detector start delay code 2. Each of their
 ten events is counted with its own build-up, and the field's level is held through each build-up.
 The model row compares the timed real-number model, fed from block runs at the same corner, with
-the transistors.
-A clean-clone run of 9b36778, which changed the tracker's table alone, took 37 minutes 39 seconds
-(a time-step check of the receiver ran beside it at the lowest priority) and printed the same
-receiver figures, with the tracker rows below.
+the transistors. The receiver's figures are the same as in the clean-clone run of 555616e.
 
 | row | limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 70 C 1.98 V |
 |---|---|---|---|---|
@@ -65,8 +62,8 @@ receiver figures, with the tracker rows below.
 | model less transistors, efficiency at 4 uW (model) | +/-5 pp | +0.39 pp | +0.63 pp | +0.82 pp |
 | sequencer bench, failed checks of 1320 (sequencer_bench) | 0 | 0 | | |
 | unknown outputs after reset, Icarus (sequencer_reset) | 0 | 0 | | |
-| route violations, stock OpenROAD flow (sequencer_flow) | 0 | 0 | | |
-| worst setup and hold slack, slow and fast, 5% derate (sequencer_flow) | >= 0 ns | 45.80 ns and 0.20 ns | | |
+| route violations, stock OpenROAD flow, sequencer and tracker (sequencer_flow) | 0 | 0 | | |
+| worst setup and hold slack, slow and fast, 5% derate (sequencer_flow) | >= 0 ns | 2.84 ns and 0.22 ns | | |
 | net energy at 1 uW, stretch (charge_1u) | > 0 pJ | 222 pJ | | |
 | efficiency at 4 uW, stretch | >= 50% | 53.4% | | |
 
@@ -80,10 +77,19 @@ delay at code 7 (662 to 796 ns), the largest gate voltage on `lx` and `vc` in a 
 absent or in reset (at most 3.06 V against 5 V) and the zero-crossing comparator's offset (-11.7 to
 +5.7 mV, 3 sigma of 30 samples, against +/-15 mV). Each drawn cell also has its own configuration
 in `signoff/`, which passed DRC, LVS and its row on the extracted netlist in that run: switch 1,
-switch 2, the switch driver with its level shifter and the V_BAT detector. Four planted faults were
-caught: a sequencer count off by one, a detector input finger's gate left open in the layout, a
-detector pair shrunk in the schematic alone, and switch 2 drawn with four fingers a device, which
-moves the model's switch 2 resistance.
+switch 2, the switch driver with its level shifter and the V_BAT detector. Five planted faults were
+caught: a sequencer count off by one, a tracker that raises N by two where its rule raises it by
+one, a detector input finger's gate left open in the layout, a detector pair shrunk in the
+schematic alone, and switch 2 drawn with four fingers a device, which moves the model's switch 2
+resistance.
+
+The tracker's logic (`rtl/rigtank_tracker.sv`, event-driven, 19 flip-flops) passed its bench
+against the model's rule with 147756 checks and no failure, and its reset test with no unknown or
+wrong output, in the same run. With the sequencer it goes through the flow as one block of 438
+cells, nearly all of them the table's look-up, whose leakage (about 499 nW at ff and 70 C, Liberty
+estimate) is far over the tracker's budget. The peak detector is not built: no design has met its
+levels, current and settling together (design notes). Both stand in `signoff/pending`, and the
+automatic mode is not yet part of the receiver.
 
 The automatic settings are settled on the model so far (`tracker_check`, model figures with the
 block parameters of `model/params`, from `make tracker` on commit 16aa25d, with the table of `make sweep` on 477a581). From reset at 1, 1.4, 2,
@@ -97,9 +103,11 @@ recorded tables.
 One row of the receiver is not met and stands in `signoff/pending` with its best figure: the V_BAT
 detector decides with lx up to 1.7, 1.5 and 2.4 mV above vbat (tt, ss, ff) at its deciding clock
 edge in two phase cases of four (detector_early_done). Four variants are recorded in the design
-notes. The list also holds two cases found outside CI that are not mended, the charge timer at the
-range crossings of process, supply, temperature and passives (three recorded designs) and the coil
-current left at opening with a 10 mV late detector.
+notes. The list also holds cases found outside CI that are not mended: the charge timer at the
+range crossings of process, supply, temperature and passives (three recorded designs), the coil
+current left at opening with a 10 mV late detector, and a race in the zero-crossing detector's
+latch at the arm crossing above about 0.55 V, which a looser simulation tolerance turned into an
+extra counted edge. CI's core-minutes (about 230 against about 150) are listed there too.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the settings against received power,
 from the model's search with the block parameters of `model/params`, and the characteristics over

@@ -154,9 +154,10 @@ cycles, whose coil current at switch 2's opening stays within +/-30 uA and whose
 switch stays within 80 mV (65 mV at 2 uW, so that the comparator's offset fits under the
 specification's 80 mV). Ring codes start at 8, because a slower clock can leave more than 30 uA in
 the coil at 3.0 V. The delay code stays at 2. The search used the block parameters of
-``make params`` on d19427a (``model/params``), ten events a run, and its records are
-``doc/sweep/choice.csv`` and ``points.csv`` (``make sweep`` on commit 477a581, which chose the same
-table as the tools of commit 555616e). Figures are the model's, tt / ss / ff.
+``make params`` on 5066180 (``model/params``), ten events a run, and its records are
+``doc/sweep/choice.csv`` and ``points.csv`` (``make sweep`` on commit 2d8ef3d, with the block
+parameters of ``make params`` on 5066180, which add zero-crossing codes 5, 7, 9 and 10; the table is
+that of commit 555616e but for 0.7 uW, now N = 8). Figures are the model's, tt / ss / ff.
 
 .. list-table::
    :header-rows: 1
@@ -169,53 +170,53 @@ table as the tools of commit 555616e). Figures are the model's, tt / ss / ff.
      - efficiency, model
      - abs(V_C) at the switch, model
    * - 0.7 uW
-     - 9
+     - 8
      - 3
      - 8
      - 2
-     - -26.5 / 14.0 / 2.9%
-     - 70 / 76 / 61 mV
+     - 2.8 / 15.3 / -27.9%
+     - 71 / 73 / 59 mV
    * - 1 uW
      - 7
      - 4
      - 8
      - 2
-     - 18.0 / 28.2 / -6.6%
+     - 18.0 / 28.2 / -7.3%
      - 66 / 70 / 59 mV
    * - 1.4 uW
      - 6
      - 4
      - 8
      - 2
-     - 30.3 / 39.0 / 9.4%
+     - 30.0 / 39.0 / 9.4%
      - 76 / 78 / 65 mV
    * - 2 uW
      - 5
      - 8
      - 8
      - 2
-     - 37.6 / 45.9 / 19.0%
+     - 37.7 / 45.7 / 19.7%
      - 57 / 59 / 51 mV
    * - 2.8 uW
      - 4
      - 6
      - 8
      - 2
-     - 47.7 / 55.1 / 32.1%
+     - 48.2 / 55.1 / 32.5%
      - 74 / 78 / 65 mV
    * - 4 uW
      - 4
      - 8
      - 8
      - 2
-     - 53.7 / 59.4 / 41.1%
-     - 73 / 76 / 65 mV
+     - 53.8 / 59.3 / 40.9%
+     - 74 / 75 / 65 mV
    * - 5.6 uW
      - 3
      - 8
      - 8
      - 2
-     - 60.2 / 65.6 / 48.9%
+     - 60.2 / 65.6 / 48.4%
      - 77 / 79 / 67 mV
 
 Near the best N the curves are flat, and the choice trades the typical corner against the fast
@@ -455,8 +456,8 @@ Curves
 .. figure:: sweep/efficiency_vs_n.png
 
    Efficiency at the worst corner against N at each power from 0.7 to 5.6 uW, each N at its best
-   codes, from the model with the block parameters of ``make params`` on d19427a (``make sweep``
-   on commit 477a581, ``doc/sweep/efficiency_vs_n.csv``). A square marks the chosen
+   codes, from the model with the block parameters of ``make params`` on 5066180 (``make sweep``
+   on commit 2d8ef3d, ``doc/sweep/efficiency_vs_n.csv``). A square marks the chosen
    setting, a cross a setting that misses a limit at some corner.
 
 .. figure:: datasheet/efficiency_vs_power.png
@@ -468,7 +469,7 @@ Curves
 
 .. figure:: tracker/step.png
 
-   The tracker on the model (``make tracker`` on commit 16aa25d): N and each event's efficiency from reset at 1 uW,
+   The tracker on the model (``make tracker`` on commit 2d8ef3d): N and each event's efficiency from reset at 1 uW,
    through a step to 4 uW at event 31 and back at event 61, at each corner with the levels at their
    nominal values. The tracker is settled in the model alone, and its circuits are not built.
 
@@ -494,7 +495,7 @@ of its tail and input pair did not cure it.
 The automatic settings are not yet a mode of the IP. Their rule is settled in the model, where
 the tracker settles within 12 events with no time-out and no reversal of N, and its efficiency
 after settling misses the settings table's own by up to 3.5 points against 2 (at 2.8 uW and ff,
-with the levels 10% low), with five tables recorded in the design notes.
+with the levels 10% low), with six tables recorded in the design notes.
 
 Two further items are open and listed in ``signoff/pending``, which CI prints:
 

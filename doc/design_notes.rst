@@ -1461,7 +1461,7 @@ The tracker's rule and table were settled on the model with the block parameters
 holds, at every corner with the levels at -10%, 0 and +10%: settling within 16 events from reset
 and after a step from 1 to 4 uW and back, no time-out, no reversal of N at a fixed field, and
 efficiency after settling within 2 points of the settings table's own setting in the same field.
-Five tables were built and none met every row (worst over the level cases):
+Six tables were built and none met every row (worst over the level cases):
 
 .. list-table::
    :header-rows: 1
@@ -1490,6 +1490,10 @@ Five tables were built and none met every row (worst over the level cases):
      - 9, 6, 12 events
      - 0, 0
      - -3.5 (ff), -2.1 (ss), -2.4 (tt) points
+   * - as the fifth, with block parameters at zero-crossing codes 5, 7, 9 and 10 as well
+     - 9, 6, 12 events
+     - 0, 0
+     - -3.5 (ff), -1.2 (ss), -2.4 (tt) points
 
 *First table.* At 1 uW the band of two readings, a factor 4 in P_IN, covered N = 8, which held with
 zero-crossing code 8, while the table's own 1 uW setting was N = 9 with code 4. One code set an N
@@ -1550,10 +1554,19 @@ to N = 10 to 12 and takes 15 to 30 events, and between the table's fields (20.5,
 search's limits at one corner (abs(V_C) up to 90 mV at 68.6 mV and ss), so ``make sweep`` exits
 non-zero on its records.
 
+*Sixth table.* The codes between 6 and 8 had no block parameters, so ``make params`` (on
+5066180) added zero-crossing codes 5, 7, 9 and 10 at every corner, and the search and the entries
+ran over twelve codes. The settings table kept its rows, but for 0.7 uW, now N = 8 with code 3.
+Code 7 would serve 2.8 uW within 0.4 point of code 6, but at 4 uW it leaves abs(V_C) at the switch
+at 84 and 81 mV (ss, tt, model), over the search's 80 mV, so the entry that both fields read keeps
+code 8. The entries searched at their own fields moved the worst case at ss from -2.1 to -1.2
+points, and the 2.8 uW case at ff and tt is unchanged (-3.5 and -2.4 points). A reading one level
+step wide cannot tell 2.8 from 4 uW with the levels 10% off, and no code meets the search's limits
+at 4 uW and stays within 2 points at 2.8 uW, so the row is out of reach with the present levels
+and codes.
+
 The efficiency row stays in ``signoff/pending`` with these records. The table committed with them
-is the fifth (``make sweep`` on commit 477a581, ``make tracker`` on commit 16aa25d, whose model takes
-an answer only once one has been taken since ``auto`` rose or reset ended and reads the same
-records).
+is the sixth (``make sweep`` and ``make tracker`` on commit 2d8ef3d).
 
 Peak detector
 -------------

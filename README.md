@@ -92,12 +92,12 @@ levels, current and settling together (design notes). Both stand in `signoff/pen
 automatic mode is not yet part of the receiver.
 
 The automatic settings are settled on the model so far (`tracker_check`, model figures with the
-block parameters of `model/params`, from `make tracker` on commit 16aa25d, with the table of `make sweep` on 477a581). From reset at 1, 1.4, 2,
+block parameters of `model/params`, from `make sweep` and `make tracker` on commit 2d8ef3d). From reset at 1, 1.4, 2,
 2.8 and 4 uW the tracker settles within 9 events, after a step from 1 to 4 uW within 6 and after
 the step back within 12, with no time-out, no reversal of N and every window ended by `done`, at
-every corner with the levels at -10%, 0 and +10%. Efficiency after settling is not met: -3.5, -2.1
+every corner with the levels at -10%, 0 and +10%. Efficiency after settling is not met: -3.5, -1.2
 and -2.4 points against the settings table's own at ff, ss and tt, against -2, at 2.8 uW, whose
-trough with the levels 10% low reads as the 4 uW one. It stands in `signoff/pending` with five
+trough with the levels 10% low reads as the 4 uW one. It stands in `signoff/pending` with six
 recorded tables.
 
 One row of the receiver is not met and stands in `signoff/pending` with its best figure: the V_BAT

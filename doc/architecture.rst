@@ -208,7 +208,8 @@ cannot apply the settings table from the pins alone. With the pin ``auto`` high,
 N and the three codes from the tank itself while charging goes on. With ``auto`` low the pins set
 them, as before. The tracker's rule is settled in the timed model (``model/rigtank_track.sv``) and
 its table is written by ``make sweep``. The circuits, a peak detector on ``vc`` and the tracker's
-logic, follow the rule.
+logic, follow the rule. The logic is built and checked against the model's rule, and the peak
+detector is not built yet, so the receiver has no automatic mode so far.
 
 The quantity read is V_N, the depth of the trough of V_C before the N-th counted rising edge, a
 quarter period ahead of the switch. For a given field it grows with N as the tank builds up, about

@@ -1333,10 +1333,11 @@ HOME and nothing else on the machine, took 29 min 0 s on 8 cores, exit 0. Its ru
 to about 214 minutes of single-core work for the receiver's configuration (the whole-receiver
 runs 136, ring_start 13, vbat_detector 13, ring_osc 11, powerup 9, the flow 8 on two cores) and 43
 for the drawn blocks' own (vdet_offset_drawn 27, switch_driver_timing 15), with the folders of
-runs that shared the cores counted at their wall time. The earlier 34 to 38 minutes were measured
-with other work on the machine. The run holds 30 minutes on 8 cores with about a minute to spare,
-and takes about 230 core-minutes against the 150 aimed at, so a machine with 2 cores would need
-about two hours. The time-step tolerance (above) was the third lever tried on the receiver's
+runs that shared the cores counted at their wall time. The same run of 310db92, whose circuits and
+benches are the same, took 33 min 48 s, and its run folders add up to 257 minutes for the receiver's
+configuration: the machine's speed alone moved the same work by a fifth. The run is therefore not
+reliably within 30 minutes on 8 cores, and at about 210 to 260 core-minutes against the 150 aimed
+at, a machine with 2 cores would need about two hours. The time-step tolerance (above) was the third lever tried on the receiver's
 points and is not usable. What is left is a start delay that leaves fewer det_clk cycles an event
 (the rule T1 of the design review), which waits on the peak detector.
 

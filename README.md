@@ -37,8 +37,10 @@ failure met so far in [doc/design_notes.rst](doc/design_notes.rst).
 ## Results
 
 Every figure below was printed by `signoff run signoff/rigtank.toml` in a clean clone of commit
-267c0b1, run by `.ci/run` with an empty HOME (29 minutes 0 seconds on 8 cores, about 230
-core-minutes, exit 0, verdict SIGNOFF OPEN with only the rows on the pending list failing).
+310db92, run by `.ci/run` with an empty HOME (33 minutes 48 seconds on 8 cores, exit 0, verdict
+SIGNOFF OPEN with only the rows on the pending list failing). The same run of 267c0b1, with the
+same circuits, took 29 minutes 0 seconds: the work is about 210 to 260 core-minutes, so the run
+is not reliably within the 30 minutes aimed at, and it is well over the 150 core-minutes aimed at.
 Switch 1, switch 2, the switch driver with its level shifter and the V_BAT detector were
 simulated from their extracted layouts, and the zero-crossing detector, ring, charge timer and
 supply monitor from their schematics, inside a core whose wiring between blocks is estimated. The
@@ -63,7 +65,7 @@ the transistors. The receiver's figures are the same as in the clean-clone run o
 | sequencer bench, failed checks of 1320 (sequencer_bench) | 0 | 0 | | |
 | unknown outputs after reset, Icarus (sequencer_reset) | 0 | 0 | | |
 | route violations, stock OpenROAD flow, sequencer and tracker (sequencer_flow) | 0 | 0 | | |
-| worst setup and hold slack, slow and fast, 5% derate (sequencer_flow) | >= 0 ns | 2.84 ns and 0.22 ns | | |
+| worst setup and hold slack, slow and fast, 5% derate (sequencer_flow) | >= 0 ns | 2.20 ns and 0.21 ns | | |
 | net energy at 1 uW, stretch (charge_1u) | > 0 pJ | 222 pJ | | |
 | efficiency at 4 uW, stretch | >= 50% | 53.4% | | |
 
@@ -107,7 +109,7 @@ notes. The list also holds cases found outside CI that are not mended: the charg
 range crossings of process, supply, temperature and passives (three recorded designs), the coil
 current left at opening with a 10 mV late detector, and a race in the zero-crossing detector's
 latch at the arm crossing above about 0.55 V, which a looser simulation tolerance turned into an
-extra counted edge. CI's core-minutes (about 230 against about 150) are listed there too.
+extra counted edge. CI's time (29 to 34 minutes, about 210 to 260 core-minutes) is listed there too.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the settings against received power,
 from the model's search with the block parameters of `model/params`, and the characteristics over

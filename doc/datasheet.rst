@@ -495,9 +495,11 @@ of its tail and input pair did not cure it.
 The automatic settings are not yet a mode of the IP. Their rule is settled in the model, where
 the tracker settles within 12 events with no time-out and no reversal of N, and its efficiency
 after settling misses the settings table's own by up to 3.5 points against 2 (at 2.8 uW and ff,
-with the levels 10% low), with six tables recorded in the design notes.
+with the levels 10% low), with six tables recorded in the design notes. The tracker's logic is
+built and matches the model's rule, but its table look-up leaks about 499 nW at ff and 70 C
+(Liberty estimate), far over its budget, and the peak detector is not built.
 
-Two further items are open and listed in ``signoff/pending``, which CI prints:
+Further items are open and listed in ``signoff/pending``, which CI prints:
 
 * at the range crossings of process, supply, temperature and passives, run by hand on the
   schematic, the charge timer leaves 1.5 to 2.3 us (1.19 us with slow transistors and low
@@ -508,6 +510,10 @@ Two further items are open and listed in ``signoff/pending``, which CI prints:
   opens reached -43 to -55 uA (run by hand at N = 3), beyond the +/-30 uA that the nominal rows
   hold, while efficiency moved by at most 1.2 points. No fixed skew of the detector holds +/-30 uA at
   both 3 sigma ends without a trim.
+* above about 0.55 V of V_C (4 uW and up) the zero-crossing detector's arm comparator clears its
+  latch before the zero comparator's set has released, so ``zc`` falls on a slow edge. At a looser
+  simulation tolerance that edge turned back and the sequencer counted an extra edge, which runs an
+  event of N - 1 cycles. The sign-off's runs show no such event, and the latch is not mended.
 
 The V_BAT detector takes 1.2 to 4.5 pJ a clock cycle (see the loss budget), against 0.35 pJ in the
 plan's budget. It is the largest control term, and every row is met with it.

@@ -111,8 +111,10 @@ cpin_sw2_on sw2_on_lv 0 2f
 * It is set in this deck alone, because it took the zero-crossing bench from seconds to many
 * minutes on one ramp. chgtol of 1e-15 in place of the configuration's 1e-16 read the same
 * energies within 0.03% and switch times within 1 ns (ff, three events at 4 uW) with 29% fewer
-* time points. The false decisions that chgtol guards against came at the default 1e-14.
-.option klu chgtol=1e-15
+* time points, and 3e-15 the same battery energy within 0.05% and windows within 0.5 ns (tt, three
+* events at 4 uW) with 21% fewer again. The false decisions that chgtol guards against came at the
+* default 1e-14.
+.option klu chgtol=3e-15
 .tran 2n {t_stop} 0 {t_max_step}
 
 .control

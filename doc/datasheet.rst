@@ -230,7 +230,9 @@ Electrical characteristics
 --------------------------
 
 Figures are from the clean-clone sign-off of commit 555616e (``.ci/run``), which those of 267c0b1
-and 310db92 repeated to the last digit, at the corners
+and 310db92 repeated to the last digit. That of 1ba999c, with the receiver decks at a charge
+tolerance of 3e-15 in place of 1e-15, read every energy and efficiency within 0.04%, abs(V_C) within
+0.11 mV and the coil current at opening within 0.3 uA of them. The corners are
 tt_27C_1v80 (V_BAT 2.5 V), ss_0C_1v62 (2.25 V) and ff_70C_1v98 (3.0 V). Min and max are the
 extremes over the three corners and typical is tt. Whole-receiver figures come from transistors,
 with switch 1, switch 2, the switch driver with its level shifter and the V_BAT detector simulated
@@ -399,7 +401,7 @@ with abs(V_C) at the switch of 90 to 108 mV (clean-clone sign-off of 9271cd5).
 The sequencer is 32 standard cells of sky130_fd_sc_hd (6 flip-flops). With the tracker's logic it
 goes through the kit's stock OpenROAD flow as one block of 438 cells after synthesis, which routes
 with no violation, and whose worst setup and hold slack over the slow and fast corners with a 5%
-derate are 2.20 ns and 0.21 ns (``sequencer_flow``, clean-clone sign-off of 310db92). The
+derate are 2.20 ns and 0.21 ns (``sequencer_flow``, clean-clone sign-offs of 310db92 and 1ba999c). The
 sequencer's reset test in Icarus found no unknown output after reset from 1845 reachable states,
 and the tracker's none from 2707.
 

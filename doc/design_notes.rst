@@ -1335,9 +1335,18 @@ runs 136, ring_start 13, vbat_detector 13, ring_osc 11, powerup 9, the flow 8 on
 for the drawn blocks' own (vdet_offset_drawn 27, switch_driver_timing 15), with the folders of
 runs that shared the cores counted at their wall time. The same run of 310db92, whose circuits and
 benches are the same, took 33 min 48 s, and its run folders add up to 257 minutes for the receiver's
-configuration: the machine's speed alone moved the same work by a fifth. The run is therefore not
-reliably within 30 minutes on 8 cores, and at about 210 to 260 core-minutes against the 150 aimed
-at, a machine with 2 cores would need about two hours. The time-step tolerance (above) was the third lever tried on the receiver's
+configuration: the machine's speed alone moved the same work by a fifth.
+
+The receiver decks then went from a charge tolerance of 1e-15 to 3e-15. On three events of
+charge_4u at tt (runs by hand) it took 21% fewer time points and 12% less time, with the windows
+within 0.5 ns and the battery energy within 0.05%. The clean-clone run of 1ba999c, which also
+runs the unit tests beside the sign-off, took 25 min 54 s, exit 0, and against the run of 310db92
+every receiver figure moved by at most 0.04% in energy and efficiency (abs(V_C) at the switch by at
+most 0.11 mV, the coil current at opening by at most 0.3 uA, the model row by at most 0.014 point),
+and every other figure not at all. Its run folders add up to about 236 single-core minutes with
+the drawn blocks' configurations, so the run now holds 30 minutes on 8 cores with about four
+minutes to spare, and the work, about 200 to 240 core-minutes, is still over the 150 aimed at: a
+machine with 2 cores would need close to two hours. The time-step tolerance (above) was the third lever tried on the receiver's
 points and is not usable. What is left is a start delay that leaves fewer det_clk cycles an event
 (the rule T1 of the design review), which waits on the peak detector.
 

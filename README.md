@@ -37,10 +37,11 @@ failure met so far in [doc/design_notes.rst](doc/design_notes.rst).
 ## Results
 
 Every figure below was printed by `signoff run signoff/rigtank.toml` in a clean clone of commit
-310db92, run by `.ci/run` with an empty HOME (33 minutes 48 seconds on 8 cores, exit 0, verdict
-SIGNOFF OPEN with only the rows on the pending list failing). The same run of 267c0b1, with the
-same circuits, took 29 minutes 0 seconds: the work is about 210 to 260 core-minutes, so the run
-is not reliably within the 30 minutes aimed at, and it is well over the 150 core-minutes aimed at.
+1ba999c, run by `.ci/run` with an empty HOME (25 minutes 54 seconds on 8 cores, exit 0, verdict
+SIGNOFF OPEN with only the rows on the pending list failing). Earlier clean-clone runs of the same
+circuits with the receiver decks at a tighter charge tolerance took 29 minutes 0 seconds (267c0b1)
+and 33 minutes 48 seconds (310db92), as the machine's speed moved. The work is about 200 to 240
+core-minutes, over the 150 aimed at.
 Switch 1, switch 2, the switch driver with its level shifter and the V_BAT detector were
 simulated from their extracted layouts, and the zero-crossing detector, ring, charge timer and
 supply monitor from their schematics, inside a core whose wiring between blocks is estimated. The
@@ -48,7 +49,8 @@ charge benches use the datasheet's settings, chosen by the model's search: N = 4
 and 1 uW, zero-crossing code 8, 8 and 4, ring code 8 and detector start delay code 2. Each of their
 ten events is counted with its own build-up, and the field's level is held through each build-up.
 The model row compares the timed real-number model, fed from block runs at the same corner, with
-the transistors. The receiver's figures are the same as in the clean-clone run of 555616e.
+the transistors. The receiver's figures are within 0.04% (energy and efficiency), 0.11 mV and 0.3 uA
+of those of 555616e, 267c0b1 and 310db92.
 
 | row | limit | tt 27 C 1.80 V | ss 0 C 1.62 V | ff 70 C 1.98 V |
 |---|---|---|---|---|
@@ -56,12 +58,12 @@ the transistors. The receiver's figures are the same as in the clean-clone run o
 | battery energy, 10 events at 4 uW (charge_4u) | > 0 pJ | 1985 pJ | 2105 pJ | 1677 pJ |
 | 1.8 V supply current at 4 uW (charge_4u) | <= 300 nA | 195 nA | | |
 | net energy, 10 events at 2 uW, V_BAT 2.5 V (charge_2u) | > 0 pJ | 736 pJ | 842 pJ | 520 pJ |
-| abs(V_C) at the switch, 2 uW (charge_2u) | <= 80 mV | 61 mV | 64 mV | 53 mV |
+| abs(V_C) at the switch, 2 uW (charge_2u) | <= 80 mV | 61 mV | 63 mV | 53 mV |
 | battery drain with no field, 70 C, 3.0 V (idle) | <= 10 nA | 0.81 nA | 0.72 nA | 1.35 nA |
 | V_BAT detector offset, mean +/- 3 sigma, 30 samples, extracted (vdet_offset) | +/-10 mV | -7.8 to +9.8 mV | | |
 | battery charge at power-up, attach and vdd loss (powerup) | <= 100 pC | 25.5 to 62.5 pC over the corners | | |
 | ring start to the first full clock edge (ring_start) | <= 100 ns | 5.8 ns | 8.1 ns | 3.9 ns |
-| model less transistors, efficiency at 4 uW (model) | +/-5 pp | +0.39 pp | +0.63 pp | +0.82 pp |
+| model less transistors, efficiency at 4 uW (model) | +/-5 pp | +0.41 pp | +0.63 pp | +0.83 pp |
 | sequencer bench, failed checks of 1320 (sequencer_bench) | 0 | 0 | | |
 | unknown outputs after reset, Icarus (sequencer_reset) | 0 | 0 | | |
 | route violations, stock OpenROAD flow, sequencer and tracker (sequencer_flow) | 0 | 0 | | |
@@ -70,8 +72,8 @@ the transistors. The receiver's figures are the same as in the clean-clone run o
 | efficiency at 4 uW, stretch | >= 50% | 53.4% | | |
 
 The project's own rows, from the same run, include the energy balance of each charge run (the
-loss inside the core, 706 to 1310 pJ, positive at every corner), the coil current left when
-switch 2 opens (-7.6 to -24.5 uA against +/-30 uA), abs(V_C) at the switch at 4 uW (64 to 75 mV,
+loss inside the core, 707 to 1310 pJ, positive at every corner), the coil current left when
+switch 2 opens (-7.6 to -24.3 uA against +/-30 uA), abs(V_C) at the switch at 4 uW (64 to 75 mV,
 where it was 90 to 108 mV at the earlier zero-crossing code 4), no `done` without a detector clock
 edge, one calibration pass at every corner, switch 1 at most 57 ohm out to +/-1 V of V_C, the
 close delay of switch 2 (2.9 to 6.0 ns against 10 ns), the ring at 18.6 to 20.5 MHz, the start
@@ -109,7 +111,7 @@ notes. The list also holds cases found outside CI that are not mended: the charg
 range crossings of process, supply, temperature and passives (three recorded designs), the coil
 current left at opening with a 10 mV late detector, and a race in the zero-crossing detector's
 latch at the arm crossing above about 0.55 V, which a looser simulation tolerance turned into an
-extra counted edge. CI's time (29 to 34 minutes, about 210 to 260 core-minutes) is listed there too.
+extra counted edge. CI's core-minutes (about 200 to 240 against about 150) are listed there too.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the settings against received power,
 from the model's search with the block parameters of `model/params`, and the characteristics over

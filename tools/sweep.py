@@ -403,8 +403,8 @@ def reading_of(trough_mv):
 
 
 def hold_bands(fits, own, table_fields, default_n):
-    """Hold band (lowest and highest reading held) of each N, and the field below which N rises
-    from N + 1 to N ... its rise and fall fields.
+    """Hold band (lowest and highest reading held) of each N, and the field at which each N rises
+    from N + 1.
 
     N falls to N + 1 below its fall field and N + 1 rises to N at or above its rise field, each a
     level's field at that N, and the rise field is at least HYSTERESIS times the fall field. At a
@@ -416,27 +416,33 @@ def hold_bands(fits, own, table_fields, default_n):
     the default N that bounds the rise field, which leaves the search from reset free to reach the
     lower N of stronger fields; at and below it, the fall field."""
     margin = (1 + LEVEL_MOVE) / (1 - LEVEL_ERROR)
+    levels = [k for k in READINGS if k > 0]
+
+    def field(n, k):
+        return field_at(fits[n], level_mv(k))
+
+    def first(n, test, default):
+        return next((k for k in levels if test(field(n, k))), default)
+
     fall, rise = {}, {}
     for n in N_RANGE[:-1]:
-        strongest = max(table_fields.get(n + 1, [own[n + 1]]))
-        lower = [field_at(fits[n], level_mv(k)) for k in READINGS if k > 0]
-        upper = [field_at(fits[n + 1], level_mv(k)) for k in READINGS if k > 0]
+        strongest = max(table_fields.get(n + 1, [own[n + 1]])) * margin
         if n + 1 <= default_n:
-            rise[n + 1] = next((f for f in upper if f > strongest * margin), upper[-1])
-            fall[n] = max((f for f in lower if f * HYSTERESIS <= rise[n + 1]), default=lower[0])
-            rise[n + 1] = next((f for f in upper if f >= max(rise[n + 1], fall[n] * HYSTERESIS)), math.inf)
+            bound = field(n + 1, first(n + 1, lambda f: f > strongest, levels[-1]))
+            fall[n] = max((k for k in levels if field(n, k) * HYSTERESIS <= bound), default=levels[0])
+            least = max(bound, field(n, fall[n]) * HYSTERESIS)
         else:
-            fall[n] = next((f for f in lower if f > strongest * margin), lower[-1])
-            rise[n + 1] = next((f for f in upper if f >= fall[n] * HYSTERESIS), math.inf)
+            fall[n] = first(n, lambda f: f > strongest, levels[-1])
+            least = field(n, fall[n]) * HYSTERESIS
+        rise[n + 1] = first(n + 1, lambda f: f >= least, None)
     bands = {}
     for n in N_RANGE:
-        low = 0 if n not in fall else 1 + [round(field_at(fits[n], level_mv(k)), 9) for k in READINGS if k > 0].index(round(fall[n], 9))
-        high = READINGS[-1] if n not in rise or math.isinf(rise[n]) else \
-            [round(field_at(fits[n], level_mv(k)), 9) for k in READINGS if k > 0].index(round(rise[n], 9))
+        low = fall.get(n, 0)
+        high = READINGS[-1] if rise.get(n) is None else rise[n] - 1
         if low > high:
             raise SweepError(f"N = {n} holds no reading (band {low} to {high})")
         bands[n] = (low, high)
-    return bands, rise
+    return bands, {n: math.inf if k is None else field(n, k) for n, k in rise.items()}
 
 
 def n_for_field(rise, field):

@@ -1421,8 +1421,8 @@ moved by up to 250 ns. The receiver keeps ngspice's tolerance of 1.
 *The extra edge.* The zero-crossing detector's latch is set by the zero comparator while V_C is
 above zero and cleared by the arm comparator while V_C is below the arm level, and both are slow
 (about 10 nA). Set dominates, because at the rising crossing the arm comparator releases only
-about a microsecond later. At the arm crossing the order depends on the amplitude. In a block run
-by hand at tt (zero-crossing code 8, shallow arm level, a 50 kHz sine growing from 0.15 to 0.65 V,
+about a microsecond later. At the arm crossing the order depends on the amplitude. In a schematic block
+run by hand at tt (zero-crossing code 8, shallow arm level, a 50 kHz sine growing from 0.15 to 0.65 V,
 trtol 1 and 7 alike) the clear came 253 ns after set_n had released at 0.28 V, but at 0.58 V it
 came 770 ns after V_C fell through zero, 21 ns before set_n released. From there on the latch falls
 on the slow release of set_n, which a disturbance of a few mV can turn back, and in the receiver
@@ -1562,7 +1562,10 @@ In the generator's check, reset at the 0.7 uW field climbs one N a search from t
 to N = 10 to 12 and takes 15 to 30 events, and between the table's fields (20.5, 33.8, 54.3 and
 68.6 mV) and at the 5.6 uW field the settings-table row a field is aimed at exceeds one of the
 search's limits at one corner (abs(V_C) up to 90 mV at 68.6 mV and ss), so ``make sweep`` exits
-non-zero on its records.
+non-zero on its records. Before, every field had reported that no setting met every limit, because
+the row's setting had not been run at most fields and a corner without a run counted as a miss.
+The sweep now runs each row's setting at every field (``row_settings_at_fields``), so what it
+reports is measured.
 
 *Sixth table.* The codes between 6 and 8 had no block parameters, so ``make params`` (on
 5066180) added zero-crossing codes 5, 7, 9 and 10 at every corner, and the search and the entries

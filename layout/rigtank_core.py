@@ -185,22 +185,25 @@ def switch2(folder):
 # the regenerative latch are mirrored about the block's centre line
 # input pair AABBBBAA with an end dummy each side, so both halves share one centroid
 PAIR = (["tail", "tail", "dl", "tail", "db", "tail", "db", "tail", "dl", "tail", "tail"],
-        ["tail", "lx", "lx", "vbat", "vbat", "vbat", "vbat", "lx", "lx", "tail"], 4.0, 2.0)
+        ["tail", "lx", "lx", "vbat", "vbat", "vbat", "vbat", "lx", "lx", "tail"], 8.0, 2.0)
 DETECTOR_LOWER = [
-    (["vss", "out_high", "vss"], ["dl", "out_low"], 1.0, 1.0),
+    (["vss", "out_high"], ["dl"], 1.4, 4.2),
+    (["out_high", "vss"], ["out_low"], 1.0, 1.0),
     PAIR,
-    (["vss", "out_low", "vss"], ["out_high", "db"], 1.0, 1.0),
-    (["tail", "vss"], ["clk"], 0.42, 6.0),
+    (["vss", "out_low"], ["out_high"], 1.0, 1.0),
+    (["out_low", "vss"], ["db"], 1.4, 4.2),
+    (["tail", "vss"], ["clk"], 0.42, 3.0),
 ]
-# xltail is drawn as two 0.5 um fingers, one each side of the centre line
+MIRRORED_LOWER = 5
+# xltail is drawn as two 2 um fingers, one each side of the centre line
 DETECTOR_UPPER = [
     ("p", "vbat", [
         (["enb", "vbat", "tail"], ["en", "en"], 0.42, 0.5),
         (["clkb", "vbat", "dummy"], ["clk", "out_high"], 0.84, 0.5),
         (["dl", "vbat"], ["clk"], 0.42, 0.5),
-        (["out_high", "top"], ["out_low"], 1.0, 1.0),
-        (["vbat", "top", "vbat"], ["clkb", "clkb"], 0.5, 0.5),
-        (["top", "out_low"], ["out_high"], 1.0, 1.0),
+        (["out_high", "top"], ["out_low"], 2.8, 2.8),
+        (["vbat", "top", "vbat"], ["clkb", "clkb"], 2.0, 0.5),
+        (["top", "out_low"], ["out_high"], 2.8, 2.8),
         (["vbat", "db"], ["clk"], 0.42, 0.5),
         (["q", "sq1", "vbat", "sb1", "qb"], ["qb", "enb", "out_low", "q"], 0.84, 0.5),
     ]),
@@ -217,6 +220,7 @@ DETECTOR_UPPER = [
 TRACKS = ["tail", "vss", "dl", "lx", "db", "vbat", "out_high", "en", "out_low", "enb",
           "clk", "clkb", "top", "q", "qb", "dummy", "done"]
 MATCHED = [("dl", "db"), ("out_high", "out_low")]
+TRACK_PITCH = 0.8
 DETECTOR_PORTS = ["lx", "clk", "en", "done"]
 
 
@@ -257,12 +261,12 @@ def vbat_detector(folder):
     assert not missing, missing
     y_n = 0.74
     first = y_n + max(w for _, _, w, _ in DETECTOR_LOWER) + 0.465 + 0.45
-    track = {net: first + 0.5 * index for index, net in enumerate(TRACKS)}
+    track = {net: first + TRACK_PITCH * index for index, net in enumerate(TRACKS)}
     y_up = max(track.values()) + 0.9
     y_rail = y_up + max(w for *_, row in DETECTOR_UPPER for _, _, w, _ in row) + 0.45
 
     # lower row centred on the pair
-    mirrored = DETECTOR_LOWER[:3]
+    mirrored = DETECTOR_LOWER[:MIRRORED_LOWER]
     x = -row_width(mirrored, 0.415) / 2
     pins, right = place_row(block, "n", DETECTOR_LOWER, x, y_n, 0.415, "top")
     lower = [(net, px, strip, w, contact, "vss") for net, px, strip, w, contact in pins]

@@ -7,11 +7,11 @@ xenn enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 
 xenp enb en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * preamplifier
-* input pair 16 x 2 um each (32 um2) holds the pair's mismatch near 2 mV rms, wide so it runs near weak inversion
-xinl dl lx tail vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4 ad=1.74 as=2.90 pd=13.16 ps=21.90
-xinb db vbat tail vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4 ad=1.74 as=2.90 pd=13.16 ps=21.90
-* long tail gives a few microamps, so the preamplifier integrates long enough to hide the latch's mismatch
-xtail tail clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* input pair 32 x 2 um each (64 um2) holds the pair's mismatch near 1.4 mV rms, wide so it runs near weak inversion
+xinl dl lx tail vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=4 ad=3.48 as=5.80 pd=25.16 ps=41.90
+xinb db vbat tail vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=4 ad=3.48 as=5.80 pd=25.16 ps=41.90
+* tail sized with the latch below, so that dl and db reach the latch's firing level in about 10 ns
+xtail tail clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * holds the tail at vbat while disabled, where it would otherwise float and charge through the pair
 xidle tail en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xprel dl clk vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -19,14 +19,19 @@ xpreb db clk vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.1
 
 * regenerative latch
 * out_low rises when lx is below vbat, out_high when it is above
-* latch and reset devices 1 x 1 um, so their mismatch is small once divided by the preamplifier gain
-xltail top clkb vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlph out_high out_low top vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlpl out_low out_high top vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pair's gates sit at vbat and its tail about 1.3 V below, so dl and db keep their gain only
+* while they stay a few hundred mV above the tail, and then fall onto it together. The latch
+* must fire before that at every vbat. Weak reset devices against strong latch pmos set the
+* firing level, which rises with vbat as the pmos current does.
+* latch pmos at about 1.5 V of overdrive, so their mismatch moves the latch current little
+xltail top clkb vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlph out_high out_low top vbat sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=2.8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlpl out_low out_high top vbat sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=2.8 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xlnh out_high out_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlnl out_low out_high vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsh out_high dl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsl out_low db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reset devices a third of the pmos W/L, long for matching
+xrsh out_high dl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=4.2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xrsl out_low db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=4.2 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * set-reset latch, reset while en is low
 * out_high drives an unused gate pair that mirrors the set input's load

@@ -134,7 +134,8 @@ Operation
 1. Resonance. Switch 1 is on and switch 2 off. The EMF builds the tank up from rest with the
    envelope time constant 2L/(R_L + R_SW1), about 194 us.
 2. Switch into charging at the N-th counted edge. Switch 1 opens first. ``lx`` rises on the coil
-   current and reaches V_BAT in 12.5 to 30 ns. Switch 2 closes at most 10 ns after switch 1 opened.
+   current into the 1 pF from ``lx`` to vss and reaches V_BAT in 12.5 to 30 ns. Switch 2 closes at
+   most 10 ns after switch 1 opened.
 3. Charging. ``sw2_on`` starts the charge timer and the ring's start delay and releases the
    detector latch. The ring, and with it ``det_clk``, runs once the delay has passed, so the
    detector is clocked for the last few cycles of the window only, as in Choi et al., Section III.

@@ -27,8 +27,8 @@ Pins
      - function
    * - ``lx``
      - analog
-     - -0.4 V to V_BAT + 0.1 V
-     - switched end of the receiver coil
+     - -0.4 V to V_BAT plus switch 2's drop while it conducts
+     - switched end of the receiver coil. The figures hold with the 1 pF from ``lx`` to vss of the operating conditions
    * - ``vc``
      - analog
      - +/-1 V in operation
@@ -48,7 +48,7 @@ Pins
    * - ``iref``
      - input
      - 10 nA
-     - bias reference current, sunk by the IP
+     - bias reference. The IP sources the current from vdd, and the reference draws it from ``iref`` to vss
    * - ``rst_n``
      - input
      - 0 or vdd
@@ -121,7 +121,11 @@ Operating conditions
      -
      - 1.4 nF
      -
-   * - bias reference into ``iref``
+   * - capacitance from ``lx`` to ``vss``
+     -
+     - 1 pF
+     -
+   * - bias reference, drawn from ``iref`` to ``vss``
      -
      - 10 nA
      -

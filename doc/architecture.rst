@@ -52,7 +52,7 @@ and the drawn switches are ringed by their well and substrate taps.
      - PMOS-input one-stage comparator on ``vc`` against vss, tail ``zcd_code`` x 10 nA from a binary-weighted mirror, an arm comparator with a selectable level, a set-dominant latch and a current-limited output buffer
      - vdd
    * - ``vbat_detector``
-     - double-tail dynamic comparator of ``lx`` against ``vbat`` with an SR latch held reset while ``sw2_on`` is low, level-down output ``done``
+     - double-tail dynamic comparator of ``lx`` against ``vbat`` with an SR latch held reset while ``sw2_on`` is low, level-down output ``done``. Weak reset devices against strong latch pmos fire the latch while the preamplifier's outputs are still above its tail and hold their gain, at every V_BAT up to 3.0 V
      - vbat, vdd
    * - ``ring_osc``
      - ring of three pull-down-starved stages, each followed by a restoring inverter so that every stage and ``det_clk`` swing rail to rail, about 20 MHz at ``osc_code`` 8. Its bias is 20 nA mirrored from the 10 nA reference and stays settled between events, so the first period equals the steady one. It starts ``det_delay`` x about 105 ns after ``sw2_on`` and stops when ``sw2_on`` falls
@@ -173,7 +173,7 @@ Budgets
      - ZCD offset 15, ZCD delay 400 ns = 47, sequencer, bridges and drivers 50 ns = 6, margin 12
    * - V_BAT detector offset, 3 sigma
      - 10 mV
-     - 12 um2 or more a device
+     - input pair 1.4 mV rms (64 um2 a device), latch pmos 1.7 and reset devices 0.5 mV rms at the input at ff, mean +1 to +2 mV from the kickback into ``lx``'s 350 ohm source
    * - ``done`` to switch 2 off
      - 100 ns
      - half a det_clk period, latch, level-down, sequencer and driver
@@ -432,6 +432,8 @@ Changes from the first plan
      - a poly resistor on V_BAT switched by ``sw2_on`` gave 9.5 to 52 MHz over the corners and short first periods
    * - a coded start delay (``det_delay``) before the ring runs
      - the detector took 1.8 to 4 pJ a cycle for 11 to 17 cycles a window
+   * - the V_BAT detector's latch fired by weak reset devices against strong pmos
+     - with 1 x 1 um latch devices the latch fired after the preamplifier's outputs had fallen onto its tail at V_BAT 3.0 V, and the offset at ff spread past +400 mV
    * - det_clk about 20 MHz, not 10 MHz
      - a period of lateness leaves V_BAT T / L in the coil, 35 uA at 10 MHz, against +/-30 uA allowed at opening
    * - the simulations watch charges of 1e-16 C (``chgtol``)

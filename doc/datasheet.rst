@@ -151,17 +151,19 @@ Settings against received power
 -------------------------------
 
 The settings are chosen by the model's search (``make sweep``) over N from 1 to 15, the
-zero-crossing code and the ring code, at each power and every corner. At each power the table
-holds the setting with the highest efficiency at the worst corner (within 0.1 point, the best at the
-typical corner), among those whose every window ends by ``done``, whose events run exactly N
-cycles, whose coil current at switch 2's opening stays within +/-30 uA and whose abs(V_C) at the
-switch stays within 80 mV (65 mV at 2 uW, so that the comparator's offset fits under the
-specification's 80 mV). Ring codes start at 8, because a slower clock can leave more than 30 uA in
-the coil at 3.0 V. The delay code stays at 2. The search used the block parameters of
-``make params`` on 5066180 (``model/params``), ten events a run, and its records are
-``doc/sweep/choice.csv`` and ``points.csv`` (``make sweep`` on commit 2d8ef3d, with the block
-parameters of ``make params`` on 5066180, which add zero-crossing codes 5, 7, 9 and 10; the table is
-that of commit 555616e but for 0.7 uW, now N = 8). Figures are the model's, tt / ss / ff.
+zero-crossing code and the ring code, at each power and every corner. At each power the table holds
+the setting with the highest efficiency at the worst corner (within 0.1 point, the best at the
+typical corner), among those whose every window ends by ``done``, whose events run exactly N cycles,
+whose coil current at switch 2's opening stays within +/-30 uA and whose abs(V_C) at the switch
+stays within 80 mV (65 mV at 2 uW, so that the comparator's offset fits under the specification's 80
+mV). Ring codes start at 8, because a slower clock can leave more than 30 uA in the coil at 3.0 V.
+The delay code stays at 2. The table comes from the search of ``make sweep`` on commit 2d8ef3d, ten
+events a run, with the block parameters of ``make params`` on 5066180, taken before the V_BAT
+detector was redrawn. Its records are ``doc/sweep/choice.csv`` and ``points.csv``. The figures below
+are the model's (tt / ss / ff) at the table's settings, from ``make sweep`` on commit a53b31a with
+the present block parameters (``model/params``, ``make params`` on 673c35e). That search chose the
+same settings from 1 to 5.6 uW, and N = 9 at 0.7 uW (-26.7% at ff against -28.1% at N = 8). Its
+records are not committed, and the 0.7 uW row and the tracker's table are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -178,49 +180,49 @@ that of commit 555616e but for 0.7 uW, now N = 8). Figures are the model's, tt /
      - 3
      - 8
      - 2
-     - 2.8 / 15.3 / -27.9%
-     - 71 / 73 / 59 mV
+     - 1.3 / 13.7 / -28.1%
+     - 70 / 73 / 59 mV
    * - 1 uW
      - 7
      - 4
      - 8
      - 2
-     - 18.0 / 28.2 / -7.3%
+     - 16.6 / 26.8 / -7.2%
      - 66 / 70 / 59 mV
    * - 1.4 uW
      - 6
      - 4
      - 8
      - 2
-     - 30.0 / 39.0 / 9.4%
+     - 28.6 / 37.6 / 9.6%
      - 76 / 78 / 65 mV
    * - 2 uW
      - 5
      - 8
      - 8
      - 2
-     - 37.7 / 45.7 / 19.7%
-     - 57 / 59 / 51 mV
+     - 36.0 / 44.5 / 20.3%
+     - 57 / 59 / 49 mV
    * - 2.8 uW
      - 4
      - 6
      - 8
      - 2
-     - 48.2 / 55.1 / 32.5%
-     - 74 / 78 / 65 mV
+     - 46.8 / 53.6 / 33.4%
+     - 74 / 78 / 64 mV
    * - 4 uW
      - 4
      - 8
      - 8
      - 2
-     - 53.8 / 59.3 / 40.9%
-     - 74 / 75 / 65 mV
+     - 52.8 / 58.1 / 41.7%
+     - 74 / 76 / 65 mV
    * - 5.6 uW
      - 3
      - 8
      - 8
      - 2
-     - 60.2 / 65.6 / 48.4%
+     - 59.2 / 64.3 / 49.2%
      - 77 / 79 / 67 mV
 
 Near the best N the curves are flat, and the choice trades the typical corner against the fast

@@ -241,6 +241,60 @@ lies between the halves of each pair, and the same 30 samples give -7.8 to +9.8 
 sigma 2.9 mV). The row holds with 0.2 mV to spare, so the pair's area, not the layout, sets the
 margin.
 
+**Offset at V_BAT 3.0 V.** The offset row was first run at the typical corner alone. On the
+schematic at ff, 70 C and 3.0 V, with ``lx`` ramped from +400 to -400 mV (``vdet_offset_wide``, 30
+samples), four samples decided ``lx`` below ``vbat`` at the first clock edge with ``lx`` 400 mV
+above it, and the rest spread from -60 to +314 mV (tt -7.1 to +8.6 mV and ss -4.8 to +5.8 mV at 3
+sigma). The pair's gates sit at vbat and its tail about 1.3 V below, so ``dl`` and ``db`` keep
+their gain only while they stay a few hundred mV above the tail, and then fall onto it together.
+The latch, 1 x 1 um reset devices against 1 x 1 um pmos on a 1 um tail, fired only once ``dl`` and
+``db`` were down to about 1.4 V. At 3.0 V that is on the tail: with 5 mV at the input and no
+mismatch, ``db`` - ``dl`` peaked at 65 mV 5 ns after the edge and was 0 mV when the latch split
+at 13 ns, so the latch's own mismatch decided. At 2.25 and 2.5 V the split came at 72 and 30 mV.
+
+The firing level is set by the reset devices, which hold the outputs down until ``dl`` and ``db``
+weaken them, against the latch pmos. Weak reset devices against strong pmos fire the latch higher,
+and the level rises with vbat as the pmos current does. The attempts below were run on the
+schematic at the three sign-off corners (mean +/- 3 sigma of 30 samples, mV, tt / ss / ff). The
+first rows used the bench's first ramps, +/-200 mV with fine steps of 0.25 or 0.5 mV. A sensitivity
+run shifted one device's gate by 10 or 20 mV with no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - offset, schematic
+     - finding
+   * - first cut
+     - -7.2 to +8.6 / -4.8 to +5.7 / six samples past +200 mV
+     - latch fires after the collapse at ff
+   * - reset devices 0.42/2
+     - -17.3 to +19.1 / -18.7 to +20.1 / -22.8 to +23.3 (27 samples at tt and ss, three fell outside that fine ramp)
+     - fires at ``dl`` 2.25 V at ff, but the reset devices' own mismatch reaches the input
+   * - reset devices 1/5, latch devices 2/2
+     - -16.5 to +16.3 / -15.6 to +15.1 / -20.7 to +20.7
+     - a 10 mV shift of one latch pmos moves the trip by 5 to 6 mV, because the 1 um tail leaves the pmos near threshold
+   * - latch tail 4/0.5, latch pmos 1/2, reset devices 1/5
+     - -7.1 to +7.6 / -6.2 to +6.5 / -9.2 to +10.3
+     - the pmos at a large overdrive, 1 to 2 mV a 10 mV shift
+   * - as above, pair 24/2, latch pmos 2/4, reset devices 1/6
+     - -4.9 to +5.6 / -5.3 to +5.0 / -5.6 to +7.0
+     - extracted, the latch had not decided 24 ns after the edge at tt and ss, and the extracted offset at ss read -15.9 to -4.6 mV
+   * - tail 0.42/3, pair 32/2, latch pmos 2.8/2.8, reset devices 1.4/4.2 (used)
+     - -4.0 to +6.1 / -3.9 to +5.4 / -4.3 to +8.2
+     - extracted -4.2 to +6.8 / -4.7 to +6.3 / -4.4 to +8.5 mV, the latch deciding 15, 18 and 12 ns after the edge
+
+In the design used, one latch pmos shifted by 20 mV moves the trip by 3.8, 3.0 and 5.3 mV (tt, ss,
+ff), one reset device by 2.3, 1.5 and 2.3 mV, and the input pair by 20 mV. Clocked by the ring (code
+8, delay code 2, enabled through 2 kohm), as the core clocks it, the schematic read -5.0 to +7.9,
+-4.9 to +7.0 and -5.2 to +9.5 mV over its own 30 samples, whose draws differ because the ring's
+devices take their share of each seed. The mean of +1 to +2 mV is the kickback of the falling
+``dl`` into ``lx`` through its 350 ohm source. With 1 ohm there the nominal trip is +0.4 mV at every
+corner, against +1.1, +1.1 and +1.9 mV. The figures above repeat to the digit at a 0.1 ns step
+limit (six samples at ff). The energy a clock cycle is 2.3, 1.6 and 4.2 pJ extracted (tt, ss, ff),
+against 2.0, 1.2 and 4.5 pJ before, because the latch's larger current runs through the reset
+devices until it fires.
+
 ring_osc
 --------
 

@@ -461,3 +461,27 @@ column names a run. Nothing was changed in the rule for these findings in this w
      - minor
      - the stale reading is open (its codes serve three events). N from the pins is clamped to 1 to 15. Reset returns the tracker's own N, which only ``auto`` high selects. The generator's check runs 0.7 and 5.6 uW
      - the model's rule; the generator's check
+
+Faults found after sign-off
+---------------------------
+
+These faults were found in the signed-off design by runs and reading, not by a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - V_BAT detector offset at ff and 3.0 V: the latch fired after the preamplifier collapsed, samples past +400 mV
+     - serious
+     - latch fired by weak reset devices against strong pmos
+     - row vbat_detector_offset_corners, every corner
+   * - E2
+     - documents omitted the 1 pF on ``lx`` that the figures need, bounded ``lx`` at V_BAT + 0.1 V (0.12 V seen), and had ``iref`` sunk
+     - minor
+     - datasheet and architecture corrected
+     - receiver decks' pad capacitance

@@ -235,10 +235,7 @@ of about one point of efficiency, and the 2 uW row is unchanged.
 Electrical characteristics
 --------------------------
 
-Figures are from the clean-clone sign-off of commit 555616e (``.ci/run``), which those of 267c0b1
-and 310db92 repeated to the last digit. That of 1ba999c, with the receiver decks at a charge
-tolerance of 3e-15 in place of 1e-15, read every energy and efficiency within 0.04%, abs(V_C) within
-0.11 mV and the coil current at opening within 0.3 uA of them. The corners are
+Figures are from the clean-clone sign-off of commit cb5bc4d (``.ci/run``). The corners are
 tt_27C_1v80 (V_BAT 2.5 V), ss_0C_1v62 (2.25 V) and ff_70C_1v98 (3.0 V). Min and max are the
 extremes over the three corners and typical is tt. Whole-receiver figures come from transistors,
 with switch 1, switch 2, the switch driver with its level shifter and the V_BAT detector simulated
@@ -257,15 +254,15 @@ window's ten events are counted with their own build-ups, under a field held thr
      - source
    * - efficiency
      - P_IN 4 uW, ten events
-     - 40.1%
-     - 53.4%
-     - 58.6%
+     - 40.8%
+     - 52.2%
+     - 57.2%
      - charge_4u, extracted
    * - battery energy, ten events
      - P_IN 4 uW
-     - 1677 pJ
-     - 1985 pJ
-     - 2105 pJ
+     - 1701 pJ
+     - 1947 pJ
+     - 2063 pJ
      - charge_4u, extracted
    * - 1.8 V supply current
      - P_IN 4 uW
@@ -275,21 +272,21 @@ window's ten events are counted with their own build-ups, under a field held thr
      - charge_4u, extracted
    * - efficiency
      - P_IN 2 uW, corner's V_BAT
-     - 17.7%
-     - 36.9%
-     - 44.4%
+     - 18.2%
+     - 35.4%
+     - 42.7%
      - charge_2u, extracted
    * - net energy, ten events
      - P_IN 2 uW, V_BAT 2.5 V
-     - 520 pJ
-     - 736 pJ
-     - 842 pJ
+     - 507 pJ
+     - 707 pJ
+     - 807 pJ
      - charge_2u, extracted
    * - abs(V_C) at the switch into charging
      - P_IN 2 uW
-     - 53 mV
+     - 52 mV
      - 61 mV
-     - 64 mV
+     - 63 mV
      - charge_2u, extracted
    * - abs(V_C) at the switch into charging
      - P_IN 4 uW
@@ -300,14 +297,14 @@ window's ten events are counted with their own build-ups, under a field held thr
    * - net energy, ten events
      - P_IN 1 uW, typical only
      - 
-     - 222 pJ (15.9%)
+     - 200 pJ (14.3%)
      - 
      - charge_1u, extracted
    * - coil current when switch 2 opens
      - P_IN 2 and 4 uW
-     - -24.5 uA
-     - -7.7 to -19.2 uA
-     - -7.6 uA
+     - -20.0 uA
+     - -6.9 to -17.7 uA
+     - -6.2 uA
      - charge_2u and charge_4u, extracted
    * - battery drain, no field
      - 70 C, V_BAT 3.0 V
@@ -317,9 +314,9 @@ window's ten events are counted with their own build-ups, under a field held thr
      - idle, extracted
    * - battery charge over power-up, battery attach and vdd loss
      - 
-     - 25.5 pC
+     - 26.9 pC
      - 
-     - 62.5 pC
+     - 63.3 pC
      - powerup, extracted
    * - largest gate-to-channel voltage in a stall
      - vdd absent or in reset, 4 uW field
@@ -328,10 +325,16 @@ window's ten events are counted with their own build-ups, under a field held thr
      - 3.06 V
      - stall, extracted
    * - V_BAT detector offset, mean +/- 3 sigma
+     - 30 samples a corner, ``lx`` from +400 to -400 mV
+     - -4.3 mV
+     - -4.0 to +6.1 mV
+     - +8.2 mV
+     - vdet_offset_wide, schematic
+   * - V_BAT detector offset, mean +/- 3 sigma
      - 30 samples, typical
-     - -7.8 mV
+     - -4.3 mV
      - 
-     - +9.8 mV
+     - +6.7 mV
      - vdet_offset, extracted
    * - zero-crossing comparator offset, mean +/- 3 sigma
      - 30 samples, typical
@@ -372,7 +375,7 @@ window's ten events are counted with their own build-ups, under a field held thr
    * - ring start to the first full clock edge
      - ``delay_code`` 0
      - 3.9 ns
-     - 5.8 ns
+     - 5.7 ns
      - 8.1 ns
      - ring_start, schematic
    * - detector start delay
@@ -383,9 +386,9 @@ window's ten events are counted with their own build-ups, under a field held thr
      - ring_start, schematic
    * - V_BAT detector energy a clock cycle
      - 
-     - 1.2 pJ
-     - 2.0 pJ
-     - 4.5 pJ
+     - 1.6 pJ
+     - 2.3 pJ
+     - 4.2 pJ
      - vbat_detector, extracted
    * - charge timer
      - 
@@ -395,9 +398,9 @@ window's ten events are counted with their own build-ups, under a field held thr
      - charge_timer, schematic
    * - model less transistors, efficiency
      - P_IN 4 uW
-     - +0.39 pp
-     - +0.39 pp
-     - +0.82 pp
+     - +0.52 pp
+     - +0.52 pp
+     - +0.89 pp
      - model bench, model and extracted
 
 Typical is left blank where the run's report gives only the extremes. Before the search moved
@@ -431,32 +434,32 @@ the 4 uW row's settings. The zero-crossing code 8 adds about 5 pJ an event of co
      - ss
      - ff
    * - conduction, model
+     - 27.7
+     - 28.8
      - 27.5
-     - 28.9
-     - 27.1
    * - switching, model
-     - 10.9
-     - 7.7
-     - 14.2
+     - 11.3
+     - 7.8
+     - 15.4
    * - control less the sequencer, model
-     - 58.3
-     - 43.9
-     - 89.2
+     - 61.8
+     - 47.8
+     - 85.9
    * - total, model
-     - 96.7
-     - 80.5
-     - 130.5
+     - 100.8
+     - 84.4
+     - 128.8
    * - total, transistors (energy balance over ten events, divided by ten)
-     - 96.7
-     - 81.7
-     - 131.0
+     - 100.5
+     - 86.2
+     - 128.6
    * - sequencer (Liberty estimate, in both)
      - 5.5
      - 4.1
      - 13.8
 
 The coil's own resistance is outside these totals. The detector's clock cycles dominate the control
-term at ff, where the detector takes 4.5 pJ a cycle against 0.35 pJ in the plan's budget.
+term at ff, where the detector takes 4.2 pJ a cycle against 0.35 pJ in the plan's budget.
 
 Curves
 ------
@@ -494,15 +497,16 @@ Layout
 Unmet and open items
 --------------------
 
-Every limit of the specification is met in the sign-off run quoted above, at every corner. One
-row of the receiver is open. The V_BAT detector decides with ``lx`` up to 1.7, 1.5 and 2.4 mV above
-``vbat`` (tt, ss, ff) at its deciding clock edge in two of four clock phases (detector_early_done,
-none allowed), which leaves a few uA flowing into the battery when switch 2 opens. Four variants
-of its tail and input pair did not cure it.
+Every limit of the specification is met in the sign-off run quoted above, at every corner, the
+V_BAT detector's offset on its schematic among them. One row of the receiver is open. The V_BAT
+detector decides with ``lx`` up to 1.7, 1.5 and 2.4 mV above ``vbat`` (tt, ss, ff) at its deciding
+clock edge in two of four clock phases (detector_early_done, none allowed), which leaves a few uA
+flowing into the battery when switch 2 opens. Four variants of its tail and input pair did not
+cure it, and a deliberate skew of its pair was not tried on the redrawn detector.
 
 The automatic settings are not yet a mode of the IP. Their rule is settled in the model, where
 the tracker settles within 12 events with no time-out and no reversal of N, and its efficiency
-after settling misses the settings table's own by up to 3.5 points against 2 (at 2.8 uW and ff,
+after settling misses the settings table's own by up to 3.4 points against 2 (at 2.8 uW and ff,
 with the levels 10% low), with six tables recorded in the design notes. The tracker's logic is
 built and matches the model's rule, but its table look-up leaks about 499 nW at ff and 70 C
 (Liberty estimate), far over its budget, and the peak detector is not built.
@@ -514,7 +518,7 @@ Further items are open and listed in ``signoff/pending``, which CI prints:
   passives, 2.43 and 3.12 us at 3.0 V with slow, and with fast transistors and high passives). The
   kit's resistor and capacitor alone spread 1.91 to 1 over those corners, and three recorded
   designs did not hold the window;
-* with the V_BAT detector 10 mV late (about its 3 sigma offset) the coil current left when switch 2
+* with the V_BAT detector 10 mV late (the offset row's limit) the coil current left when switch 2
   opens reached -43 to -55 uA (run by hand at N = 3), beyond the +/-30 uA that the nominal rows
   hold, while efficiency moved by at most 1.2 points. No fixed skew of the detector holds +/-30 uA at
   both 3 sigma ends without a trim.
@@ -523,5 +527,5 @@ Further items are open and listed in ``signoff/pending``, which CI prints:
   simulation tolerance that edge turned back and the sequencer counted an extra edge, which runs an
   event of N - 1 cycles. The sign-off's runs show no such event, and the latch is not mended.
 
-The V_BAT detector takes 1.2 to 4.5 pJ a clock cycle (see the loss budget), against 0.35 pJ in the
+The V_BAT detector takes 1.6 to 4.2 pJ a clock cycle (see the loss budget), against 0.35 pJ in the
 plan's budget. It is the largest control term, and every row is met with it.

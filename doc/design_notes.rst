@@ -293,7 +293,9 @@ devices take their share of each seed. The mean of +1 to +2 mV is the kickback o
 corner, against +1.1, +1.1 and +1.9 mV. The figures above repeat to the digit at a 0.1 ns step
 limit (six samples at ff). The energy a clock cycle is 2.3, 1.6 and 4.2 pJ extracted (tt, ss, ff),
 against 2.0, 1.2 and 4.5 pJ before, because the latch's larger current runs through the reset
-devices until it fires.
+devices until it fires. In the clean-clone sign-off of cb5bc4d the efficiency at 4 uW read 52.2,
+57.2 and 40.8% (tt, ss, ff) against 53.4, 58.6 and 40.1% at 1ba999c, and net energy at 1 uW 200 pJ
+against 222 pJ, with every row held.
 
 ring_osc
 --------
@@ -621,8 +623,9 @@ The sign-off corners pair slow transistors with the low supply, the low battery,
 passives, and fast transistors with the opposite. Nine block benches were also run once at the
 crossings of the specification's ranges (vdd 1.62 to 1.98 V, V_BAT 2.25 to 3.0 V, 0 to 70 C). These are schematic runs outside CI, configured in
 ``tests/cases/crossings.toml``, which CI never reads. The whole-receiver benches (charge_4u,
-charge_2u, charge_1u and idle), the mismatch benches (zcd_offset and vdet_offset) and
-switch1_buildup were not run at these corners.
+charge_2u, charge_1u and idle), the mismatch benches zcd_offset and vdet_offset and
+switch1_buildup were not run at these corners. The redrawn V_BAT detector's schematic offset bench,
+vdet_offset_wide, was.
 
 .. list-table::
    :header-rows: 1
@@ -773,7 +776,7 @@ marked in the table and stays as a row of the crossing configuration.
      - 32.9
      - 48.9
      - 17.4
-   * - detector_early_done (``vbat_detector.false_done``)
+   * - detector_early_done (``vbat_detector.false_done``), first cut
      - <= 0
      - 1 (miss)
      - no figure (miss)
@@ -781,6 +784,22 @@ marked in the table and stays as a row of the crossing configuration.
      - no figure (miss)
      - no figure (miss)
      - 1 (miss)
+   * - detector_early_done, redrawn detector
+     - <= 0
+     - 1 (miss)
+     - 1 (miss)
+     - 1 (miss)
+     - 2 (miss)
+     - 2 (miss)
+     - 1 (miss)
+   * - vbat_detector_offset_corners (``vdet_offset_wide.offset_mv``), redrawn detector, mV
+     - +/-10
+     - -3.9 to +5.4
+     - -2.7 to +6.2
+     - -5.2 to +6.9
+     - -4.3 to +8.2
+     - -4.3 to +8.2
+     - -3.9 to +5.4
    * - ring_frequency (``ring_osc.freq_mhz``)
      - >= 14.4 and <= 26.8 MHz
      - 18.7
@@ -861,6 +880,13 @@ marked in the table and stays as a row of the crossing configuration.
      - 0
      - 0
      - 0
+
+**V_BAT detector at the crossings.** With a 3.0 V battery the first cut gave no figure at three
+crossings. The redrawn detector was run with the vbat_detector and vdet_offset_wide benches at all
+six on commit cb5bc4d (schematic, the latter with 30 samples a corner). It decides in every case,
+with lx up to 1.3, 0.4, 0.3, 2.1, 2.6 and 0.7 mV above vbat at the deciding edge, and takes 1.2 to
+3.7 pJ a clock cycle. The offset row holds at every crossing. The detector has no vdd or passive
+in its path, so the crossings that share a battery and a transistor corner read alike.
 
 **Start delay over the range crossings.** The delay at code 7 was 557 to 743 ns at five crossings
 and 975 ns at ff_res_high (ff, 70 C, 1.98 V, high passives), over the row's 915 ns. Three terms

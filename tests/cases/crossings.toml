@@ -98,6 +98,10 @@ name = "vbat_detector"
 deck = "bench/vbat_detector.spice"
 
 [[bench]]
+name = "vdet_offset_wide"
+deck = "bench/vdet_offset_wide.spice"
+
+[[bench]]
 name = "ring_osc"
 deck = "bench/ring_osc.spice"
 
@@ -245,3 +249,15 @@ name = "detector_early_done"
 figure = "vbat_detector.false_done"
 max = 0
 about = "Decisions of done with lx above vbat at the deciding det_clk edge, lx falling at the receiver's slope (none allowed)"
+
+[[spec]]
+name = "vbat_detector_offset_corners"
+figure = "vdet_offset_wide.offset_mv"
+min = -10
+max = 10
+unit = "mV"
+about = "V_BAT detector input offset on the schematic, mean +/- 3 sigma over 30 samples, lx from +400 to -400 mV"
+samples = 30
+statistic = "3sigma"
+corners = ["ss_0C_1v62_vbat2v25", "ss_0C_1v62_vbat3v0", "ff_70C_1v62_vbat2v25", "ff_70C_1v62_vbat3v0", "ff_res_high", "ss_res_low"]
+reason = "the offset row names no corner, so it holds at each crossing"

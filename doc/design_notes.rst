@@ -297,6 +297,12 @@ devices until it fires. In the clean-clone sign-off of cb5bc4d the efficiency at
 57.2 and 40.8% (tt, ss, ff) against 53.4, 58.6 and 40.1% at 1ba999c, and net energy at 1 uW 200 pJ
 against 222 pJ, with every row held.
 
+**Offset row on the schematic.** The row was first placed in a configuration of kind analog with
+the detector undrawn (``layout = ""``). There the row itself reads "not measured" until a layout
+exists, and only its schematic item is judged, so it could never pass. It now stands in a
+configuration of kind models, ``signoff/vbat_detector_schematic.toml``, which simulates the
+schematic and judges the row itself.
+
 ring_osc
 --------
 
